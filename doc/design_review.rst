@@ -1,0 +1,195 @@
+Design review
+=============
+
+The architecture was reviewed before any design work by reviewers who had no
+part in it, working concrete cases through it by hand. The plan was then fixed,
+and the table below keeps each finding with its fix and the test or run that
+covers it. A row stays open until that test or run exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - With Mp2's gate on n1, both PMOS thresholds sit in the stack, and each
+       rises about 0.18 V at −40 °C (0.25 V at sf). At ss −40 °C the 0.57 V
+       dip never turns Mp2 on and nothing is discharged.
+     - blocking
+     - Mp2's gate is AC-coupled from n1 through a MiM unit (Cc) and biased
+       through Rb from a diode-connected replica. The skewed cold corner is sf
+       at −40 °C.
+     - The schematic corner study (dip at Mp2's gate, rest current and VDDS
+       droop at ss_cold and sf_cold), and ``signoff run
+       signoff/hci_sensor.toml`` row gain at ss_cold and sf_cold.
+     - open
+   * - R2
+     - With Mp2 as a switch under a fixed bias, the charge follows the width
+       of the dip, which grows with τ. At ff_hot the reading reverses, with a
+       gain of about −0.17 mV/mV.
+     - blocking
+     - Mp2 stays in its square-law region through each pulse, so the charge
+       follows the dip height.
+     - A tcltest of step 4 of ``model/slew.tcl`` at a switching level of 0.4
+       of the dip height, and the gain row at ff_hot and fs_hot.
+     - open
+   * - R3
+     - The benches found the stressed NMOS through the inner net inv_s, which
+       loses its name under a layout fault. Both spec faults would crash the
+       bench instead of being caught.
+     - blocking
+     - Split gate pins on the inverters under test. The ageing source sits in
+       the bench between the test signal and IN_SN, and no netlist is edited.
+     - The r1_quarter and mn3_wide faults reported as caught by ``signoff
+       run signoff/hci_sensor.toml``.
+     - open
+   * - R4
+     - In one ABBA row the B drains share a strip while the A drains sit at
+       the row ends. That puts 0.3 to 1 fF more on one 60 fF load, or 3 to
+       11 mV of zero-stress output against ±2 mV.
+     - serious
+     - A cross-coupled quad (A B over B A) with an even finger count in every
+       slot and drain straps of equal length.
+     - ``checks/net_match.tcl`` on the extracted outputs of pw_inverter_pair,
+       within 0.1 fF, and the zero_stress row.
+     - open: the primitive part is met (OUTA 6.415 fF, OUTB 6.418 fF in
+       ``make check``), the zero_stress row is not built
+   * - R5
+     - The kit's nfet_01v8 law gives 28.9 mV σ for a 1 × 0.15 µm pair, not the
+       8.7 mV of the plain formula. Mn0's own mismatch reads as about 20 mV of
+       ageing, and a small Mn3:Mn2 ratio spreads the gain by about 14%.
+     - serious
+     - Use the kit's law, size Mn0 against the offset spread and Mn3:Mn2 to a
+       5% share of the gain spread, and raise the current budget to about
+       70 µA.
+     - The mismatch bench (gain_spread and offset_sigma), and the 40-sample
+       nfet_01v8 pair run against the 28.9 mV hand value in the equation
+       study.
+     - open
+   * - R6
+     - With IN_R at 0 in stress, Mp0_r saw −1.8 V gate-source for the whole
+       stress life and Mp0_s for half of it. A PMOS shift would then read as
+       HCI.
+     - serious
+     - Split gate pins and a stress pull-up on each inverter output, so Mp0_s
+       and Mp0_r are off with their gates at VDD in stress. The inputs park
+       low while SENSE_B is still high.
+     - The stress study, which fails on any signal-path PMOS below 0 V and has
+       a case at −0.01 V, and the selectivity study.
+     - open
+   * - R7
+     - The benches started already precharged, so precharge and wake-up were
+       never exercised. An Mpcharg with R_on·Cl of 11 ns carries 9 mV of a
+       56 mV reading into the next zero-stress reading.
+     - serious
+     - Every bench starts in sleep with OUT_S and OUT_R set apart by ``.ic``
+       (no ``uic``), in both orders. R_on·Cl is held to 3.5 ns at ss_cold.
+     - The weak_precharge fault failing spec:zero_stress, and the two orders
+       of the sweep bench agreeing within 0.2 mV.
+     - open
+   * - R8
+     - With R1 at a quarter, ΔVout is zero at every step and the nonlinearity
+       is 0/0. With Mn3 four times wider, OUT_S clips at 0 mV and the range
+       has no value. Both faults would crash the figure code.
+     - serious
+     - Every figure is defined for every finished simulation (nonlinearity
+       100 with a note, range 0). Only a missing or garbled table or a failed
+       simulation exits non-zero.
+     - Tcltests of ``bench/figures.tcl`` with a flat, a clipped and a falling
+       table, and both spec faults reported as caught.
+     - open
+   * - R9
+     - After the last pulse the mirror gate node decays in weak inversion, so
+       Cl keeps losing about 17 mV per decade of read delay. Mirror mismatch
+       turns that into about 6 mV σ of differential drift.
+     - serious
+     - An NMOS clamps the mirror gate node to VSS outside measurement. The
+       benches read after SENSE_B rises and again 1 µs later.
+     - The two readings agreeing within 0.2 mV at every corner and sample,
+       held as a goal.
+     - open
+   * - R10
+     - A header of about 10 µm at L = 0.15 µm leaks at least 120 nA at
+       ff 125 °C, above the 100 nA sleep row.
+     - minor
+     - The header is drawn at L of at least 0.5 µm, and the sleep budget names
+       each leaking device.
+     - idd_sleep_na at ff_hot in the supply bench.
+     - open
+   * - R11
+     - cap_mim_m3_1 has its bottom plate on met3 and its top plate on met4.
+       OUT routed on met3 would join the bottom plates, and a closed met4
+       shield would trap the top plates.
+     - minor
+     - Bottom plates joined on VSS in met3, top plates leaving on met4 through
+       mirrored openings in a pattern whose two nets do not cross. The
+       schematic lists the top plate first.
+     - pw_mim_array in ``signoff run signoff/primitives.toml``, and its
+       capacitance bench against the hand calculation.
+     - open
+
+Second review of the plan
+-------------------------
+
+A later reading of the plan found six more cases. None of the parts they touch
+is built yet, so every row is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 40 8
+
+   * - Case
+     - Where it bites
+     - What the project does about it
+     - Status
+   * - Mp2's gate bias cannot settle between SENSE_B falling and the first
+       measured edge. The replica's 10 nA on about 0.1 pF of Cc needs about
+       7 µs, and the first edge comes 30 ns later.
+     - The first measured edges after wake-up.
+     - Preset Mp2's bias nodes during precharge, set the minimum precharge
+       time from their settling, and bench the sensor after a short and a
+       long sleep.
+     - open, not built yet
+   * - Precharge was sized for outputs 56 mV apart, but OUT_S and OUT_R float
+       apart in stress and sleep, by up to the full 1.8 V. A 20 ns precharge
+       at an R_on·Cl of 3.5 ns then leaves about 6 mV.
+     - The zero-stress reading after stress or sleep.
+     - Raise the minimum precharge to about 50 ns, and start the benches with
+       one output at VSS and the other at VDD, in both orders.
+     - open, not built yet
+   * - The high-impedance outputs have no stated load, hold time or buffer. A
+       5 pF pad cuts the gain from 0.5 to about 0.08 mV/mV, and the reading
+       droops within 100 µs.
+     - Reading OUT_S and OUT_R in the tile or off chip.
+     - State the maximum load, leakage and hold time in the port table and
+       apply them in every bench. Matched output buffers go in the tile.
+     - open, not built yet
+   * - If ``reset`` draws the mismatch again, the mismatch bench compares
+       different devices at 0 and 50 mV, which gives a false gain σ of about
+       0.28 mV/mV.
+     - The mismatch bench and the gain spread.
+     - Step the ageing source without drawing a new sample, and check in the
+       bench that a device's threshold is the same in both steps. The
+       sign-off tool's documentation says that a run is one sample and keeps
+       its mismatch across ``alterparam`` and ``reset``, but the bench must
+       still show it.
+     - open, not built yet
+   * - The brown-out flag has no latch, so a sag that ends before the read
+       leaves the reading looking valid.
+     - The brown-out monitor and the tile.
+     - Latch the flag from the start of precharge until the reading is taken,
+       and clear it at the next precharge. Bench a short sag that ends before
+       the read.
+     - open, not built yet
+   * - The MiM primitive ties every bottom plate to VSS, so it cannot make
+       the coupling capacitor Cc.
+     - Cc in the HCI sensor, and ``prim/mim_array.tcl``.
+     - Give the generator a bottom-plate net per capacitor with isolated
+       plates, add a floating-capacitor test cell, and count the
+       plate-to-ground capacitance in the schematic study.
+     - open, not built yet

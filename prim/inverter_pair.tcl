@@ -1,0 +1,313 @@
+# Common-centroid inverter pair: a cross-coupled quad with dummies and guard rings
+
+source [file join [file dirname [info script]] guard_ring.tcl]
+
+namespace eval pw {
+    # row geometry (um)
+    variable strip 0.29
+    variable min_finger_width 0.42
+    variable min_length 0.15
+}
+
+# One finger row in its own frame: diffusion from y = 0 to w, gates and
+# sources towards -y, drains towards +y. Slots are listed left to right.
+proc pw::finger_row {kind w l fingers dummies slots rail} {
+    variable strip
+    set pitch [expr {$strip + $l}]
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
+
+    # gate order
+    set gates {}
+    for {set i 0} {$i < $dummies} {incr i} { lappend gates dummy }
+    foreach slot $slots {
+        for {set i 0} {$i < $fingers} {incr i} { lappend gates $slot }
+    }
+    for {set i 0} {$i < $dummies} {incr i} { lappend gates dummy }
+    set count [llength $gates]
+    set length [expr {$count * $pitch + $strip}]
+    set x0 [expr {-$length / 2.0}]
+
+    # diffusion and contacts on every strip
+    pw::rect $diff $x0 0 [expr {$x0 + $length}] $w
+    for {set j 0} {$j <= $count} {incr j} {
+        set xs [expr {$x0 + $j * $pitch}]
+        pw::rect $cont [expr {$xs + 0.06}] 0.06 [expr {$xs + 0.23}] [expr {$w - 0.06}]
+    }
+
+    # strip roles: odd strips inside a slot are drains
+    set drains {}
+    set index $dummies
+    foreach slot $slots {
+        for {set k 1} {$k < $fingers} {incr k 2} {
+            dict set drains [expr {$index + $k}] $slot
+        }
+        incr index $fingers
+    }
+    set slotdrains {}
+    for {set j 0} {$j <= $count} {incr j} {
+        set xs [expr {$x0 + $j * $pitch}]
+        if {[dict exists $drains $j]} {
+            dict lappend slotdrains [dict get $drains $j] $xs
+            pw::rect li [expr {$xs + 0.06}] -0.02 [expr {$xs + 0.23}] [expr {$w + 0.35}]
+            pw::mcon [expr {$xs + 0.145}] [expr {$w + 0.185}]
+        } else {
+            pw::rect li [expr {$xs + 0.06}] -0.67 [expr {$xs + 0.23}] [expr {$w + 0.02}]
+        }
+    }
+
+    # gates
+    for {set i 0} {$i < $count} {incr i} {
+        set xg [expr {$x0 + $strip + $i * $pitch}]
+        pw::rect poly $xg -0.47 [expr {$xg + $l}] [expr {$w + 0.13}]
+    }
+
+    # dummy ends: one poly bar each, contacted and bridged to the sources
+    foreach first [list 0 [expr {$count - $dummies}]] {
+        if {$dummies == 0} break
+        set xa [expr {$x0 + $strip + $first * $pitch}]
+        set xb [expr {$xa + ($dummies - 1) * $pitch + $l}]
+        pw::rect poly [expr {$xa - 0.06}] -0.50 [expr {$xb + 0.06}] -0.17
+        for {set i 0} {$i < $dummies} {incr i} {
+            set xc [expr {$xa + $i * $pitch + $l / 2.0}]
+            pw::rect pc [expr {$xc - 0.085}] -0.42 [expr {$xc + 0.085}] -0.25
+        }
+        pw::rect li [expr {$xa - $strip + 0.06}] -0.50 [expr {$xb + 0.23}] -0.17
+    }
+
+    # slot bars, gate contacts, straps and vias
+    set result [dict create length $length x0 $x0 slots {}]
+    set index $dummies
+    foreach slot $slots {
+        set xa [expr {$x0 + $strip + $index * $pitch}]
+        set xb [expr {$xa + ($fingers - 1) * $pitch + $l}]
+        set xc [expr {($xa + $xb) / 2.0}]
+        pw::rect poly $xa -0.47 $xb -0.20
+        set mine [dict get $slotdrains $slot]
+        foreach xs $mine {
+            pw::rect pc [expr {$xs + 0.06}] -0.42 [expr {$xs + 0.23}] -0.25
+            pw::rect li [expr {$xs - 0.02}] -0.45 [expr {$xs + 0.31}] -0.22
+            pw::rect mcon [expr {$xs + 0.06}] -0.42 [expr {$xs + 0.23}] -0.25
+        }
+        set sa [expr {[lindex $mine 0] - 0.03}]
+        set sb [expr {[lindex $mine end] + $strip + 0.03}]
+        pw::rect m1 $sa -0.48 $sb -0.19
+        pw::rect m1 $sa [expr {$w + 0.04}] $sb [expr {$w + 0.33}]
+        pw::via1 $xc -0.335
+        pw::via1 $xc [expr {$w + 0.185}]
+        dict lappend result slots [list $slot $xc]
+        incr index $fingers
+    }
+
+    # separate source rail with its contacts
+    if {$rail eq "separate"} {
+        pw::rect li $x0 -0.94 [expr {$x0 + $length}] -0.67
+        pw::rect mcon [expr {$x0 + 0.06}] -0.88 [expr {$x0 + $length - 0.06}] -0.71
+        pw::rect m1 $x0 -0.955 [expr {$x0 + $length}] -0.635
+    }
+    return $result
+}
+
+proc pw::inverter_pair {params} {
+    variable min_finger_width
+    variable min_length
+    variable ring_min_width
+    pw::require $params {cell wn wp l fingers dummies ring gate_an gate_ap gate_bn gate_bp out_a out_b pullup well vss}
+    set cell [pw::netname $params cell]
+    set l [pw::number $params l $min_length 4.0]
+    set fingers [pw::integer $params fingers 2 16]
+    if {$fingers % 2} {
+        error "parameter 'fingers' = $fingers is odd; every slot needs a source strip at each end"
+    }
+    set dummies [pw::integer $params dummies 0 4]
+    set ring [pw::number $params ring $ring_min_width 2.0]
+    set wn [pw::number $params wn 0 100]
+    set wp [pw::number $params wp 0 100]
+    set fn [pw::snap [expr {$wn / (2.0 * $fingers)}]]
+    set fp [pw::snap [expr {$wp / (2.0 * $fingers)}]]
+    foreach {key finger total} [list wn $fn $wn wp $fp $wp] {
+        if {$finger < $min_finger_width - 1e-9} {
+            error "parameter '$key' = $total gives fingers of $finger um, below the kit's minimum $min_finger_width um"
+        }
+        if {abs($finger * 2 * $fingers - $total) > 1e-6} {
+            error "parameter '$key' = $total does not split into [expr {2 * $fingers}] fingers on the 0.005 um grid"
+        }
+    }
+    set nets {}
+    foreach key {gate_an gate_ap gate_bn gate_bp out_a out_b pullup well vss} {
+        dict set nets $key [pw::netname $params $key]
+    }
+    set signal [lmap key {gate_an gate_ap gate_bn gate_bp out_a out_b} {dict get $nets $key}]
+    if {[llength [lsort -unique $signal]] != 6} {
+        error "parameters 'gate_*' and 'out_*' must name six different nets: $signal"
+    }
+    foreach key {pullup well vss} {
+        if {[dict get $nets $key] in $signal} {
+            error "parameter '$key' = [dict get $nets $key] is also a gate or output net"
+        }
+    }
+    if {[dict get $nets vss] in [list [dict get $nets well] [dict get $nets pullup]]} {
+        error "parameter 'vss' must differ from 'well' and 'pullup'"
+    }
+    set separate [expr {[dict get $nets pullup] ne [dict get $nets well]}]
+
+    # vertical plan, axis at the middle of the NMOS source rail
+    set half 1.2
+    set ny [expr {$half + 0.67}]
+    set nring [expr {$ny + $fn + 0.52}]
+    set pring0 [expr {$nring + $ring + 0.31}]
+    set py [expr {$pring0 + $ring + $fp + 0.52}]
+    set ptop [expr {$py + ($separate ? 1.12 : 0.67)}]
+
+    # guard-ring cells
+    set length [expr {(2 * $dummies + 2 * $fingers) * ($pw::strip + $l) + $pw::strip}]
+    set xr [expr {$length / 2.0 + 0.34}]
+    set nbox [list [expr {-$xr}] [expr {-$nring}] $xr $nring]
+    set ptbox [list [expr {-$xr}] [expr {$pring0 + $ring}] $xr $ptop]
+    set pbbox [list [expr {-$xr}] [expr {-$ptop}] $xr [expr {-$pring0 - $ring}]]
+    pw::guard_ring [dict create cell ${cell}_ring_n box $nbox type ptap width $ring net [dict get $nets vss]]
+    pw::guard_ring [dict create cell ${cell}_ring_pt box $ptbox type ntap width $ring net [dict get $nets well]]
+    pw::guard_ring [dict create cell ${cell}_ring_pb box $pbbox type ntap width $ring net [dict get $nets well]]
+
+    pw::newcell $cell
+    foreach part {ring_n ring_pt ring_pb} {
+        magic::getcell ${cell}_$part child 0 0 parent 0 0
+    }
+
+    # The n-well is painted here as well as in the ring cells, because Magic
+    # extracts a pfet only where its well lies in the same cell.
+    set edge [expr {$xr + $ring + 0.18}]
+    pw::rect nwell [expr {-$edge}] [expr {$pring0 - 0.18}] $edge [expr {$ptop + $ring + 0.18}]
+    pw::rect nwell [expr {-$edge}] [expr {-$ptop - $ring - 0.18}] $edge [expr {-$pring0 + 0.18}]
+
+    # rows: N top and P top hold A B, their mirrors below hold B A
+    set pairs [list \
+        n_top [list n $fn $ny 1 {A B} merged] \
+        n_bot [list n $fn [expr {-$ny}] -1 {B A} merged] \
+        p_top [list p $fp $py -1 {A B} [expr {$separate ? "separate" : "merged"}]] \
+        p_bot [list p $fp [expr {-$py}] 1 {B A} [expr {$separate ? "separate" : "merged"}]]]
+    set slotx {}
+    foreach {name spec} $pairs {
+        lassign $spec kind w oy sign order rail
+        pw::at 0 $oy $sign 1 {
+            set info [pw::finger_row $kind $w $l $fingers $dummies $order $rail]
+        }
+        foreach item [dict get $info slots] {
+            lassign $item slot xc
+            dict set slotx $name $slot $xc
+        }
+    }
+
+    # NMOS source rail across the middle, joined to the ring
+    pw::rect li [expr {-$xr}] [expr {-$half}] $xr $half
+    pw::rect m1 [expr {-$xr}] [expr {-$half}] $xr $half
+    pw::rect mcon [expr {-$xr + 0.3}] -0.085 [expr {$xr - 0.3}] 0.085
+
+    # drain links between N and P rows
+    foreach {nrow prow sign} {n_top p_top 1 n_bot p_bot -1} {
+        foreach slot {A B} {
+            set xc [dict get $slotx $nrow $slot]
+            set y1 [expr {$sign * ($ny + $fn + 0.185)}]
+            set y2 [expr {$sign * ($py - $fp - 0.185)}]
+            pw::vwire m2 $xc $y1 $y2 0.32
+        }
+    }
+
+    # columns outside the rings
+    set outer [expr {$xr + $ring}]
+    set pitch 0.5
+    set left {}
+    set right {}
+    set cx [expr {$outer + 0.3 + 0.16}]
+    foreach key {link gate_an gate_ap out_a gate_bn gate_bp out_b} {
+        dict set left $key [expr {-$cx}]
+        set cx [expr {$cx + $pitch}]
+    }
+    dict set left pullup [expr {$separate ? -$cx : {}}]
+    set cx [expr {$outer + 0.3 + 0.16}]
+    foreach key {link gate_bn gate_bp out_b gate_an gate_ap out_a} {
+        dict set right $key $cx
+        set cx [expr {$cx + $pitch}]
+    }
+
+    # pieces of each net: top-half piece on one side, bottom-half piece on the other
+    set gate_n [expr {$ny - 0.335}]
+    set gate_p [expr {$py + 0.335}]
+    set out_y [expr {$ny + $fn + 0.185}]
+    set cross {gate_ap 2.5 gate_bp 1.5 out_a 0.5 out_b -0.5 gate_an -1.5 gate_bn -2.5}
+    set track 0.42
+    set pieces [list \
+        gate_an n_top A $gate_n gate_bn n_top B $gate_n \
+        gate_ap p_top A $gate_p gate_bp p_top B $gate_p \
+        out_a n_top A $out_y out_b n_top B $out_y]
+    set ytop [expr {$ptop + $ring + 0.18}]
+    foreach {key row slot y} $pieces {
+        set xc [dict get $slotx $row $slot]
+        set bottom [string map {top bot} $row]
+        set xb [dict get $slotx $bottom $slot]
+        set yc [expr {[dict get $cross $key] * $track}]
+        set xl [dict get $left $key]
+        set xrgt [dict get $right $key]
+        if {$slot eq "A"} {
+            # top piece on the left, bottom piece on the right
+            pw::hwire m2 $y $xc $xl 0.32
+            pw::via1 $xl $y
+            pw::vwire m1 $xl $y $yc 0.32
+            pw::via1 $xl $yc
+            pw::hwire m2 $yc $xl $xrgt 0.2
+            pw::via1 $xrgt $yc
+            pw::vwire m1 $xrgt $yc [expr {-$y}] 0.32
+            pw::via1 $xrgt [expr {-$y}]
+            pw::hwire m2 [expr {-$y}] $xb $xrgt 0.32
+            set pinx $xl
+        } else {
+            pw::hwire m2 $y $xc $xrgt 0.32
+            pw::via1 $xrgt $y
+            pw::vwire m1 $xrgt $y $yc 0.32
+            pw::via1 $xrgt $yc
+            pw::hwire m2 $yc $xrgt $xl 0.2
+            pw::via1 $xl $yc
+            pw::vwire m1 $xl $yc [expr {-$y}] 0.32
+            pw::via1 $xl [expr {-$y}]
+            pw::hwire m2 [expr {-$y}] $xb $xl 0.32
+            set pinx $xrgt
+        }
+        set net [dict get $nets $key]
+        set ym [expr {($y + $yc) / 2.0}]
+        pw::pin $net m1 [expr {$pinx - 0.16}] [expr {$ym - 0.1}] [expr {$pinx + 0.16}] [expr {$ym + 0.1}]
+    }
+
+    # well link between the two n-tap rings, on both sides
+    set pin0 [expr {$pring0}]
+    set pin1 [expr {$ptop + $ring}]
+    foreach side {left right} sign {-1 1} {
+        set xk [dict get [set $side] link]
+        pw::vwire m1 $xk [expr {-$pin1 + 0.16}] [expr {$pin1 - 0.16}] 0.32
+        foreach ys {1 -1} {
+            set ya [expr {$ys * ($pin0 + $pin1) / 2.0}]
+            pw::rect m1 [expr {$sign > 0 ? $outer - 0.1 : $xk}] [expr {$ya - 0.3}] \
+                [expr {$sign > 0 ? $xk : -$outer + 0.1}] [expr {$ya + 0.3}]
+        }
+    }
+    set xk [dict get $left link]
+    pw::pin [dict get $nets well] m1 [expr {$xk - 0.16}] -0.3 [expr {$xk + 0.16}] 0.3
+    pw::pin [dict get $nets vss] m1 [expr {-$outer}] -0.3 [expr {-$xr}] 0.3
+
+    # separate pull-up rail, taken to its own column
+    if {$separate} {
+        set xk [dict get $left pullup]
+        set yr [expr {$py + 0.795}]
+        foreach ys {1 -1} {
+            set xv [expr {-$length / 2.0 + 0.2}]
+            pw::via1 $xv [expr {$ys * $yr}]
+            pw::hwire m2 [expr {$ys * $yr}] $xv $xk 0.32
+            pw::via1 $xk [expr {$ys * $yr}]
+        }
+        pw::vwire m1 $xk [expr {-$yr}] $yr 0.32
+        pw::pin [dict get $nets pullup] m1 [expr {$xk - 0.16}] -0.3 [expr {$xk + 0.16}] 0.3
+    }
+
+    magic::select top cell
+    magic::save $cell
+    return [pw::result]
+}

@@ -1,0 +1,74 @@
+# ponder-wear
+
+ponder-wear is a library of Magic layout primitives for the SKY130 process, written in Tcl, and a set of on-chip wear-out monitors built only from those primitives. The first monitor will be a hot-carrier (HCI) sensor that follows the transition-time scheme of "New HCI and TDDB sensors based on transition time monitoring" (Scientia Iranica D, 2015).
+
+Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter dict, checks it, draws a new cell in Magic and returns the cell's bounding box and the location and layer of each pin. Every primitive has a test cell `pw_<primitive>` with an xschem schematic in `schematic/`.
+
+| primitive | generator | test cell | state |
+|---|---|---|---|
+| guard ring | `prim/guard_ring.tcl` | `pw_guard_ring` | drawn, signed off |
+| common-centroid inverter pair | `prim/inverter_pair.tcl` | `pw_inverter_pair` | drawn, signed off |
+| poly-resistor strip array | `prim/resistor_array.tcl` | `pw_resistor_array` | not drawn yet |
+| shielded MiM array | `prim/mim_array.tcl` | `pw_mim_array` | not drawn yet |
+| current mirror | `prim/current_mirror.tcl` | `pw_current_mirror` | not drawn yet |
+
+## The inverter pair
+
+The pair holds two CMOS inverters, A and B, drawn as a cross-coupled quad. The NMOS devices sit in two rows around a shared source rail, A B in the upper row and B A in the lower one, and the PMOS devices sit in two rows of their own above and below, in the same pattern. Every slot holds an even number of fingers with a source strip at each end, so both drains get the same number of shared strips. Each row ends in dummies tied to its source. The NMOS rows have a p-tap guard ring on VSS, and each PMOS row has an n-tap ring in its n-well, all drawn by the guard-ring generator. The pins leave on met1 columns outside the rings, and each net's routes are drawn to the same length as its partner's.
+
+| parameter | meaning |
+|---|---|
+| `cell` | name of the new cell |
+| `wn`, `wp` | total NMOS and PMOS width of each inverter (um), split over two slots of `fingers` fingers |
+| `l` | gate length (um), at least 0.15 |
+| `fingers` | fingers per slot, even |
+| `dummies` | dummy gates at each row end |
+| `ring` | guard-ring width (um), at least 0.23 |
+| `gate_an`, `gate_ap`, `gate_bn`, `gate_bp` | NMOS and PMOS gate nets of inverters A and B |
+| `out_a`, `out_b` | the two outputs |
+| `pullup` | source net of the PMOS devices |
+| `well` | n-well and n-tap ring net |
+| `vss` | NMOS source and p-tap ring net, the only substrate net |
+
+When `pullup` differs from `well`, the PMOS sources get a rail of their own, taken out on a further column.
+
+The test cell `pw_inverter_pair` has Wn = 2.4 um and Wp = 4.8 um per inverter at L = 0.15 um, in two slots of two fingers each, one dummy at each row end and 0.29 um rings. Its ports are GAN GAP GBN GBP OUTA OUTB VDD VSS.
+
+## Tools
+
+The build and the checks use Magic, Netgen, ngspice, xschem, KLayout, tclsh with tcllib (tcltest), GNU make and patch, and the sky130A kit under `$PDK_ROOT`. Every one of them is served by the machine's package lists, and `.ci/run` installs any that is missing. CACE is named for the benches of the HCI sensor, which do not exist yet, so it is not installed.
+
+The project also needs the `signoff` command, the sign-off tool installed on the machine. It runs the kit's DRC decks, LVS with device sizes, parasitic extraction and the benches on the extracted netlists, and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is signed off. Items that are not met yet are listed, with their reasons, in `signoff/pending`.
+
+## Build and test
+
+On a fresh machine, with `PDK_ROOT` set:
+
+    make
+    make check
+
+`make` draws every test cell into `build/gds/` and netlists every schematic into `build/spice/`. `make check` runs the tcltest suite (its last line counts the passed and failed tests), the net-capacitance match of the inverter pair's outputs, and `signoff run signoff/primitives.toml` whole, then prints `signoff/pending`.
+
+## Checks and tests
+
+`checks/net_match.tcl` compares the total extracted capacitance of nets in pairs, on the flat netlist that `signoff extract` writes. Every capacitor card with a terminal on a net counts towards it, and with resistance extraction the pieces `NET__*` count as NET. A pair passes when its two totals differ by at most the limit (0.1 fF unless `-limit` is given). The last line names the worst pair.
+
+| exit status | meaning |
+|---|---|
+| 0 | every pair within the limit |
+| 1 | some pair over the limit |
+| 2 | bad input: an unreadable file, a net with no capacitor, or a line that is not understood |
+
+`tclsh tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed`. A test that is known to fail is listed with its reason in `tests/known_misses.txt`. It is still run and printed, and does not fail the suite. Any other failure, a file that crashes or a file with no tests fails it.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `prim/` | the generators, the shared drawing helpers and the test-cell definitions |
+| `schematic/` | xschem schematics and symbols of the test cells |
+| `bench/` | characterisation benches |
+| `checks/` | the project's own netlist checks |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | tcltest files, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere |
+| `doc/` | the design review table |
