@@ -5,24 +5,22 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
 
-CELLS := pw_guard_ring pw_inverter_pair
+CELLS := $(patsubst schematic/%.sch,%,$(wildcard schematic/pw_*.sch))
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 
 .PHONY: all layouts netlists check clean
 all: layouts netlists
 
-# generator sources each test cell is drawn from
-PRIM_DRAW := prim/draw.tcl prim/testcells.tcl
-build/gds/pw_guard_ring.gds: prim/guard_ring.tcl
-build/gds/pw_inverter_pair.gds: prim/guard_ring.tcl prim/inverter_pair.tcl
+# every test cell is drawn from all the generators
+PRIM := $(wildcard prim/*.tcl)
 
 layouts: $(GDS)
 netlists: $(SPICE)
 
 include schematic/netlist.mk
 
-build/gds/%.gds: $(PRIM_DRAW)
+build/gds/%.gds: $(PRIM)
 	@mkdir -p build/gds build/mag
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) prim/testcells.tcl $* > build/mag/$*.log 2>&1 || { cat build/mag/$*.log; exit 1; }
 	@grep -E '^$*: bbox' build/mag/$*.log

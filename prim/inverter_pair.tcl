@@ -311,3 +311,12 @@ proc pw::inverter_pair {params} {
     magic::save $cell
     return [pw::result]
 }
+
+# test cell at the sizing the offset budget asks for
+proc pw::test_pw_inverter_pair {} {
+    pw::inverter_pair {
+        cell pw_inverter_pair wn 2.4 wp 4.8 l 0.15 fingers 2 dummies 1 ring 0.29
+        gate_an GAN gate_ap GAP gate_bn GBN gate_bp GBP out_a OUTA out_b OUTB
+        pullup VDD well VDD vss VSS
+    }
+}
