@@ -23,3 +23,39 @@ proc generate {file call} {
     }
     return $result
 }
+
+# value of a spec row at one corner, from the primitives sign-off run
+proc signoff_value {row where} {
+    global root
+    set path [file join $root build signoff primitives spec values.csv]
+    if {[info exists ::env(PW_VALUES)]} {
+        set path $::env(PW_VALUES)
+    }
+    if {![file readable $path]} {
+        error "no $path: run signoff run signoff/primitives.toml first"
+    }
+    set chan [open $path r]
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: garbled line '$line'"
+        }
+        lassign $fields name place value
+        if {$name eq $row && $place eq $where} {
+            if {![string is double -strict $value]} {
+                error "$path: row $row at $where is not a number: '$value'"
+            }
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path: [llength $found] values for row $row at $where"
+    }
+    return [lindex $found 0]
+}
