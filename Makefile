@@ -26,14 +26,22 @@ build/gds/%.gds: $(PRIM)
 	@grep -E '^$*: bbox' build/mag/$*.log
 	@test -s $@
 
-# tests, then the whole primitives sign-off, then the open items
+# matched nets of each test cell, for checks/net_match.tcl
+MATCH_pw_inverter_pair := OUTA OUTB
+MATCH_pw_resistor_array := A1 B2 A2 B1
+MATCHED := $(filter $(CELLS),pw_inverter_pair pw_resistor_array)
+
+# The whole primitives sign-off, the capacitance match of the matched nets,
+# the open items, and last the tests, some of which read the sign-off's
+# figures. Every step runs, and any failure fails the target.
 check: all
-	$(TCLSH) tests/all.tcl
-	signoff extract signoff/primitives.toml pw_inverter_pair
-	$(TCLSH) checks/net_match.tcl build/extracted/pw_inverter_pair.spice OUTA OUTB
-	signoff run signoff/primitives.toml
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	@status=0; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff extract signoff/primitives.toml $(MATCHED) || status=1; \
+	$(foreach cell,$(MATCHED),echo "net match $(cell)"; $(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice $(MATCH_$(cell)) || status=1;) \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	$(TCLSH) tests/all.tcl || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

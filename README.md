@@ -8,7 +8,7 @@ Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter di
 |---|---|---|---|
 | guard ring | `prim/guard_ring.tcl` | `pw_guard_ring` | drawn, signed off |
 | common-centroid inverter pair | `prim/inverter_pair.tcl` | `pw_inverter_pair` | drawn, signed off |
-| poly-resistor strip array | `prim/resistor_array.tcl` | `pw_resistor_array` | not drawn yet |
+| poly-resistor strip array | `prim/resistor_array.tcl` | `pw_resistor_array` | drawn, signed off |
 | shielded MiM array | `prim/mim_array.tcl` | `pw_mim_array` | not drawn yet |
 | current mirror | `prim/current_mirror.tcl` | `pw_current_mirror` | not drawn yet |
 
@@ -34,6 +34,22 @@ When `pullup` differs from `well`, the PMOS sources get a rail of their own, tak
 
 The test cell `pw_inverter_pair` has Wn = 2.4 um and Wp = 4.8 um per inverter at L = 0.15 um, in two slots of two fingers each, one dummy at each row end and 0.29 um rings. Its ports are GAN GAP GBN GBP OUTA OUTB VDD VSS.
 
+## The resistor strip array
+
+The array holds one or two res_high_po_0p35 resistors, each of `strips` strips in series, interleaved A B A B so that the second resistor is the mirror image of the first. Every strip is 0.35 um wide with a 2.16 um contact head at each end, and the strips are 0.48 um apart. The series straps run on met1 across the heads. The first resistor contacts its heads in the outer half and the second in the inner half, so one resistor's strap can pass over the other's heads. Both ends of each resistor leave from the inner half of their head on met1 and cross the p-tap ring on met2, so the exits of the two resistors have the same length. The end dummies are shorted to the ring at both heads, and the ring is on the `vss` net.
+
+| parameter | meaning |
+|---|---|
+| `cell` | name of the new cell |
+| `length` | strip length (um) as the kit's model counts it, the drawn body plus 0.16 um, at least 0.5 |
+| `strips` | strips per resistor |
+| `resistors` | one or two resistors, each as {name end1 end2} |
+| `dummies` | dummy strips at each end of the row |
+| `vss` | ring and dummy net, the substrate net |
+| `ring` | guard-ring width (um), at least 0.23 |
+
+Because the second resistor mirrors the first, its `end2` is the twin of the first one's `end1`. The test cell `pw_resistor_array` holds the R1 pair, two resistors of four 8.32 um strips each (ports A1 A2 B1 B2 VSS). Its resistance at tt, 27 C is 36.965 kohm in the resistors bench of `signoff run signoff/primitives.toml`, equal to the model's hand value (`tests/resistor_array.test`).
+
 ## Tools
 
 The build and the checks use Magic, Netgen, ngspice, xschem, KLayout, tclsh with tcllib (tcltest), GNU make and patch, and the sky130A kit under `$PDK_ROOT`. Every one of them is served by the machine's package lists, and `.ci/run` installs any that is missing. CACE is named for the benches of the HCI sensor, which do not exist yet, so it is not installed.
@@ -47,7 +63,7 @@ On a fresh machine, with `PDK_ROOT` set:
     make
     make check
 
-`make` draws every test cell into `build/gds/` and netlists every schematic into `build/spice/`. `make check` runs the tcltest suite (its last line counts the passed and failed tests), the net-capacitance match of the inverter pair's outputs, and `signoff run signoff/primitives.toml` whole, then prints `signoff/pending`.
+`make` draws every test cell into `build/gds/` and netlists every schematic into `build/spice/`. `make check` runs `signoff run signoff/primitives.toml` whole, the net-capacitance match of every matched pair of nets in the test cells, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
 
 ## Checks and tests
 
