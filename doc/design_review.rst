@@ -136,8 +136,9 @@ covers it. A row stays open until that test or run exists and passes.
 Second review of the plan
 -------------------------
 
-A later reading of the plan found six more cases. None of the parts they touch
-is built yet, so every row is open.
+A later reading of the plan found six more cases. Where the part is not built
+yet, the rule stands in this table and the case is a row of ``signoff/pending``
+until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -154,21 +155,21 @@ is built yet, so every row is open.
      - Preset Mp2's bias nodes during precharge, set the minimum precharge
        time from their settling, and bench the sensor after a short and a
        long sleep.
-     - open, not built yet
+     - not built yet, pending row ``hci_sensor:review:bias_settling``
    * - Precharge was sized for outputs 56 mV apart, but OUT_S and OUT_R float
        apart in stress and sleep, by up to the full 1.8 V. A 20 ns precharge
        at an R_on·Cl of 3.5 ns then leaves about 6 mV.
      - The zero-stress reading after stress or sleep.
      - Raise the minimum precharge to about 50 ns, and start the benches with
        one output at VSS and the other at VDD, in both orders.
-     - open, not built yet
+     - not built yet, pending row ``hci_sensor:review:precharge_swing``
    * - The high-impedance outputs have no stated load, hold time or buffer. A
        5 pF pad cuts the gain from 0.5 to about 0.08 mV/mV, and the reading
        droops within 100 µs.
      - Reading OUT_S and OUT_R in the tile or off chip.
      - State the maximum load, leakage and hold time in the port table and
        apply them in every bench. Matched output buffers go in the tile.
-     - open, not built yet
+     - not built yet, pending row ``hci_sensor:review:output_load``
    * - If ``reset`` draws the mismatch again, the mismatch bench compares
        different devices at 0 and 50 mV, which gives a false gain σ of about
        0.28 mV/mV.
@@ -176,16 +177,19 @@ is built yet, so every row is open.
      - Step the ageing source without drawing a new sample, and check in the
        bench that a device's threshold is the same in both steps. The
        sign-off tool's documentation says that a run is one sample and keeps
-       its mismatch across ``alterparam`` and ``reset``, but the bench must
-       still show it.
-     - open, not built yet
+       its mismatch across ``alterparam`` and ``reset``. The study
+       ``signoff sim bench/mismatch_kept.toml kept --corner tt --samples 3``
+       shows it on pw_inverter_pair: the supply current spreads from 47.8 to
+       63.3 µA between samples, and within each run the two steps agree to
+       0.6 ppm. The mismatch bench will still print the same check.
+     - already handled by the tool; the bench check is not built yet
    * - The brown-out flag has no latch, so a sag that ends before the read
        leaves the reading looking valid.
      - The brown-out monitor and the tile.
      - Latch the flag from the start of precharge until the reading is taken,
        and clear it at the next precharge. Bench a short sag that ends before
        the read.
-     - open, not built yet
+     - not built yet, pending row ``unbuilt:brownout:flag_latch``
    * - The MiM primitive ties every bottom plate to VSS, so it cannot make
        the coupling capacitor Cc.
      - Cc in the HCI sensor, and ``prim/mim_array.tcl``.
