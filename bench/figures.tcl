@@ -1,0 +1,317 @@
+# Figures of the HCI sensor benches, from the table each deck writes
+# tclsh bench/figures.tcl sweep|mismatch|supply ?TABLE?
+
+namespace eval figures {
+    # Lowest OUT voltage at which the integrator's output transistor still
+    # gives 90% of its saturated current. It stays a guess until the
+    # datasheet fixes it, so PW_CLIP_V can override it.
+    variable clip_v 0.3
+
+    variable benches {sweep mismatch supply}
+    variable supply_names {idd_meas idd_sleep}
+
+    # sweep grid in mV, and the steps the figures need
+    variable last_step 100
+    variable fit_steps {0 10 20 30 40 50}
+}
+
+# Raise a bad-input error (exit status 2 in main).
+proc figures::bad {message} {
+    return -code error -errorcode {FIGURES BAD_INPUT} $message
+}
+
+# A finite decimal number. Tcl's own parsing is avoided because it takes
+# 0x10 and NaN, and reads 010 as octal.
+proc figures::number {text where} {
+    if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $text]} {
+        bad "$where: not a number: '$text'"
+    }
+    set value [scan $text %g]
+    if {![string is double -strict $value] || abs($value) > 1e300} {
+        bad "$where: number out of range: '$text'"
+    }
+    return $value
+}
+
+proc figures::clip_level {} {
+    variable clip_v
+    if {[info exists ::env(PW_CLIP_V)]} {
+        set clip_v [number $::env(PW_CLIP_V) PW_CLIP_V]
+        if {$clip_v < 0} {
+            bad "PW_CLIP_V: a clip level below 0 V: $clip_v"
+        }
+    }
+    return $clip_v
+}
+
+# The data lines of a table, as {line-number fields}, with comment and
+# blank lines dropped.
+proc figures::read_rows {path columns} {
+    if {![file isfile $path] || [catch {open $path r} chan]} {
+        bad "cannot read table '$path'"
+    }
+    try {
+        set text [read $chan]
+    } on error {message} {
+        bad "cannot read table '$path': $message"
+    } finally {
+        close $chan
+    }
+
+    set name [file tail $path]
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            bad "$name:$number: [llength $fields] columns, $columns wanted: $line"
+        }
+        lappend rows [list $number $fields]
+    }
+    if {![llength $rows]} {
+        bad "table '$path' is empty"
+    }
+    return $rows
+}
+
+# The step of a dvth value (V), in whole mV on the 10 mV grid.
+proc figures::step_mv {dvth where} {
+    variable last_step
+    set mv [expr {1e3 * $dvth}]
+    set step [expr {10 * round($mv / 10)}]
+
+    # A value that prints as 0.05 or 5.000000e-02 is a few ulp off 50 mV,
+    # so we allow 0.01 mV before calling it off the grid.
+    if {abs($mv - $step) > 0.01} {
+        bad "$where: dvth $dvth V is not on the 10 mV grid"
+    }
+    if {$step < 0 || $step > $last_step} {
+        bad "$where: dvth $dvth V is outside 0 to $last_step mV"
+    }
+    return $step
+}
+
+# Read a sweep or mismatch table. Returns a dict: step (mV) ->
+# {out_s1 out_r1 out_s2 out_r2} in V.
+proc figures::read_steps {path} {
+    set name [file tail $path]
+    set steps {}
+    set previous ""
+    foreach row [read_rows $path 5] {
+        lassign $row number fields
+        set where "$name:$number"
+        set values [lmap field $fields {number $field $where}]
+        set step [step_mv [lindex $values 0] $where]
+        if {$previous ne ""} {
+            if {$step == $previous} {
+                bad "$where: step $step mV is repeated"
+            }
+            if {$step < $previous} {
+                bad "$where: step $step mV comes after $previous mV;\
+                     steps must be in ascending order"
+            }
+        }
+        dict set steps $step [lrange $values 1 end]
+        set previous $step
+    }
+    return $steps
+}
+
+# The reading OUT_S - OUT_R in mV, at the first read (1) or the second (2).
+proc figures::reading {steps step read} {
+    lassign [dict get $steps $step] s1 r1 s2 r2
+    if {$read == 1} {
+        return [expr {1e3 * ($s1 - $r1)}]
+    }
+    return [expr {1e3 * ($s2 - $r2)}]
+}
+
+# A figure line, rounded so that a tiny negative value does not print as -0
+proc figures::figure {name value {digits 4}} {
+    set text [format %.${digits}f $value]
+    if {[regexp {^-0\.?0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return "$name = $text"
+}
+
+proc figures::gain {steps} {
+    return [expr {([reading $steps 50 1] - [reading $steps 0 1]) / 50.0}]
+}
+
+proc figures::read_droop {steps} {
+    set droop 0.0
+    dict for {step outputs} $steps {
+        set change [expr {abs([reading $steps $step 2] - [reading $steps $step 1])}]
+        if {$change > $droop} {
+            set droop $change
+        }
+    }
+    return $droop
+}
+
+# Returns {percent note}.
+proc figures::nonlinearity {steps} {
+    variable fit_steps
+    set start [reading $steps 0 1]
+    set span [expr {[reading $steps 50 1] - $start}]
+    if {$span <= 0} {
+        return [list 100 [format "note: the span of the reading from 0 to\
+            50 mV is %.4f mV, not positive, so nonlinearity_pct is 100" $span]]
+    }
+    set worst 0.0
+    foreach step $fit_steps {
+        set line [expr {$start + $span * $step / 50.0}]
+        set distance [expr {abs([reading $steps $step 1] - $line)}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return [list [expr {100.0 * $worst / $span}] ""]
+}
+
+# Returns {range-mV note}. The clip level is judged at the first read only,
+# where the reading itself is taken.
+proc figures::range {steps clip} {
+    variable last_step
+    foreach step [lsort -integer [dict keys $steps]] {
+        lassign [dict get $steps $step] out_s out_r
+        set why ""
+        if {$out_s <= $clip} {
+            set why "OUT_S is at or below the clip level at $step mV"
+        } elseif {$out_r <= $clip} {
+            set why "OUT_R is at or below the clip level at $step mV"
+        } elseif {$step > 0 && [reading $steps $step 1] <= [reading $steps $previous 1]} {
+            set why "the reading does not rise from $previous to $step mV"
+        }
+        if {$why eq ""} {
+            set previous $step
+            continue
+        }
+        if {$step == 0 || $previous == 0} {
+            return [list 0 "note: range_mv is 0 because $why"]
+        }
+        return [list $previous "note: range_mv stops at $previous mV because $why"]
+    }
+    if {$previous < $last_step} {
+        return [list $previous "note: range_mv stops at $previous mV because\
+            the sweep ends there"]
+    }
+    return [list $previous ""]
+}
+
+proc figures::sweep_figures {path} {
+    set clip [clip_level]
+    set steps [read_steps $path]
+
+    # every step from 0 mV to the last one written, and at least to 50 mV
+    set end [lindex [lsort -integer [dict keys $steps]] end]
+    if {$end < 50} {
+        set end 50
+    }
+    for {set step 0} {$step <= $end} {incr step 10} {
+        if {![dict exists $steps $step]} {
+            bad "table '$path' is short: no step at $step mV"
+        }
+    }
+
+    set lines [list "note: clip level $clip V, checked at the first read only"]
+    lappend lines [figure gain_mv_per_mv [gain $steps]]
+    lassign [nonlinearity $steps] percent note
+    lappend lines [figure nonlinearity_pct $percent]
+    if {$note ne ""} {
+        lappend lines $note
+    }
+    lassign [range $steps $clip] range note
+    lappend lines [figure range_mv $range 0]
+    if {$note ne ""} {
+        lappend lines $note
+    }
+    lappend lines [figure zero_offset_mv [reading $steps 0 1]]
+    lappend lines [figure read_droop_mv [read_droop $steps]]
+    return $lines
+}
+
+proc figures::mismatch_figures {path} {
+    set steps [read_steps $path]
+    foreach step [dict keys $steps] {
+        if {$step ni {0 50}} {
+            bad "table '$path' has a step at $step mV; a mismatch table\
+                 holds 0 and 50 mV only"
+        }
+    }
+    foreach step {0 50} {
+        if {![dict exists $steps $step]} {
+            bad "table '$path' is short: no step at $step mV"
+        }
+    }
+    return [list \
+        [figure gain_mv_per_mv [gain $steps]] \
+        [figure zero_offset_mv [reading $steps 0 1]] \
+        [figure read_droop_mv [read_droop $steps]]]
+}
+
+proc figures::supply_figures {path} {
+    variable supply_names
+    set name [file tail $path]
+    set currents {}
+    foreach row [read_rows $path 2] {
+        lassign $row number fields
+        lassign $fields key text
+        if {$key ni $supply_names} {
+            bad "$name:$number: unknown name '$key'; the names are\
+                 [join $supply_names {, }]"
+        }
+        if {[dict exists $currents $key]} {
+            bad "$name:$number: $key is given twice"
+        }
+        dict set currents $key [number $text "$name:$number"]
+    }
+    foreach key $supply_names {
+        if {![dict exists $currents $key]} {
+            bad "table '$path' is short: no $key"
+        }
+    }
+    return [list \
+        [figure idd_meas_ua [expr {1e6 * [dict get $currents idd_meas]}]] \
+        [figure idd_sleep_na [expr {1e9 * [dict get $currents idd_sleep]}]]]
+}
+
+# Print the figures of one bench; returns the exit status.
+proc figures::main {arguments} {
+    variable benches
+    set usage "usage: tclsh bench/figures.tcl [join $benches |] ?TABLE?"
+    try {
+        if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+            bad "wrong number of arguments\n$usage"
+        }
+        lassign $arguments bench path
+        if {$bench ni $benches} {
+            bad "unknown bench '$bench'\n$usage"
+        }
+        if {[llength $arguments] == 1} {
+            if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+                bad "no TABLE given and SIGNOFF_DIR is not set\n$usage"
+            }
+            set path [file join $::env(SIGNOFF_DIR) $bench.txt]
+        }
+        set lines [${bench}_figures $path]
+    } trap {FIGURES BAD_INPUT} {message} {
+        puts stderr "figures: error: $message"
+        return 2
+    } on error {message options} {
+        puts stderr "figures: internal error: [dict get $options -errorinfo]"
+        return 3
+    }
+    puts [join $lines \n]
+    return 0
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
+    exit [figures::main $argv]
+}
