@@ -131,7 +131,9 @@ covers it. A row stays open until that test or run exists and passes.
        schematic lists the top plate first.
      - pw_mim_array in ``signoff run signoff/primitives.toml``, and its
        capacitance bench against the hand calculation.
-     - open
+     - met: pw_mim_array passes DRC and LVS in ``signoff run
+       signoff/primitives.toml``, CA 1.035 pF against 0.999 pF by hand at tt,
+       and the CA and CB top plates match within 0.0001 fF in ``make check``
 
 Second review of the plan
 -------------------------

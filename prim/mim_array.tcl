@@ -10,19 +10,24 @@ namespace eval pw {
     # grid gaps between units, and the inset of the contact and its met4 from the cap edge
     variable mim_column_gap 1.2
     variable mim_row_gap 2.0
+    variable mim_wire_space 0.6
     variable mim_contact_inset 0.2
     variable mim_plate_inset 0.195
+
+    # The contact is a strip, not the whole unit, because Magic counts met4 over the
+    # cap as met4-to-met3 wiring that the real top plate screens off.
+    variable mim_contact_width 1.6
 
     # routing widths and distances from the array edge (um)
     variable mim_wire 1.0
     variable mim_sheet_margin 0.8
-    variable mim_stub_end 0.6
+    variable mim_wire_end 0.6
     variable mim_trunk_inner 1.2
     variable mim_ring_inner 2.8
     variable mim_ring_width 1.2
 }
 
-# A D letter is a dummy unit; every other letter names a capacitor through 'nets'.
+# pattern shape, with D for a dummy unit and other letters for capacitors
 proc pw::mim_pattern {pattern} {
     if {[catch {llength $pattern} rows] || $rows == 0} {
         error "parameter 'pattern' must be a list of rows of letters, not '$pattern'"
@@ -65,11 +70,13 @@ proc pw::mim_array {params} {
     variable mim_max_side
     variable mim_column_gap
     variable mim_row_gap
+    variable mim_wire_space
     variable mim_contact_inset
     variable mim_plate_inset
+    variable mim_contact_width
     variable mim_wire
     variable mim_sheet_margin
-    variable mim_stub_end
+    variable mim_wire_end
     variable mim_trunk_inner
     variable mim_ring_inner
     variable mim_ring_width
@@ -136,31 +143,53 @@ proc pw::mim_array {params} {
     if {$size > 2} {
         error "parameter 'pattern' holds $size capacitors ([dict keys $nets]); only two top-plate nets can leave on met4 without crossing, one at each side"
     }
-    if {$shield ne $bottom && $shield in [dict values $nets]} {
-        error "parameter 'shield' = $shield is also a top-plate net"
-    }
     set joined [expr {$bottom eq $shield}]
 
-    # The first net of 'nets' leaves left on the odd channels, the second right on the even ones.
+    # Every row with capacitor units gets a wire of the first net above it and one of
+    # the second net below it, so both nets always have the same wiring. The first
+    # net leaves at the left edge, the second at the right.
     set order [dict keys $nets]
+    set second [expr {[llength $order] == 2}]
+    set busy {}
+    foreach row $pattern {
+        lappend busy [expr {[llength [lsearch -all -not -exact $row D]] > 0}]
+    }
+
+    # gaps: a gap holding two wires is widened by one wire and its spacing
+    set wires {}
+    set gaps {}
+    for {set k 1} {$k < $rows} {incr k} {
+        set upper [expr {$second && [lindex $busy [expr {$k - 1}]]}]
+        set lower [lindex $busy $k]
+        lappend gaps [expr {$mim_row_gap + ($upper && $lower ? $mim_wire + $mim_wire_space : 0)}]
+        lappend wires [list $upper $lower]
+    }
 
     # grid, centred on the origin, row 0 at the top
     set px [expr {$w + $mim_column_gap}]
-    set py [expr {$l + $mim_row_gap}]
     set xl [expr {-($columns * $w + ($columns - 1) * $mim_column_gap) / 2.0}]
     set xr [expr {-$xl}]
-    set yt [expr {($rows * $l + ($rows - 1) * $mim_row_gap) / 2.0}]
+    set height [expr {$rows * $l}]
+    foreach gap $gaps {
+        set height [expr {$height + $gap}]
+    }
+    set yt [expr {$height / 2.0}]
     set yb [expr {-$yt}]
+    set tops [list $yt]
+    foreach gap $gaps {
+        lappend tops [expr {[lindex $tops end] - $l - $gap}]
+    }
     set half [expr {$mim_wire / 2.0}]
 
     pw::newcell $cell
 
     # ground plane, sheet and ring outlines
-    set ring_in [expr {$mim_ring_inner}]
+    set ring_in $mim_ring_inner
     set ring_out [expr {$mim_ring_inner + $mim_ring_width}]
     set ring_mid [expr {$mim_ring_inner + $mim_ring_width / 2.0}]
-    pw::rect m2 [expr {$xl - $ring_out}] [expr {$yb - $ring_out}] [expr {$xr + $ring_out}] [expr {$yt + $ring_out}]
-    set tab [expr {$mim_wire + 2 * 0.6}]
+    set xpin [expr {$ring_out + $mim_wire}]
+    pw::rect m2 [expr {$xl - $xpin}] [expr {$yb - $ring_out}] [expr {$xr + $xpin}] [expr {$yt + $ring_out}]
+    set tab [expr {$mim_wire + 2 * $mim_wire_space}]
     if {$joined} {
         pw::rect m3 [expr {$xl - $ring_out}] [expr {$yb - $ring_out}] [expr {$xr + $ring_out}] [expr {$yt + $ring_out}]
     } else {
@@ -174,7 +203,9 @@ proc pw::mim_array {params} {
     }
     pw::ring m4 [expr {$xl - $ring_in}] [expr {$yb - $ring_in}] [expr {$xr + $ring_in}] [expr {$yt + $ring_in}] $mim_ring_width
 
-    # ring vias: via2 to the plane on every side, via3 on the upper and lower sides only
+    # Ring vias: via2 to the plane on every side, via3 on the upper and lower sides,
+    # clear of the openings. They sit side by side because Magic cannot hold two
+    # contact types at one place on the met3 plane.
     set v2 [expr {$ring_mid + 0.3}]
     set v3 [expr {$ring_mid - 0.3}]
     set stop [expr {$ring_in + 0.5}]
@@ -199,36 +230,26 @@ proc pw::mim_array {params} {
         pw::rect via2 [expr {$x - 0.14}] [expr {$yb - $stop}] [expr {$x + 0.14}] [expr {$yt + $stop}]
     }
 
-    # units: cap, contact and met4 plate
+    # units: cap, a contact strip down the middle and its met4
     set centres {}
+    set plate [expr {$mim_contact_width / 2.0 + 0.005}]
     for {set r 0} {$r < $rows} {incr r} {
-        set y2 [expr {$yt - $r * $py}]
+        set y2 [lindex $tops $r]
         set y1 [expr {$y2 - $l}]
         for {set c 0} {$c < $columns} {incr c} {
             set x1 [expr {$xl + $c * $px}]
             set x2 [expr {$x1 + $w}]
+            set xc [expr {($x1 + $x2) / 2.0}]
             pw::rect mimcap $x1 $y1 $x2 $y2
-            pw::rect mimcc [expr {$x1 + $mim_contact_inset}] [expr {$y1 + $mim_contact_inset}] \
-                [expr {$x2 - $mim_contact_inset}] [expr {$y2 - $mim_contact_inset}]
-            pw::rect m4 [expr {$x1 + $mim_plate_inset}] [expr {$y1 + $mim_plate_inset}] \
-                [expr {$x2 - $mim_plate_inset}] [expr {$y2 - $mim_plate_inset}]
-            dict set centres $r $c [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+            pw::rect mimcc [expr {$xc - $mim_contact_width / 2.0}] [expr {$y1 + $mim_contact_inset}] \
+                [expr {$xc + $mim_contact_width / 2.0}] [expr {$y2 - $mim_contact_inset}]
+            pw::rect m4 [expr {$xc - $plate}] [expr {$y1 + $mim_plate_inset}] \
+                [expr {$xc + $plate}] [expr {$y2 - $mim_plate_inset}]
+            dict set centres $r $c [list $xc [expr {($y1 + $y2) / 2.0}]]
         }
     }
 
-    # Every column gap of an inner row holds a met4 strip on the bottom net, so each
-    # unit sees the same neighbour at both sides, never the other capacitor.
-    for {set r 1} {$r < $rows - 1} {incr r} {
-        set y2 [expr {$yt - $r * $py}]
-        set y1 [expr {$y2 - $l}]
-        for {set c 0} {$c < $columns - 1} {incr c} {
-            set xg [expr {$xl + $c * $px + $w + $mim_column_gap / 2.0}]
-            pw::rect m4 [expr {$xg - 0.165}] $y1 [expr {$xg + 0.165}] $y2
-            pw::rect via3 [expr {$xg - 0.16}] [expr {$y1 + 0.3}] [expr {$xg + 0.16}] [expr {$y2 - 0.3}]
-        }
-    }
-
-    # dummy top plates tied to the bottom net: outer rows by a via beyond the cap, inner rows to a strip
+    # dummy top plates tied to the bottom net by a via3 just beyond the cap
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             if {[lindex $pattern $r $c] ne "D"} continue
@@ -236,65 +257,76 @@ proc pw::mim_array {params} {
             if {$r == 0 || $r == $rows - 1} {
                 set sign [expr {$r == 0 ? 1 : -1}]
                 set edge [expr {$yc + $sign * $l / 2.0}]
-                pw::rect m4 [expr {$xc - $half}] [expr {$edge - $sign * $mim_plate_inset}] \
-                    [expr {$xc + $half}] [expr {$edge + $sign * 0.605}]
-                pw::rect via3 [expr {$xc - 0.45}] [expr {$edge + $sign * 0.28}] \
-                    [expr {$xc + 0.45}] [expr {$edge + $sign * 0.6}]
-            } else {
-                set sign [expr {$c < $columns - 1 ? 1 : -1}]
-                set edge [expr {$xc + $sign * $w / 2.0}]
-                pw::rect m4 [expr {$edge - $sign * $mim_plate_inset}] [expr {$yc - $half}] \
-                    [expr {$edge + $sign * $mim_column_gap / 2.0}] [expr {$yc + $half}]
+                pw::rect m4 [expr {$xc - $plate}] $yc [expr {$xc + $plate}] [expr {$edge + $sign * 0.605}]
+                pw::rect via3 [expr {$xc - $plate + 0.005}] [expr {$edge + $sign * 0.28}] \
+                    [expr {$xc + $plate - 0.005}] [expr {$edge + $sign * 0.6}]
+                continue
             }
+            if {$c == 0 || $c == $columns - 1} {
+                set sign [expr {$c == 0 ? -1 : 1}]
+                set edge [expr {$xc + $sign * $w / 2.0}]
+                set near 0.28
+                set far 0.6
+            } else {
+                set sign 1
+                set edge [expr {$xc + $w / 2.0}]
+                set near [expr {$mim_column_gap / 2.0 - 0.16}]
+                set far [expr {$mim_column_gap / 2.0 + 0.16}]
+            }
+            pw::rect m4 $xc [expr {$yc - $half}] [expr {$edge + $sign * ($far + 0.005)}] [expr {$yc + $half}]
+            pw::rect via3 [expr {$edge + $sign * $near}] [expr {$yc - $half + 0.005}] \
+                [expr {$edge + $sign * $far}] [expr {$yc + $half - 0.005}]
         }
     }
 
-    # channels between rows: channel k lies above row k and carries net (k odd ? first : second)
-    set channels {}
+    # wires in the gaps, full width, with stubs from the plates of their own row
+    set tracks {}
     for {set k 1} {$k < $rows} {incr k} {
-        set letter [lindex $order [expr {($k + 1) % 2}]]
-        if {$letter eq ""} continue
-        set above [lindex $pattern [expr {$k - 1}]]
-        set below [lindex $pattern $k]
-        if {$letter ni $above && $letter ni $below} continue
-        set yk [expr {$yt - $k * $py + $mim_row_gap / 2.0}]
-        dict lappend channels $letter $yk
-
-        # full width, so both nets have wires of one length and one surrounding
-        if {$letter eq [lindex $order 0]} {
-            pw::hwire m4 $yk [expr {$xl - $mim_trunk_inner - $mim_wire + $half}] [expr {$xr + $mim_stub_end - $half}] $mim_wire
-        } else {
-            pw::hwire m4 $yk [expr {$xl - $mim_stub_end + $half}] [expr {$xr + $mim_trunk_inner + $mim_wire - $half}] $mim_wire
+        lassign [lindex $wires [expr {$k - 1}]] upper lower
+        set top [expr {[lindex $tops [expr {$k - 1}]] - $l}]
+        set bottom_edge [lindex $tops $k]
+        set slots {}
+        if {$upper} {
+            set y [expr {$upper && $lower ? $top - $mim_row_gap / 2.0 : ($top + $bottom_edge) / 2.0}]
+            lappend slots [list [lindex $order 1] $y [expr {$k - 1}] 1]
         }
-
-        # stubs from the plates of this net to the channel
-        foreach r [list [expr {$k - 1}] $k] sign {1 -1} {
+        if {$lower} {
+            set y [expr {$upper && $lower ? $bottom_edge + $mim_row_gap / 2.0 : ($top + $bottom_edge) / 2.0}]
+            lappend slots [list [lindex $order 0] $y $k -1]
+        }
+        foreach slot $slots {
+            lassign $slot letter yk r sign
+            dict lappend tracks $letter $yk
+            if {$letter eq [lindex $order 0]} {
+                pw::hwire m4 $yk [expr {$xl - $mim_trunk_inner - $mim_wire + $half}] [expr {$xr + $mim_wire_end - $half}] $mim_wire
+            } else {
+                pw::hwire m4 $yk [expr {$xl - $mim_wire_end + $half}] [expr {$xr + $mim_trunk_inner + $mim_wire - $half}] $mim_wire
+            }
             for {set c 0} {$c < $columns} {incr c} {
                 if {[lindex $pattern $r $c] ne $letter} continue
                 lassign [dict get $centres $r $c] xc yc
                 set edge [expr {$yc - $sign * ($l / 2.0 - $mim_plate_inset)}]
-                pw::rect m4 [expr {$xc - $half}] $edge [expr {$xc + $half}] [expr {$yk + $sign * $half}]
+                pw::rect m4 [expr {$xc - $plate}] $edge [expr {$xc + $plate}] [expr {$yk + $sign * $half}]
             }
         }
     }
 
-    # trunks join each net's channels, and one exit per net crosses the ring to its pin
-    set xpin [expr {$ring_out + $mim_wire}]
+    # a trunk joins the wires of each net, and one exit crosses the ring to its pin
     foreach letter $order side {-1 1} {
         if {$letter eq ""} continue
-        set ys [lsort -real [dict get $channels $letter]]
+        set ys [lsort -real [dict get $tracks $letter]]
         set edge [expr {$side < 0 ? $xl : $xr}]
         set xt [expr {$edge + $side * ($mim_trunk_inner + $half)}]
         pw::vwire m4 $xt [lindex $ys 0] [lindex $ys end] $mim_wire
 
-        # exit at the channel nearest the middle, the upper one on a tie
+        # exit at the wire nearest the middle, the upper one on a tie
         set exit [lindex $ys end]
         foreach y $ys {
             if {abs($y) < abs($exit) - 1e-6 || (abs(abs($y) - abs($exit)) < 1e-6 && $y > $exit)} {
                 set exit $y
             }
         }
-        set gap [expr {$half + 0.6}]
+        set gap [expr {$half + $mim_wire_space}]
         pw::erase m4 [expr {$edge + $side * $ring_in}] [expr {$exit - $gap}] [expr {$edge + $side * $ring_out}] [expr {$exit + $gap}]
         pw::hwire m4 $exit $xt [expr {$edge + $side * ($xpin - $half)}] $mim_wire
         set net [dict get $nets $letter]
@@ -321,5 +353,14 @@ proc pw::test_pw_mim_array {} {
         cell pw_mim_array unit 15.65
         pattern {{D D D D D D} {D A B B A D} {D D D D D D}}
         nets {A CA B CB} bottom VSS shield VSS
+    }
+}
+
+# test cell: the same pair with its bottom plates floating on VBOT, as Cc needs
+proc pw::test_pw_mim_floating {} {
+    pw::mim_array {
+        cell pw_mim_floating unit 15.65
+        pattern {{D D D D D D} {D A B B A D} {D D D D D D}}
+        nets {A CA B CB} bottom VBOT shield VSS
     }
 }

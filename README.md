@@ -9,7 +9,7 @@ Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter di
 | guard ring | `prim/guard_ring.tcl` | `pw_guard_ring` | drawn, signed off |
 | common-centroid inverter pair | `prim/inverter_pair.tcl` | `pw_inverter_pair` | drawn, signed off |
 | poly-resistor strip array | `prim/resistor_array.tcl` | `pw_resistor_array` | drawn, signed off |
-| shielded MiM array | `prim/mim_array.tcl` | `pw_mim_array` | not drawn yet |
+| shielded MiM array | `prim/mim_array.tcl` | `pw_mim_array` | drawn, signed off |
 | current mirror | `prim/current_mirror.tcl` | `pw_current_mirror` | not drawn yet |
 
 ## The inverter pair
@@ -49,6 +49,21 @@ The array holds one or two res_high_po_0p35 resistors, each of `strips` strips i
 | `ring` | guard-ring width (um), at least 0.23 |
 
 Because the second resistor mirrors the first, its `end2` is the twin of the first one's `end1`. The test cell `pw_resistor_array` holds the R1 pair, two resistors of four 8.32 um strips each (ports A1 A2 B1 B2 VSS). Its resistance at tt, 27 C is 36.965 kohm in the resistors bench of `signoff run signoff/primitives.toml`, equal to the model's hand value (`tests/resistor_array.test`).
+
+## The MiM array
+
+The MiM array holds one or two cap_mim_m3_1 capacitors in a grid drawn from a pattern of letters, with D for a dummy unit and a ring of dummies around the array. The bottom plates sit on one met3 sheet on the `bottom` net, and a met2 ground plane and a met3 and met4 shield ring on the `shield` net surround it. Each row of units gets a met4 wire of the first net above it and one of the second net below it. The first net leaves through an opening at the left of the ring and the second at the right, so both nets have the same wiring and never cross. The dummies' top plates are tied to the bottom net. When `bottom` differs from `shield`, the sheet is drawn clear of the ring and leaves through an opening in its lower side, which gives the floating capacitor that the HCI sensor needs for Cc.
+
+| parameter | meaning |
+|---|---|
+| `cell` | name of the new cell |
+| `unit` | unit side (um), or {w l} |
+| `pattern` | rows of letters, D for a dummy; the outer ring must be all D |
+| `nets` | letter and top-plate net of each capacitor, the first leaving left and the second right |
+| `bottom` | bottom-plate net |
+| `shield` | ground plane and shield ring net |
+
+The test cell `pw_mim_array` has CA and CB of two 15.65 um units each in one ABBA row (ports CA CB VSS). At tt, 27 C, CA is 1.035 pF in the mim bench of `signoff run signoff/primitives.toml`. The model's hand value is 0.999 pF (`tests/mim_array.test`), and the difference is the extracted wiring.
 
 ## Tools
 
