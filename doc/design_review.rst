@@ -195,7 +195,10 @@ until the part exists.
    * - The MiM primitive ties every bottom plate to VSS, so it cannot make
        the coupling capacitor Cc.
      - Cc in the HCI sensor, and ``prim/mim_array.tcl``.
-     - Give the generator a bottom-plate net per capacitor with isolated
-       plates, add a floating-capacitor test cell, and count the
-       plate-to-ground capacitance in the schematic study.
-     - open, not built yet
+     - The generator takes a bottom-plate net apart from the shield net and
+       then draws the bottom sheet clear of the shield. The test cell
+       pw_mim_floating (bottom plates on VBOT) passes DRC and LVS in
+       ``signoff run signoff/primitives.toml``. Its extraction, run once
+       outside CI, puts about 0.49 pF from the bottom sheet to the ground
+       plane, which the schematic study must count on n1 or Mp2's gate.
+     - fixed in the primitive; the schematic study is not built yet
