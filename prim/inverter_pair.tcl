@@ -248,30 +248,22 @@ proc pw::inverter_pair {params} {
         set yc [expr {[dict get $cross $key] * $track}]
         set xl [dict get $left $key]
         set xrgt [dict get $right $key]
+        # A's top piece leaves left and its bottom piece right, B's the other way
         if {$slot eq "A"} {
-            # top piece on the left, bottom piece on the right
-            pw::hwire m2 $y $xc $xl 0.32
-            pw::via1 $xl $y
-            pw::vwire m1 $xl $y $yc 0.32
-            pw::via1 $xl $yc
-            pw::hwire m2 $yc $xl $xrgt 0.2
-            pw::via1 $xrgt $yc
-            pw::vwire m1 $xrgt $yc [expr {-$y}] 0.32
-            pw::via1 $xrgt [expr {-$y}]
-            pw::hwire m2 [expr {-$y}] $xb $xrgt 0.32
-            set pinx $xl
+            lassign [list $xl $xrgt] near far
         } else {
-            pw::hwire m2 $y $xc $xrgt 0.32
-            pw::via1 $xrgt $y
-            pw::vwire m1 $xrgt $y $yc 0.32
-            pw::via1 $xrgt $yc
-            pw::hwire m2 $yc $xrgt $xl 0.2
-            pw::via1 $xl $yc
-            pw::vwire m1 $xl $yc [expr {-$y}] 0.32
-            pw::via1 $xl [expr {-$y}]
-            pw::hwire m2 [expr {-$y}] $xb $xl 0.32
-            set pinx $xrgt
+            lassign [list $xrgt $xl] near far
         }
+        pw::hwire m2 $y $xc $near 0.32
+        pw::via1 $near $y
+        pw::vwire m1 $near $y $yc 0.32
+        pw::via1 $near $yc
+        pw::hwire m2 $yc $near $far 0.2
+        pw::via1 $far $yc
+        pw::vwire m1 $far $yc [expr {-$y}] 0.32
+        pw::via1 $far [expr {-$y}]
+        pw::hwire m2 [expr {-$y}] $xb $far 0.32
+        set pinx $near
         set net [dict get $nets $key]
         set ym [expr {($y + $yc) / 2.0}]
         pw::pin $net m1 [expr {$pinx - 0.16}] [expr {$ym - 0.1}] [expr {$pinx + 0.16}] [expr {$ym + 0.1}]
