@@ -30,7 +30,8 @@ build/gds/%.gds: $(PRIM)
 MATCH_pw_inverter_pair := OUTA OUTB
 MATCH_pw_resistor_array := A1 B2 A2 B1
 MATCH_pw_mim_array := CA CB
-MATCHED := $(filter $(CELLS),pw_inverter_pair pw_resistor_array pw_mim_array)
+MATCH_pw_current_mirror := PA PB
+MATCHED := $(filter $(CELLS),pw_inverter_pair pw_resistor_array pw_mim_array pw_current_mirror)
 
 # The whole primitives sign-off, the capacitance match of the matched nets,
 # the open items, and last the tests, some of which read the sign-off's

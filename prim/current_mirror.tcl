@@ -1,11 +1,4 @@
-# Matched transistor row: current mirrors, matched pairs and switch rows
-
-# One row of nfet_01v8 or pfet_01v8 fingers in a guard ring. Every device owns
-# one or more slots of an even number of fingers, and the slots of devices
-# that share a source net are interdigitated in a centroid-symmetric order
-# (B B B B A B B B B for A:1 B:8). Devices on different source nets sit in
-# separate diffusions. Each drain and gate net gets a horizontal track that
-# spans the whole row and leaves the ring on met2 to a met1 column outside.
+# Matched transistor row in a guard ring: current mirrors, matched pairs and switch rows
 
 source [file join [file dirname [info script]] guard_ring.tcl]
 
@@ -54,6 +47,21 @@ proc pw::mirror_order {counts} {
     return [concat $sequence $middle [lreverse $sequence]]
 }
 
+# A palindrome puts one device at both row ends, where the dummies add about
+# 0.1 fF to its drain. For two devices of 4, 8, 12 ... slots each we take a
+# palindrome for the left half and its A/B swap for the right half instead
+# (A B B A B A A B), which keeps both centroids in the middle.
+proc pw::mirror_pattern {counts} {
+    lassign $counts first count_a second count_b
+    if {[llength $counts] != 4 || $count_a != $count_b || $count_a % 4} {
+        return [pw::mirror_order $counts]
+    }
+    set half [pw::mirror_order [list $first [expr {$count_a / 2}] $second [expr {$count_b / 2}]]]
+    return [concat $half [lmap name $half {expr {$name eq $first ? $second : $first}}]]
+}
+
+# pw::newcell erases paint only, and a rebuild in the same folder would keep
+# the instances of the earlier build, so they are deleted here as well.
 proc pw::mirror_devices {devices} {
     if {[catch {llength $devices} count] || $count == 0} {
         error "parameter 'devices' must be a list of {name gate drain source slots}: '$devices'"
@@ -117,7 +125,6 @@ proc pw::current_mirror {params} {
     set strip $mirror_strip
     set pitch [expr {$strip + $l}]
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
 
     # segments: devices grouped by source net, each in its own diffusion
     set sources {}
@@ -126,7 +133,7 @@ proc pw::current_mirror {params} {
     }
     set segments {}
     dict for {source counts} $sources {
-        lappend segments [dict create source $source order [pw::mirror_order $counts]]
+        lappend segments [dict create source $source order [pw::mirror_pattern $counts]]
     }
     set last [expr {[llength $segments] - 1}]
 
@@ -156,12 +163,14 @@ proc pw::current_mirror {params} {
         foreach name [dict get $segment order] {
             set xa [expr {$start + $strip + $gate * $pitch}]
             set xb [expr {$xa + ($fingers - 1) * $pitch + $l}]
+            set strips {}
             set drains {}
             for {set k 1} {$k < $fingers} {incr k 2} {
+                lappend strips [expr {$gate + $k}]
                 lappend drains [expr {$start + ($gate + $k) * $pitch}]
             }
             lappend slots [dict create name $name segment $index xa $xa xb $xb \
-                xc [expr {($xa + $xb) / 2.0}] drains $drains]
+                xc [expr {($xa + $xb) / 2.0}] strips $strips drains $drains]
             incr gate $fingers
         }
         lset segments $index [dict merge $segment [dict create x0 $start x1 [expr {$start + [dict get $segment length]}]]]
@@ -200,7 +209,7 @@ proc pw::current_mirror {params} {
         if {[lindex $stub 0] ni $lower} { lappend lower [lindex $stub 0] }
     }
     set upper_y {}
-    set level 0
+    set level 1
     foreach net $upper {
         dict set upper_y $net [expr {$w + $mirror_upper + $level * $mirror_track}]
         incr level
@@ -211,7 +220,9 @@ proc pw::current_mirror {params} {
         dict set lower_y $net [expr {$mirror_lower - $level * $mirror_track}]
         incr level
     }
-    set top [expr {$w + $mirror_upper + ([llength $upper] - 1) * $mirror_track}]
+    set shields [list [expr {$w + $mirror_upper}] \
+        [expr {$w + $mirror_upper + ([llength $upper] + 1) * $mirror_track}]]
+    set top [expr {$w + $mirror_upper + [llength $upper] * $mirror_track}]
     set bottom [expr {$mirror_lower - ([llength $lower] - 1) * $mirror_track}]
 
     # ring box and exit points of the lower tracks
@@ -219,7 +230,7 @@ proc pw::current_mirror {params} {
     set exit_left [expr {$x0 - ($left_stub ? 0.9 : 0.4)}]
     set exit_right [expr {$x1 + 0.4}]
     set inner [list [expr {$exit_left - 0.41}] [expr {$bottom - 0.46}] \
-                    [expr {$exit_right + 0.41}] [expr {$top + 0.46}]]
+                    [expr {$exit_right + 0.41}] [expr {[lindex $shields 1] + 0.46}]]
     lassign $inner rx1 ry1 rx2 ry2
     set ring_type [expr {$type eq "n" ? "ptap" : "ntap"}]
     set ring_info [pw::guard_ring [dict create cell ${cell}_ring box $inner \
@@ -244,28 +255,17 @@ proc pw::current_mirror {params} {
         set drain_strips {}
         foreach slot $slots {
             if {[dict get $slot segment] == $index} {
-                lappend drain_strips {*}[dict get $slot drains]
+                lappend drain_strips {*}[dict get $slot strips]
             }
         }
         for {set j 0} {$j <= $gates} {incr j} {
-            set xs [expr {$sx + $j * $pitch}]
-            pw::rect $cont [expr {$xs + 0.06}] 0.06 [expr {$xs + 0.23}] [expr {$w - 0.06}]
-            if {[lsearch -real $drain_strips $xs] >= 0} {
-                pw::rect li [expr {$xs + 0.06}] -0.02 [expr {$xs + 0.23}] [expr {$w + 0.35}]
-                pw::mcon [expr {$xs + 0.145}] [expr {$w + 0.185}]
-            } else {
-                pw::rect li [expr {$xs + 0.06}] -0.67 [expr {$xs + 0.23}] [expr {$w + 0.02}]
-            }
+            set role [expr {$j in $drain_strips ? "drain" : "source"}]
+            pw::row_strip $type [expr {$sx + $j * $pitch}] $w $role
         }
-        for {set i 0} {$i < $gates} {incr i} {
-            set xg [expr {$sx + $strip + $i * $pitch}]
-            pw::rect poly $xg -0.47 [expr {$xg + $l}] [expr {$w + 0.13}]
-        }
+        pw::row_gates $sx $gates $pitch $l $w
 
         # source rail
-        pw::rect li $sx -0.94 $ex -0.67
-        pw::rect mcon [expr {$sx + 0.06}] -0.88 [expr {$ex - 0.06}] -0.71
-        pw::rect m1 $sx -0.955 $ex -0.635
+        pw::row_rail $sx $ex
 
         # dummies, gates tied to the source strips beside them
         set ends {}
@@ -273,14 +273,7 @@ proc pw::current_mirror {params} {
         if {$index == $last} { lappend ends [expr {$gates - $dummies}] }
         foreach first $ends {
             if {$dummies == 0} break
-            set xa [expr {$sx + $strip + $first * $pitch}]
-            set xb [expr {$xa + ($dummies - 1) * $pitch + $l}]
-            pw::rect poly [expr {$xa - 0.06}] -0.50 [expr {$xb + 0.06}] -0.17
-            for {set i 0} {$i < $dummies} {incr i} {
-                set xd [expr {$xa + $i * $pitch + $l / 2.0}]
-                pw::rect pc [expr {$xd - 0.085}] -0.42 [expr {$xd + 0.085}] -0.25
-            }
-            pw::rect li [expr {$xa - $strip + 0.06}] -0.50 [expr {$xb + 0.23}] -0.17
+            pw::row_dummies [expr {$sx + $strip + $first * $pitch}] $dummies $pitch $l
         }
         incr index
     }
@@ -291,16 +284,7 @@ proc pw::current_mirror {params} {
         set xb [dict get $slot xb]
         set xc [dict get $slot xc]
         set mine [dict get $slot drains]
-        pw::rect poly $xa -0.47 $xb -0.20
-        foreach xs $mine {
-            pw::rect pc [expr {$xs + 0.06}] -0.42 [expr {$xs + 0.23}] -0.25
-            pw::rect li [expr {$xs - 0.02}] -0.45 [expr {$xs + 0.31}] -0.22
-            pw::rect mcon [expr {$xs + 0.06}] -0.42 [expr {$xs + 0.23}] -0.25
-        }
-        set sa [expr {[lindex $mine 0] - 0.03}]
-        set sb [expr {[lindex $mine end] + $strip + 0.03}]
-        pw::rect m1 $sa -0.48 $sb -0.19
-        pw::rect m1 $sa [expr {$w + 0.04}] $sb [expr {$w + 0.33}]
+        pw::row_slot $xa $xb $mine $w
         pw::via1 $xc -0.335
     }
 
@@ -353,6 +337,14 @@ proc pw::current_mirror {params} {
         set side [expr {$side eq "left" ? "right" : "left"}]
     }
     set reach {}
+
+    # The drain tracks run between two met2 shields on the bulk net, so the
+    # innermost and outermost tracks of a pair see the same neighbours.
+    foreach y $shields {
+        pw::hwire m2 $y [expr {$rx1 - $ring / 2.0}] [expr {$rx2 + $ring / 2.0}] 0.32
+        pw::via1 [expr {$rx1 - $ring / 2.0}] $y
+        pw::via1 [expr {$rx2 + $ring / 2.0}] $y
+    }
 
     # drain tracks on met2, out through the ring
     foreach net $upper {
@@ -409,7 +401,7 @@ proc pw::test_pw_current_mirror {} {
     }]
     set pair [pw::current_mirror {
         cell pw_current_mirror_p type p w 1.0 l 0.5 fingers 2 dummies 1 bulk VDD ring 0.29
-        devices {{MPA PG PA VDD 2} {MPB PG PB VDD 2}}
+        devices {{MPA PG PA VDD 4} {MPB PG PB VDD 4}}
     }]
     set shift [expr {[lindex [dict get $mirror bbox] 2] - [lindex [dict get $pair bbox] 0] + 1.5}]
 

@@ -162,8 +162,12 @@ proc pw::newcell {name} {
     variable pins
     set pins {}
     magic::load $name -silent
+
+    # A rebuild loads the earlier .mag, so its subcell instances go as well as its paint
     magic::select top cell
     magic::erase *
+    magic::select area
+    magic::delete
     magic::drc off
 }
 
@@ -180,4 +184,59 @@ proc pw::cellbox {} {
         lappend result [format %.3f [expr {$v * 0.005}]]
     }
     return $result
+}
+
+# Finger rows share one frame: diffusion from y = 0 to w, gate contacts and
+# sources towards -y, drains towards +y, strips 0.29 um wide.
+
+# contact strip at xs, as a drain (li up to a met1 contact) or a source (li down to the rail)
+proc pw::row_strip {kind xs w role} {
+    set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    pw::rect $cont [expr {$xs + 0.06}] 0.06 [expr {$xs + 0.23}] [expr {$w - 0.06}]
+    if {$role eq "drain"} {
+        pw::rect li [expr {$xs + 0.06}] -0.02 [expr {$xs + 0.23}] [expr {$w + 0.35}]
+        pw::mcon [expr {$xs + 0.145}] [expr {$w + 0.185}]
+    } else {
+        pw::rect li [expr {$xs + 0.06}] -0.67 [expr {$xs + 0.23}] [expr {$w + 0.02}]
+    }
+}
+
+# gate fingers from x0 + 0.29, count of them at pitch
+proc pw::row_gates {x0 count pitch l w} {
+    for {set i 0} {$i < $count} {incr i} {
+        set xg [expr {$x0 + 0.29 + $i * $pitch}]
+        pw::rect poly $xg -0.47 [expr {$xg + $l}] [expr {$w + 0.13}]
+    }
+}
+
+# dummy gates from xa: one poly bar, contacted and bridged to the sources beside them
+proc pw::row_dummies {xa dummies pitch l} {
+    set xb [expr {$xa + ($dummies - 1) * $pitch + $l}]
+    pw::rect poly [expr {$xa - 0.06}] -0.50 [expr {$xb + 0.06}] -0.17
+    for {set i 0} {$i < $dummies} {incr i} {
+        set xc [expr {$xa + $i * $pitch + $l / 2.0}]
+        pw::rect pc [expr {$xc - 0.085}] -0.42 [expr {$xc + 0.085}] -0.25
+    }
+    pw::rect li [expr {$xa - 0.29 + 0.06}] -0.50 [expr {$xb + 0.23}] -0.17
+}
+
+# slot from xa to xb: gate bar, a gate contact over each drain strip, gate and drain straps
+proc pw::row_slot {xa xb drains w} {
+    pw::rect poly $xa -0.47 $xb -0.20
+    foreach xs $drains {
+        pw::rect pc [expr {$xs + 0.06}] -0.42 [expr {$xs + 0.23}] -0.25
+        pw::rect li [expr {$xs - 0.02}] -0.45 [expr {$xs + 0.31}] -0.22
+        pw::rect mcon [expr {$xs + 0.06}] -0.42 [expr {$xs + 0.23}] -0.25
+    }
+    set sa [expr {[lindex $drains 0] - 0.03}]
+    set sb [expr {[lindex $drains end] + 0.29 + 0.03}]
+    pw::rect m1 $sa -0.48 $sb -0.19
+    pw::rect m1 $sa [expr {$w + 0.04}] $sb [expr {$w + 0.33}]
+}
+
+# source rail below the gate contacts, from x1 to x2
+proc pw::row_rail {x1 x2} {
+    pw::rect li $x1 -0.94 $x2 -0.67
+    pw::rect mcon [expr {$x1 + 0.06}] -0.88 [expr {$x2 - 0.06}] -0.71
+    pw::rect m1 $x1 -0.955 $x2 -0.635
 }

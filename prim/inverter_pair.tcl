@@ -15,7 +15,6 @@ proc pw::finger_row {kind w l fingers dummies slots rail} {
     variable strip
     set pitch [expr {$strip + $l}]
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
 
     # gate order
     set gates {}
@@ -28,12 +27,7 @@ proc pw::finger_row {kind w l fingers dummies slots rail} {
     set length [expr {$count * $pitch + $strip}]
     set x0 [expr {-$length / 2.0}]
 
-    # diffusion and contacts on every strip
     pw::rect $diff $x0 0 [expr {$x0 + $length}] $w
-    for {set j 0} {$j <= $count} {incr j} {
-        set xs [expr {$x0 + $j * $pitch}]
-        pw::rect $cont [expr {$xs + 0.06}] 0.06 [expr {$xs + 0.23}] [expr {$w - 0.06}]
-    }
 
     # strip roles: odd strips inside a slot are drains
     set drains {}
@@ -49,30 +43,18 @@ proc pw::finger_row {kind w l fingers dummies slots rail} {
         set xs [expr {$x0 + $j * $pitch}]
         if {[dict exists $drains $j]} {
             dict lappend slotdrains [dict get $drains $j] $xs
-            pw::rect li [expr {$xs + 0.06}] -0.02 [expr {$xs + 0.23}] [expr {$w + 0.35}]
-            pw::mcon [expr {$xs + 0.145}] [expr {$w + 0.185}]
+            pw::row_strip $kind $xs $w drain
         } else {
-            pw::rect li [expr {$xs + 0.06}] -0.67 [expr {$xs + 0.23}] [expr {$w + 0.02}]
+            pw::row_strip $kind $xs $w source
         }
     }
+    pw::row_gates $x0 $count $pitch $l $w
 
-    # gates
-    for {set i 0} {$i < $count} {incr i} {
-        set xg [expr {$x0 + $strip + $i * $pitch}]
-        pw::rect poly $xg -0.47 [expr {$xg + $l}] [expr {$w + 0.13}]
-    }
-
-    # dummy ends: one poly bar each, contacted and bridged to the sources
-    foreach first [list 0 [expr {$count - $dummies}]] {
-        if {$dummies == 0} break
-        set xa [expr {$x0 + $strip + $first * $pitch}]
-        set xb [expr {$xa + ($dummies - 1) * $pitch + $l}]
-        pw::rect poly [expr {$xa - 0.06}] -0.50 [expr {$xb + 0.06}] -0.17
-        for {set i 0} {$i < $dummies} {incr i} {
-            set xc [expr {$xa + $i * $pitch + $l / 2.0}]
-            pw::rect pc [expr {$xc - 0.085}] -0.42 [expr {$xc + 0.085}] -0.25
+    # dummy ends
+    if {$dummies > 0} {
+        foreach first [list 0 [expr {$count - $dummies}]] {
+            pw::row_dummies [expr {$x0 + $strip + $first * $pitch}] $dummies $pitch $l
         }
-        pw::rect li [expr {$xa - $strip + 0.06}] -0.50 [expr {$xb + 0.23}] -0.17
     }
 
     # slot bars, gate contacts, straps and vias
@@ -82,17 +64,7 @@ proc pw::finger_row {kind w l fingers dummies slots rail} {
         set xa [expr {$x0 + $strip + $index * $pitch}]
         set xb [expr {$xa + ($fingers - 1) * $pitch + $l}]
         set xc [expr {($xa + $xb) / 2.0}]
-        pw::rect poly $xa -0.47 $xb -0.20
-        set mine [dict get $slotdrains $slot]
-        foreach xs $mine {
-            pw::rect pc [expr {$xs + 0.06}] -0.42 [expr {$xs + 0.23}] -0.25
-            pw::rect li [expr {$xs - 0.02}] -0.45 [expr {$xs + 0.31}] -0.22
-            pw::rect mcon [expr {$xs + 0.06}] -0.42 [expr {$xs + 0.23}] -0.25
-        }
-        set sa [expr {[lindex $mine 0] - 0.03}]
-        set sb [expr {[lindex $mine end] + $strip + 0.03}]
-        pw::rect m1 $sa -0.48 $sb -0.19
-        pw::rect m1 $sa [expr {$w + 0.04}] $sb [expr {$w + 0.33}]
+        pw::row_slot $xa $xb [dict get $slotdrains $slot] $w
         pw::via1 $xc -0.335
         pw::via1 $xc [expr {$w + 0.185}]
         dict lappend result slots [list $slot $xc]
@@ -101,9 +73,7 @@ proc pw::finger_row {kind w l fingers dummies slots rail} {
 
     # separate source rail with its contacts
     if {$rail eq "separate"} {
-        pw::rect li $x0 -0.94 [expr {$x0 + $length}] -0.67
-        pw::rect mcon [expr {$x0 + 0.06}] -0.88 [expr {$x0 + $length - 0.06}] -0.71
-        pw::rect m1 $x0 -0.955 [expr {$x0 + $length}] -0.635
+        pw::row_rail $x0 [expr {$x0 + $length}]
     }
     return $result
 }

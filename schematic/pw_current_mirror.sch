@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {pw_current_mirror: NMOS 1:8 mirror (MREF diode-connected, MOUT in 8 slots)
-and PMOS matched pair (MPA, MPB in 2 slots each), L = 0.5 um, 1 um fingers
+and PMOS matched pair (MPA, MPB in 4 slots each), L = 0.5 um, 1 um fingers
 W is the total width over all nf fingers (kit symbol nfet_01v8.sym / pfet_01v8.sym)} 80 -620 0 0 0.3 0.3 {}
 N 220 -180 220 -220 {lab=IREF}
 C {devices/lab_pin.sym} 220 -220 3 0 {name=l_MREF_d sig_type=std_logic lab=IREF}
@@ -62,8 +62,8 @@ N 220 -400 260 -400 {lab=VDD}
 C {devices/lab_pin.sym} 260 -400 2 0 {name=l_MPA_b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPA
 L=0.5
-W=4
-nf=4
+W=8
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,8 +84,8 @@ N 520 -400 560 -400 {lab=VDD}
 C {devices/lab_pin.sym} 560 -400 2 0 {name=l_MPB_b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MPB
 L=0.5
-W=4
-nf=4
+W=8
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,5 +1,7 @@
 # Shared test helpers
 
+package require csv
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # run one generator call in a fresh Magic; return "ok" or the error text
@@ -46,7 +48,7 @@ proc signoff_value {row where} {
     }
     set found {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$path: garbled line '$line'"
         }

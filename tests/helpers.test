@@ -29,4 +29,8 @@ test values-header {a file with another header fails} -body {
     with_values bad_header.csv { signoff_value r_a tt }
 } -returnCodes error -match glob -result {*unexpected header*}
 
+test values-quoted {a quoted place with a comma is read as one field} -body {
+    with_values quoted.csv { list [signoff_value r_a tt] [signoff_value r_s "tt, sigma of 30 samples"] }
+} -result {37000 0.5}
+
 cleanupTests

@@ -10,7 +10,7 @@ Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter di
 | common-centroid inverter pair | `prim/inverter_pair.tcl` | `pw_inverter_pair` | drawn, signed off |
 | poly-resistor strip array | `prim/resistor_array.tcl` | `pw_resistor_array` | drawn, signed off |
 | shielded MiM array | `prim/mim_array.tcl` | `pw_mim_array` | drawn, signed off |
-| current mirror | `prim/current_mirror.tcl` | `pw_current_mirror` | not drawn yet |
+| current mirror | `prim/current_mirror.tcl` | `pw_current_mirror` | drawn, signed off |
 
 ## The inverter pair
 
@@ -64,6 +64,24 @@ The MiM array holds one or two cap_mim_m3_1 capacitors in a grid drawn from a pa
 | `shield` | ground plane and shield ring net |
 
 The test cell `pw_mim_array` has CA and CB of two 15.65 um units each in one ABBA row (ports CA CB VSS). At tt, 27 C, CA is 1.035 pF in the mim bench of `signoff run signoff/primitives.toml`. The model's hand value is 0.999 pF (`tests/mim_array.test`), and the difference is the extracted wiring.
+
+## The current mirror
+
+The current-mirror generator draws one row of nfet_01v8 or pfet_01v8 fingers in a guard ring. Each device owns one or more slots, and every slot holds an even number of fingers with a source strip at each end. Devices that share a source net are interdigitated in one diffusion in a centroid-symmetric order, for example B B B B A B B B B for a 1:8 mirror. Two devices of 4, 8, 12 and so on slots each are placed as A B B A B A A B, so each has one slot against the end dummies. Devices on different source nets get diffusions of their own, and the dummies are tied to the source beside them. Every slot has a met1 drain strap of the same length, rising to a met2 drain track that spans the row between two met2 shields on the bulk net, so the drains of a pair see the same neighbours. Gates run on met1 tracks below the source rail. Each net leaves the ring on met2 to a met1 column outside it, where its pin is, and the bulk pin is on the ring. A diode-connected device is one whose gate and drain nets are equal.
+
+| parameter | meaning |
+|---|---|
+| `cell` | name of the new cell |
+| `type` | `n` (nfet_01v8, p-tap ring) or `p` (pfet_01v8, n-tap ring in its own n-well) |
+| `w` | width of one finger (um), 0.42 to 100 |
+| `l` | gate length (um), 0.15 to 8 |
+| `fingers` | fingers per slot, even, 2 to 16 |
+| `devices` | list of {name gate drain source slots}, 1 to 32 slots each |
+| `dummies` | dummy gates at each row end, 0 to 4 |
+| `bulk` | ring net, the substrate net for `n` and the well net for `p` |
+| `ring` | guard-ring width (um), 0.23 to 2 |
+
+The test cell `pw_current_mirror` holds an NMOS 1:8 mirror (MREF diode-connected on IREF with one slot, MOUT on IOUT with eight, sources on VSS) and a PMOS pair (MPA and MPB with four slots each, drains PA and PB, gate PG, sources and well on VDD), each in its own 0.29 um ring. Both rows use 1 um fingers at L = 0.5 um, two fingers a slot and one dummy at each end. Its ports are IREF IOUT PA PB PG VDD VSS. The mirror bench of `signoff run signoff/primitives.toml` forces 10 uA into IREF. With IOUT held at VDD/2 the ratio at tt is 8.13, the slot ratio plus 1.6% of channel-length modulation, and with IOUT held at the voltage of IREF it is 8.00 (`tests/current_mirror.test`).
 
 ## Tools
 
