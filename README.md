@@ -85,7 +85,7 @@ The test cell `pw_current_mirror` holds an NMOS 1:8 mirror (MREF diode-connected
 
 ## Tools
 
-The build and the checks use Magic, Netgen, ngspice, xschem, KLayout, tclsh with tcllib (tcltest), GNU make and patch, and the sky130A kit under `$PDK_ROOT`. Every one of them is served by the machine's package lists, and `.ci/run` installs any that is missing. CACE is named for the benches of the HCI sensor, which do not exist yet, so it is not installed.
+The build and the checks use Magic, Netgen, ngspice, xschem, KLayout, tclsh with tcllib (tcltest, csv, json), GNU make and patch, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs any of them that is missing from the Debian packages, with Netgen as the package netgen-lvs. Debian 13 serves no Magic package, so the Magic 8.3 that the machine carries is used, and `.ci/run` stops with a message when it is absent. CACE is named for the benches of the HCI sensor, which do not exist yet, so it is not installed.
 
 The project also needs the `signoff` command, the sign-off tool installed on the machine. It runs the kit's DRC decks, LVS with device sizes, parasitic extraction and the benches on the extracted netlists, and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is signed off. Items that are not met yet are listed, with their reasons, in `signoff/pending`.
 
