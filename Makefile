@@ -9,7 +9,7 @@ CELLS := $(patsubst schematic/%.sch,%,$(wildcard schematic/pw_*.sch))
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all layouts netlists check clean
+.PHONY: all layouts netlists check check-rings clean
 all: layouts netlists
 
 # every test cell is drawn from all the generators
@@ -33,6 +33,18 @@ MATCH_pw_mim_array := CA CB
 MATCH_pw_current_mirror := PA PB
 MATCHED := $(filter $(CELLS),pw_inverter_pair pw_resistor_array pw_mim_array pw_current_mirror)
 
+# cells whose transistors must each sit inside a closed guard ring of their tap type
+RINGED := $(filter $(CELLS),pw_guard_ring pw_inverter_pair pw_current_mirror)
+
+check-rings: layouts
+	@status=0; \
+	for cell in $(RINGED); do \
+		PW_GDS=build/gds/$$cell.gds PW_CELL=$$cell $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+			checks/ring_enclosure.tcl > build/mag/ring_$$cell.log 2>&1 || status=1; \
+		grep '^ring enclosure' build/mag/ring_$$cell.log || status=1; \
+	done; \
+	exit $$status
+
 # The whole primitives sign-off, the capacitance match of the matched nets,
 # the open items, and last the tests, some of which read the sign-off's
 # figures. Every step runs, and any failure fails the target.
@@ -41,6 +53,7 @@ check: all
 	signoff run signoff/primitives.toml || status=1; \
 	signoff extract signoff/primitives.toml $(MATCHED) || status=1; \
 	$(foreach cell,$(MATCHED),echo "net match $(cell)"; $(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice $(MATCH_$(cell)) || status=1;) \
+	$(MAKE) -s check-rings || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	exit $$status

@@ -1,0 +1,16 @@
+* sf_cold corner: sf FETs (slow PMOS), low resistors, high capacitors, -40 C
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_sf.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/sf.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/sf/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_low__cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_low__cap_high__lin.spice
+.temp -40

@@ -96,7 +96,7 @@ On a fresh machine, with `PDK_ROOT` set:
     make
     make check
 
-`make` draws every test cell into `build/gds/` and netlists every schematic into `build/spice/`. `make check` runs `signoff run signoff/primitives.toml` whole, the net-capacitance match of every matched pair of nets in the test cells, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
+`make` draws every test cell into `build/gds/` and netlists every schematic into `build/spice/`. `make check` runs `signoff run signoff/primitives.toml` whole, the net-capacitance match of every matched pair of nets in the test cells and the ring enclosure check, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
 
 ## Checks and tests
 
@@ -107,6 +107,10 @@ On a fresh machine, with `PDK_ROOT` set:
 | 0 | every pair within the limit |
 | 1 | some pair over the limit |
 | 2 | bad input: an unreadable file, a net with no capacitor, or a line that is not understood |
+
+`checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the cells with transistors, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
+
+The sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch.
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed`. A test that is known to fail is listed with its reason in `tests/known_misses.txt`. It is still run and printed, and does not fail the suite. Any other failure, a file that crashes or a file with no tests fails it.
 
