@@ -37,14 +37,12 @@ namespace eval chain {
         maxstep 20e-12
     }
     variable strip_um 8.32
-    variable edge 0.3e-9
+    variable edge 3e-10
 
-    variable spiceinit {set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-}
+    # ngspice settings of every run folder
+    variable spiceinit [join {
+        "set num_threads=1" "set ng_nomodcheck" "set norefvalue"
+        "set numdgt=10" "set ngbehavior=hsa" ""} \n]
 
     variable measures {
         outs outr n1r_min n1s_min g2r_rest g2r_min g2s_min ip2_rest
@@ -174,7 +172,6 @@ proc chain::deck {sizes corner title} {
     variable models
     variable edge
     dict with sizes {}
-    set edge [expr {double($edge)}]
 
     set lines [list "* $title at $corner" ".include $models/$corner.spice"]
     lappend lines ".param dvth=$dvth"
@@ -222,7 +219,7 @@ proc chain::deck {sizes corner title} {
         "meas tran d2r_max max v(xr.d2) from=40n to=520n"]
 
     variable measures
-    set fields [lmap key $measures {string cat $key =\$& $key}]
+    set fields [lmap key $measures {string cat $key "=\$&" $key}]
     lappend lines "echo RESULT [join $fields]" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -399,6 +396,7 @@ proc chain::arguments {arguments usage} {
     if {![regexp {^[A-Za-z0-9][A-Za-z0-9_.-]*$} $name]} {
         bad "bad run name '$name'\n$usage"
     }
+    set sizes [sizes $overrides]
     if {[llength $rest] < 2} {
         set chosen $corners
     }
@@ -410,10 +408,13 @@ proc chain::arguments {arguments usage} {
     if {![llength $chosen]} {
         bad "no corner given"
     }
+
+    # The corner wrappers include the kit as $PDK_ROOT/sky130A/..., which
+    # ngspice expands from the environment.
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
         bad "PDK_ROOT must be set to the folder that holds sky130A"
     }
-    return [list $name $overrides [sizes $overrides] $chosen]
+    return [list $name $overrides $sizes $chosen]
 }
 
 # Report the failures on stderr; returns 1 if there were any

@@ -13,14 +13,18 @@ namespace eval sweep {
 proc sweep::row {corner outputs clip} {
     variable steps_mv
     set steps {}
+    # The deck reads once, so the first reading stands in for the second,
+    # which none of these figures uses.
     foreach step $steps_mv {out_s out_r} $outputs {
         dict set steps $step [list $out_s $out_r $out_s $out_r]
     }
-    lassign [figures::nonlinearity $steps] nonlinearity note
-    set notes [expr {$note eq "" ? {} : [list "$corner: $note"]}]
-    lassign [figures::range $steps $clip] range note
-    if {$note ne ""} {
-        lappend notes "$corner: $note"
+    lassign [figures::nonlinearity $steps] nonlinearity linear_note
+    lassign [figures::range $steps $clip] range range_note
+    set notes {}
+    foreach note [list $linear_note $range_note] {
+        if {$note ne ""} {
+            lappend notes "$corner: $note"
+        }
     }
     set readings [lmap step $steps_mv {
         format %.1f [figures::reading $steps $step 1]
