@@ -304,17 +304,17 @@ test net_match-5.10 {an empty netlist has no nets} -setup {
     file delete $empty
 } -result 2
 
-test net_match-5.11 {signoff's rc netlist: every capacitor on a NET__label piece} -body {
-    list [total signoff_rc A] [total signoff_rc S] [total signoff_rc D]
-} -result {20.6340 0.2133 0.1996}
+test net_match-5.11 {an rc netlist with every capacitor on a NET__label piece} -body {
+    list [total form_rc A] [total form_rc S] [total form_rc D]
+} -result {20.5700 0.2200 0.2000}
 
-test net_match-5.12 {signoff's rc and c netlists of one layout agree} -body {
+test net_match-5.12 {the rc and c netlists of one layout agree} -body {
     set result {}
-    foreach name {signoff_rc signoff_c} {
+    foreach name {form_rc form_c} {
         lassign [run [case $name] S D A S -limit 0.01] status output
         lappend result $status {*}[lrange [split [string trimright $output \n] \n] 0 1]
     }
     set result
-} -result {1 {S 0.2133 fF  D 0.1996 fF  diff +0.0138 fF  over} {A 20.6340 fF  S 0.2133 fF  diff +20.4207 fF  over} 1 {S 0.2133 fF  D 0.1996 fF  diff +0.0138 fF  over} {A 20.6340 fF  S 0.2133 fF  diff +20.4207 fF  over}}
+} -result {1 {S 0.2200 fF  D 0.2000 fF  diff +0.0200 fF  over} {A 20.5700 fF  S 0.2200 fF  diff +20.3500 fF  over} 1 {S 0.2200 fF  D 0.2000 fF  diff +0.0200 fF  over} {A 20.5700 fF  S 0.2200 fF  diff +20.3500 fF  over}}
 
 cleanupTests
