@@ -120,8 +120,8 @@ The sign-off configuration lists two planted faults, each a patch that says in i
 |---|---|
 | `prim/` | the generators, the shared drawing helpers and the test-cell definitions |
 | `schematic/` | xschem schematics and symbols of the test cells |
-| `bench/` | characterisation benches |
+| `bench/` | characterisation benches, the figure code of the HCI sensor's benches, and the chain study (`bench/study/`, run outside CI) |
 | `checks/` | the project's own netlist checks |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest files, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the schematic corner study of the HCI sensor |
