@@ -90,11 +90,16 @@ What this deck is
 This is a deck with ideal elements, not the block's schematic, and it is not
 run by ``signoff sim``. The ideal elements are:
 
-- the VDD and VDDS sources, with no header between them, so VDDS never droops
-- the 10 nA reference current Iref that biases the replica
+- the VDD and VDDS sources, with no header between them by default, so VDDS
+  never droops (with the ``wh`` option the header Mhdr and the VDDS clamp Mvcl
+  are placed, and the VDDS source feeds only the source and n-well of Mhdr)
+- the 10 nA reference current Iref that biases the replica, unless the
+  ``lref`` option replaces it by a stack of nfet_01v8 devices
 - the stimulus sources, with the 1.2 V high level on IN_SN and IN_RN
-- the PRE_B and mirror-clamp drivers
-- the 0 V meter Vm2 in series with the drain of Mp2
+- the PRE_B and SENSE_B drivers, where SENSE_B drives the mirror clamp and,
+  with the header, the gates of Mhdr and Mvcl
+- the 0 V meter Vm2 in series with the drain of Mp2, and with the stack the
+  meter Vmref at its foot
 
 Every specification row stays open until the hci_sensor schematic exists and
 is signed off. The figures below only show that this chain and sizing can
@@ -268,6 +273,299 @@ If the reduced-swing driver is ruled out in the tile, the next attempt is a
 turn-on offset for Mp2 that tracks the dip height, which this study did not
 try.
 
+Bias network, attempt 2
+-----------------------
+
+The figures above are the project's attempt 1 of the bias network, with an
+ideal VDDS source and an ideal 10 nA Iref. In attempt 2 we replace both by
+devices and keep the a2d chain. The header Mhdr connects VDD to VDDS with its
+gate on SENSE_B, and the VDDS clamp Mvcl holds VDDS at VSS while SENSE_B is
+high. The ideal 10 nA sink cannot be built as it stands (a resistor for it
+would be about 130 MΩ), so the replica now carries about 1 µA and is drawn
+100 times wider than Mp2 at the same length. Mp2 then still idles near its
+attempt 1 current. The 1 µA is sunk by a stack of 14 nfet_01v8 devices with
+their gates on VDD, which conducts only while VDDS is up. Each stack device
+has two 0.42 µm fingers at L = 8 µm, the smallest device that the
+current-mirror generator draws, so the stack can be drawn as one switch row.
+
+Sizes and options
+~~~~~~~~~~~~~~~~~
+
+==============  ==========================  ======================================
+device          size (W/L in µm)            note
+==============  ==========================  ======================================
+Mhdr            400/0.5 in 80 fingers       header, gate on SENSE_B
+Mvcl            0.5/0.15                    VDDS clamp, gate on SENSE_B
+Mp2rep          400/0.25 in 100 fingers     replica, 100 times Mp2
+Mref1 to 14     0.84/8 in two fingers each  reference stack, 112 µm, gates on VDD
+==============  ==========================  ======================================
+
+All other devices are those of a2d. The new options are entries of the
+overrides dict of ``chain.tcl``, and at their baseline values every earlier
+run writes the same deck as before.
+
+==========  ========  =================================================================
+option      baseline  effect
+==========  ========  =================================================================
+wh          0         header width in µm, 0 keeps the ideal VDDS source
+lh          0.5       header length in µm
+rep_ratio   1         replica width over the width of Mp2
+lref        0         total length of the reference stack in µm, 0 keeps Iref
+wref        0.84      width of each stack device in µm
+sense_fall  10e-9     time at which SENSE_B falls, 0 puts it low at the operating point
+sleep       0         1 writes a DC run in sleep mode, which needs the header
+==========  ========  =================================================================
+
+The stack is cut into equal devices of at most 8 µm. SENSE_B is node clr of
+the deck, which also drives the mirror clamp. With the header, the VDDS
+source feeds the source and n-well of Mhdr, so IDD is still the sum of the VDD
+and VDDS rail currents. Runs with the header or the stack print these
+figures in addition.
+
+==============  ==============================================================
+figure          definition
+==============  ==============================================================
+VDDS droop      VDD − min V(VDDS) over 40 to 520 ns, the deepest point of any edge
+VDDS rest drop  VDD − V(VDDS) at 39 ns
+bias dip        V(gr) at 39 ns − min V(gr) over 40 to 520 ns
+bias drift      V(gr) at 519 ns − V(gr) at 39 ns
+Iref            current of the stack at 39 ns and at 519 ns
+==============  ==============================================================
+
+Settling after SENSE_B
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench sequence lowers SENSE_B at 10 ns, 30 ns before the first edge, and
+that is too short for this bias. VDDS rises within a nanosecond and pulls gr
+up with it through the gate capacitance of the replica. The stack must then
+discharge gr, and its long channel is slow to carry current. In run b2r_seq
+the stack passes only 0.1 to 14% of its settled current at 39 ns, and Mp2
+idles at 0.2 to 5.1 nA instead of 12.5 to 16.1 nA. gr then falls by up to
+509 mV during the window, and the reference comes within 1.3% of its settled
+value only at 519 ns. The bias therefore needs about half a microsecond after
+SENSE_B falls.
+
+The ideal Iref does not settle at all in this sequence. While VDDS is off the
+10 nA source pulls gr to −0.57 V at tt, so gr starts from below and Mp2 still
+idles at 83 to 96 nA at 39 ns in run b2h_seq, which puts its rest share at
+11.5 to 14.9%.
+
+The settled figures below use ``sense_fall 0``. It stands for a precharge
+(SENSE_B and PRE_B low) held long enough for the bias to settle before PRE_B
+rises. The modes table asks for a precharge of at least 20 ns, so a longer one
+is allowed, but the bench sequence of the architecture would have to change.
+Run b2s is a2d with ``sense_fall 0`` alone, and it is the reference for the
+header. It differs from a2d by 0.3 to 2.0 nA of rest current and by at most
+0.004 mV/mV of gain, because in a2d the mirror has not settled from the clamp
+release at 10 ns when the edges begin.
+
+Header
+~~~~~~
+
+The droop is caused by the pulse currents of both branches through the
+header. We widened the header at L = 0.5 µm until the gain lost at most 2.4%
+against b2s, both with the ideal Iref. The gain falls by about 0.3% per mV of
+droop at the hot corners and 0.5% at the cold ones.
+
+=====  =============  =========================
+wh µm  VDDS droop mV  gain change against b2s %
+=====  =============  =========================
+100    17.0 to 19.9   −5.3 to −9.2
+200    8.6 to 10.0    −2.6 to −4.7
+400    4.3 to 5.0     −1.3 to −2.4
+=====  =============  =========================
+
+The 400 µm header of run b2h gives the figures below. At rest it drops less
+than 0.05 mV.
+
+=======  =============  ===================  ===================  ========
+corner   VDDS droop mV  gain b2s mV/mV       gain b2h mV/mV       change %
+=======  =============  ===================  ===================  ========
+tt       4.7            0.876                0.860                −1.8
+ss_cold  4.4            0.890                0.869                −2.4
+ff_hot   5.0            0.685                0.676                −1.3
+sf_cold  4.9            0.654                0.638                −2.4
+fs_hot   4.3            0.885                0.873                −1.4
+=======  =============  ===================  ===================  ========
+
+Reference
+~~~~~~~~~
+
+Our first stack was 80 µm long in ten devices (run b2r80). It gave 1.41 µA at
+tt and a rest current of Mp2 of 17.2 to 22.2 nA, so we lengthened it to 14
+devices, which gives 1.007 µA at tt (run b2r). The reference spreads by a
+factor of two over the corners, because it follows the mobility and the
+threshold of the nfet. The rest current of Mp2 spreads much less. Mp2 carries
+1.15% (sf_cold) to 1.79% (fs_hot) of the reference, more than the width ratio
+of 1%, because it has nearly all of VDDS across it while the replica sees
+only its own Vsg. That excess grows with temperature and partly cancels the
+lower reference at the hot corners. The rest share stays at 2.6 to 3.0%
+against the 5% budget (3.1 to 3.6% for the 80 µm stack), so the spread needed
+no further improvement.
+
+=======  =======  ===========  ============  ==============  ==============
+corner   Iref µA  Mp2 rest nA  rest share %  gain b2h mV/mV  gain b2r mV/mV
+=======  =======  ===========  ============  ==============  ==============
+tt       1.007    14.3         2.9           0.860           0.979
+ss_cold  1.131    13.6         2.6           0.869           1.083
+ff_hot   0.845    14.6         2.8           0.676           0.738
+sf_cold  1.406    16.1         2.7           0.638           0.814
+fs_hot   0.700    12.5         3.0           0.873           0.937
+=======  =======  ===========  ============  ==============  ==============
+
+The gain rises by 7 to 28% against b2h. At 1 µA the replica has about 100
+times the transconductance of the attempt 1 replica, so it holds the shared
+node gr. With the ideal 10 nA (run b2h) gr follows the dips of both branches
+by 197 to 224 mV and drifts up by 35 to 42 mV over the window, which lowers
+the bias of Mp2 late in the window. With the stack (run b2r) the bias dip is
+8.1 to 10.1 mV and the drift 2.2 to 2.6 mV. Attempt 1 therefore understated
+the discharge and the gain.
+
+Chain figures with both devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run b2r gives the chain figures below with the bias settled. The inverter
+fall and its change are those of a2d to the printed digit, and the VDDS droop
+is 4.3 to 5.1 mV.
+
+=======  ===========  ======  ==========  ======  ========  ==============  ===================
+corner   discharge V  dQ/Q %  gain mV/mV  IDD µA  n1 dip V  Mp2 gate dip V  rising-edge share %
+=======  ===========  ======  ==========  ======  ========  ==============  ===================
+tt       0.470        -10.42  0.979       52.1    0.671     0.565           1.8
+ss_cold  0.448        -12.09  1.083       58.2    0.560     0.470           1.6
+ff_hot   0.577        -6.39   0.738       48.4    0.807     0.669           1.8
+sf_cold  0.509        -7.99   0.814       58.6    0.570     0.481           1.4
+fs_hot   0.460        -10.19  0.937       47.0    0.747     0.623           2.2
+=======  ===========  ======  ==========  ======  ========  ==============  ===================
+
+The sweep (run s2r) keeps the nonlinearity and range of a2d, and the zero
+offset is 0 as before.
+
+=======  ==========  ==============  ========  =======================================================
+corner   gain mV/mV  nonlinearity %  range mV  reading mV at 0, 10 .. 100 mV
+=======  ==========  ==============  ========  =======================================================
+tt       0.979       1.9             100       0.0 9.2 18.7 28.5 38.6 48.9 59.7 70.7 82.1 93.8 105.8
+ss_cold  1.083       2.5             100       0.0 9.9 20.3 31.1 42.4 54.2 66.4 79.2 92.5 106.3 120.7
+ff_hot   0.738       1.7             100       0.0 7.0 14.1 21.5 29.1 36.9 44.9 53.2 61.7 70.4 79.4
+sf_cold  0.814       2.5             100       0.0 7.5 15.3 23.4 31.9 40.7 49.9 59.5 69.5 79.9 90.8
+fs_hot   0.937       1.5             100       0.0 8.9 18.0 27.4 37.0 46.9 56.9 67.2 77.7 88.4 99.3
+=======  ==========  ==============  ========  =======================================================
+
+The budget of run b2r is below. The source-drain voltage of Mp2 stays above
+0.81 V, more than the gate dip at every corner, so Mp2 stays saturated
+through every pulse.
+
+=======  =============  ============  ==========  ==========  =========
+corner   rest droop mV  rest share %  Vsg rest V  Vsg peak V  Vsd min V
+=======  =============  ============  ==========  ==========  =========
+tt       13.8           2.9           0.574       1.139       0.856
+ss_cold  11.6           2.6           0.790       1.260       0.812
+ff_hot   15.9           2.8           0.303       0.972       0.883
+sf_cold  13.7           2.7           0.832       1.313       0.843
+fs_hot   13.6           3.0           0.266       0.889       0.915
+=======  =============  ============  ==========  ==========  =========
+
+With the bench sequence (runs b2r_seq and s2r_seq) every corner still meets
+the gain floor, but sf_cold keeps only 0.565 mV/mV and the common discharge at
+ss_cold falls to 0.274 V. The sweep gives 1.5 to 2.4% of nonlinearity and at
+least 100 mV of range. The rest share of ``budget.tcl`` does not apply to
+this run, because it takes the rest current at 39 ns, long before it settles.
+
+=======  ===========  ==========  =================  =============  ==============  ===============
+corner   discharge V  gain mV/mV  Mp2 rest 39 ns nA  bias drift mV  Iref 39 ns µA   Iref 519 ns µA
+=======  ===========  ==========  =================  =============  ==============  ===============
+tt       0.397        0.856       1.3                −273.1         0.034           1.006
+ss_cold  0.274        0.716       0.2                −494.3         0.082           1.131
+ff_hot   0.609        0.748       4.1                −17.1          0.006           0.840
+sf_cold  0.332        0.565       0.7                −509.0         0.193           1.406
+fs_hot   0.500        0.969       5.1                −4.6           0.001           0.691
+=======  ===========  ==========  =================  =============  ==============  ===============
+
+Two numerical checks were run on b2r at tt. Halving the step limit to 10 ps
+(run chk_b2r_step10) leaves the gain at 0.979 mV/mV and moves the inverter
+fall from 535 to 534 ps. With ΔVth = 0 (run chk_b2r_zero) the two outputs
+agree to the printed digit.
+
+Sleep current
+~~~~~~~~~~~~~
+
+Run b2r_sleep is a DC run in sleep mode, with IN_SN and IN_RN at 0 and IN_SP,
+IN_RP, PRE_B and SENSE_B at VDD. The header column is the current that Mhdr
+passes into VDDS, where Mvcl holds it at VSS, and the reference column is the
+current of the stack. The last column is the rest of the VDD current of the
+deck, which comes from the inverters and Mpcharg.
+
+=======  =========  ============  ===========
+corner   header nA  reference nA  rest VDD nA
+=======  =========  ============  ===========
+tt       0.013      0.0000        0.011
+ss_cold  0.013      0.0000        0.004
+ff_hot   3.300      0.0007        2.384
+sf_cold  0.013      0.0000        0.004
+fs_hot   3.324      0.0011        0.511
+=======  =========  ============  ===========
+
+At ff_hot the header and the reference path draw 3.3 nA together, which is
+3.3% of the 100 nA stretch row. Nearly all of it is leakage of the header
+drain, which scales with the width and not with the length. At L = 1.0 µm the
+header draws 3.283 nA (run b2r_sleep_lh1), so at 0.5 µm its channel no longer
+leaks. For comparison, the 10 µm header at
+L = 0.15 µm of row R10 of the design review draws 947 nA in the same run
+(b2r_sleep_r10). The deck has no stress pull-ups, so this is not the whole
+sleep budget.
+
+What attempt 2 still misses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stimulus with its 1.2 V level and the PRE_B and SENSE_B drivers are still
+ideal. They are the bench's and the tile's, and the SENSE_B driver will have
+to switch the gate of Mhdr, about 1.7 pF by hand from its 200 µm² of gate.
+Attempt 2 also does not cover:
+
+- the settling of the bias after SENSE_B within the bench sequence, which
+  needs either a longer precharge or a start-up path for gr, neither of which
+  was tried
+- mismatch of Mp2 against its replica, where the kit's law gives 5.9 mV σ for
+  Mp2 at 4 × 0.25 µm, and by hand with a subthreshold slope factor of 1.4 a
+  3σ shift raises the rest current by 1.4 (hot) to 1.9 (cold) times, which
+  would bring the rest share to 4.0 to 5.0%
+- the area, since trial builds of the current-mirror generator (not project
+  cells) give 274 × 18 µm for the stack, 69 × 10 µm for the header and
+  117 × 9 µm for one row of both Mp2 devices and the replica, about 6600 µm²
+  together against the 4000 µm² area row
+- the parasitics of the stack and of the gr route to both branches
+
+The stack is large because two fingers a slot double its gate length to
+224 µm, and each of its nets runs on its own track across the row. The
+replica row holds the replica as four devices of 25 slots, because the
+generator takes at most 32 slots a device.
+
+Commands
+~~~~~~~~
+
+Every run of this attempt is one of the commands below.
+
+::
+
+   tclsh bench/study/chain.tcl b2s {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 sense_fall 0}
+   tclsh bench/study/chain.tcl b2h_w100 {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 100 sense_fall 0}
+   tclsh bench/study/chain.tcl b2h_w200 {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 200 sense_fall 0}
+   tclsh bench/study/chain.tcl b2h {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 sense_fall 0}
+   tclsh bench/study/chain.tcl b2h_seq {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400}
+   tclsh bench/study/chain.tcl b2r80 {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 rep_ratio 100 lref 80 sense_fall 0}
+   tclsh bench/study/chain.tcl b2r {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 rep_ratio 100 lref 112 sense_fall 0}
+   tclsh bench/study/chain.tcl b2r_seq {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 rep_ratio 100 lref 112}
+   tclsh bench/study/sweep.tcl s2r {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 rep_ratio 100 lref 112 sense_fall 0}
+   tclsh bench/study/sweep.tcl s2r_seq {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 rep_ratio 100 lref 112}
+   tclsh bench/study/budget.tcl b2r
+   tclsh bench/study/budget.tcl b2r80
+   tclsh bench/study/budget.tcl b2h_seq
+   tclsh bench/study/chain.tcl chk_b2r_step10 {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 rep_ratio 100 lref 112 sense_fall 0 maxstep 10e-12} tt
+   tclsh bench/study/chain.tcl chk_b2r_zero {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 rep_ratio 100 lref 112 sense_fall 0 dvth 0} tt
+   tclsh bench/study/chain.tcl b2r_sleep {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 rep_ratio 100 lref 112 sleep 1}
+   tclsh bench/study/chain.tcl b2r_sleep_lh1 {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 400 lh 1.0 rep_ratio 100 lref 112 sleep 1} ff_hot
+   tclsh bench/study/chain.tcl b2r_sleep_r10 {vhn 1.2 wn0 4 wp0 4 cinv 233e-15 wh 10 lh 0.15 rep_ratio 100 lref 112 sleep 1} ff_hot
+
 Not covered
 -----------
 
@@ -279,8 +577,9 @@ The deck does not cover:
 - both ``.ic`` orders of the earlier reading
 - 40 ps input edges
 - extracted parasitics, including the load match on inv
-- the header and the VDDS droop at the deepest point of each edge
-- the real 10 nA reference in place of Iref
+- the header and the real reference together with the bench's wake-up
+  sequence, beyond the settling runs of attempt 2, which show that the bias
+  does not settle in 30 ns
 - the reduced-swing driver for IN_SN and IN_RN and its tolerance, which must
   hold the level to a few percent at every corner, because a ±5% change of
   the level moves the gain by 13 to 28% and 1.26 V brings sf_cold to

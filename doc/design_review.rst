@@ -157,7 +157,10 @@ until the part exists.
      - Preset Mp2's bias nodes during precharge, set the minimum precharge
        time from their settling, and bench the sensor after a short and a
        long sleep.
-     - not built yet, pending row ``hci_sensor:review:bias_settling``
+     - confirmed by the chain study (the schematic corner study, bias network
+       attempt 2): with a real header and reference, the replica node needs
+       about 0.5 µs after SENSE_B falls, and sf_cold keeps only 0.565 mV/mV.
+       Not fixed yet, pending row ``hci_sensor:review:bias_settling``
    * - Precharge was sized for outputs 56 mV apart, but OUT_S and OUT_R float
        apart in stress and sleep, by up to the full 1.8 V. A 20 ns precharge
        at an R_on·Cl of 3.5 ns then leaves about 6 mV.

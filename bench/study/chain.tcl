@@ -19,6 +19,10 @@ namespace eval chain {
 
     # Baseline sizes. Widths and lengths are in um, capacitors in F and
     # times in s. R1 is made of 8.32 um strips and Rb of one strip of rb_um.
+    # A header width wh of 0 keeps the ideal VDDS source, and a reference
+    # length lref of 0 keeps the ideal Iref. SENSE_B falls at sense_fall,
+    # and 0 puts it low at the operating point already. With sleep 1 the
+    # deck is a DC run in sleep mode instead of the measurement.
     variable baseline {
         vdd 1.8 dvth 0.05 vhn 1.8
         wn0 2.4 ln0 0.15 wp0 2.4 lp0 0.15
@@ -35,9 +39,18 @@ namespace eval chain {
         wpch 2.0 lpch 0.15
         read 525e-9
         maxstep 20e-12
+        wh 0 lh 0.5
+        rep_ratio 1
+        lref 0 wref 0.84
+        sense_fall 10e-9
+        sleep 0
     }
     variable strip_um 8.32
     variable edge 3e-10
+
+    # longest device of the reference stack, and widest header finger (um)
+    variable stack_um 8.0
+    variable header_finger_um 5.0
 
     # ngspice settings of every run folder
     variable spiceinit [join {
@@ -48,6 +61,10 @@ namespace eval chain {
         outs outr n1r_min n1s_min g2r_rest g2r_min g2s_min ip2_rest
         idd idds tfr tfs qfall qrise d2r_max
     }
+    variable header_measures {vdds_rest vdds_min}
+    variable bias_measures {gr_rest gr_min gr_end}
+    variable reference_measures {iref_rest iref_end}
+    variable sleep_measures {idd_sleep vdds_sleep ihdr_sleep}
 
     # figure, heading, format
     variable columns {
@@ -61,6 +78,24 @@ namespace eval chain {
         tf_ps "inv fall ps" %.0f
         dtf_pct "fall change %" %+.2f
         rise_share_pct "rising-edge share %" %.1f
+    }
+    variable header_columns {
+        droop_rest_mv "VDDS rest drop mV" %.2f
+        droop_mv "VDDS droop mV" %.1f
+    }
+    variable bias_columns {
+        gr_dip_mv "bias dip mV" %.1f
+        gr_drift_mv "bias drift mV" %+.1f
+    }
+    variable reference_columns {
+        iref_ua "Iref 39 ns uA" %.3f
+        iref_end_ua "Iref 519 ns uA" %.3f
+    }
+    variable sleep_columns {
+        header_na "header nA" %.3f
+        reference_na "reference nA" %.4f
+        vdds_mv "VDDS mV" %.3f
+        vdd_na "VDD nA" %.3f
     }
 
     variable queue {}
@@ -90,6 +125,24 @@ proc chain::sizes {overrides} {
             bad "size $key: not a number: '$value'"
         }
         dict set sizes $key [expr {double($value)}]
+    }
+
+    # options
+    dict with sizes {}
+    if {$sleep ni {0.0 1.0}} {
+        bad "size sleep must be 0 or 1, not $sleep"
+    }
+    if {$sleep && $wh <= 0} {
+        bad "the sleep run needs the header, so wh must be above 0"
+    }
+    if {$wh < 0 || $lref < 0} {
+        bad "wh and lref must not be negative"
+    }
+    if {$sense_fall < 0 || $sense_fall > 29.7e-9} {
+        bad "sense_fall must lie from 0 to 29.7 ns, since PRE_B rises at 30 ns"
+    }
+    if {$rep_ratio < 1} {
+        bad "rep_ratio must be at least 1, not $rep_ratio"
     }
     return $sizes
 }
@@ -168,37 +221,71 @@ proc chain::branch {sizes} {
     return $lines
 }
 
-proc chain::deck {sizes corner title} {
-    variable models
-    variable edge
+# Measures of the deck that sizes writes
+proc chain::measure_keys {sizes} {
+    variable measures
+    variable header_measures
+    variable bias_measures
+    variable reference_measures
+    variable sleep_measures
+    if {[dict get $sizes sleep]} {
+        set keys $sleep_measures
+        if {[dict get $sizes lref] > 0} {
+            lappend keys iref_sleep
+        }
+        return $keys
+    }
+    set keys $measures
+    if {[dict get $sizes wh] > 0} {
+        lappend keys {*}$header_measures
+    }
+    if {[dict get $sizes wh] > 0 || [dict get $sizes lref] > 0} {
+        lappend keys {*}$bias_measures
+    }
+    if {[dict get $sizes lref] > 0} {
+        lappend keys {*}$reference_measures
+    }
+    return $keys
+}
+
+# Header from VDD to VDDS with its gate on SENSE_B (node clr), and the VDDS
+# clamp. The header has its own 1.8 V source so that i(vdds) stays the
+# current of the VDDS rail.
+proc chain::header {sizes} {
+    variable header_finger_um
     dict with sizes {}
+    set fingers [expr {2 * int(ceil($wh / (2 * $header_finger_um)))}]
+    return [list "Vdds vddh 0 $vdd" \
+        [fet Mhdr vdds clr vddh vddh p $wh $lh $fingers] \
+        [fet Mvcl vdds clr vss vss n 0.5 0.15]]
+}
 
-    set lines [list "* $title at $corner" ".include $models/$corner.spice"]
-    lappend lines ".param dvth=$dvth"
-    lappend lines {*}[branch $sizes]
+# Replica sink, a stack of nfet_01v8 with the gates on VDD and lref long in
+# all, metered by Vmref at its foot
+proc chain::reference {sizes} {
+    variable stack_um
+    dict with sizes {}
+    set count [expr {max(int(ceil($lref / $stack_um - 1e-9)), 1)}]
+    set length [format %.4g [expr {$lref / $count}]]
+    set lines {}
+    set from gr
+    for {set k 1} {$k <= $count} {incr k} {
+        set to [expr {$k == $count ? "refm" : "ref$k"}]
+        lappend lines [fet Mref$k $from vdd $to vss n $wref $length 2]
+        set from $to
+    }
+    lappend lines "Vmref refm vss 0"
+    return $lines
+}
 
-    # ideal supplies and stimulus
-    lappend lines "Vdd vdd 0 $vdd" "Vdds vdds 0 $vdd" "Vss vss 0 0"
-    lappend lines "Vtn testn 0 PULSE(0 $vhn 40n $edge $edge 9.7n 20n 24)"
-    lappend lines "Vtp testp 0 PULSE(0 $vdd 40n $edge $edge 9.7n 20n 24)"
-    lappend lines "Vage testn in_sn dc {dvth}"
-    lappend lines "Vpre pre_b 0 PWL(0 0 30n 0 30.3n 1.8)"
-    lappend lines "Vclr clr 0 PWL(0 1.8 10n 1.8 10.3n 0 520n 0 520.3n 1.8)"
-
-    # bias replica
-    lappend lines "Iref gr vss $iref"
-    lappend lines [fet Mp2rep gr gr vdds vdds p $wp2 $lp2]
-
-    # stressed and reference branches
-    lappend lines "Xs in_sn testp vdd vdds vss pre_b clr gr out_s branch"
-    lappend lines "Xr testn testp vdd vdds vss pre_b clr gr out_r branch"
-    lappend lines ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
-
+# Control lines of the measurement run
+proc chain::transient {sizes} {
+    dict with sizes {}
     set high [expr {0.9 * $vdd}]
     set low [expr {0.1 * $vdd}]
     set stop [format %.0f [expr {$read * 1e9 + 1}]]
     set step [format %.0f [expr {$maxstep * 1e12}]]
-    lappend lines {*}[list \
+    set lines [list \
         ".control" \
         "set num_threads=1" \
         "tran 5p ${stop}n 0 ${step}p" \
@@ -217,9 +304,85 @@ proc chain::deck {sizes corner title} {
         "meas tran qfall integ i(v.xr.vm2) from=260n to=270n" \
         "meas tran qrise integ i(v.xr.vm2) from=270n to=280n" \
         "meas tran d2r_max max v(xr.d2) from=40n to=520n"]
+    if {$wh > 0} {
+        lappend lines "meas tran vdds_rest find v(vdds) at=39n" \
+            "meas tran vdds_min min v(vdds) from=40n to=520n"
+    }
+    if {$wh > 0 || $lref > 0} {
+        lappend lines "meas tran gr_rest find v(gr) at=39n" \
+            "meas tran gr_min min v(gr) from=40n to=520n" \
+            "meas tran gr_end find v(gr) at=519n"
+    }
+    if {$lref > 0} {
+        lappend lines "meas tran iref_rest find i(vmref) at=39n" \
+            "meas tran iref_end find i(vmref) at=519n"
+    }
+    return $lines
+}
 
-    variable measures
-    set fields [lmap key $measures {string cat $key "=\$&" $key}]
+proc chain::deck {sizes corner title} {
+    variable models
+    variable edge
+    dict with sizes {}
+
+    set lines [list "* $title at $corner" ".include $models/$corner.spice"]
+    lappend lines ".param dvth=$dvth"
+    lappend lines {*}[branch $sizes]
+
+    # supplies
+    lappend lines "Vdd vdd 0 $vdd"
+    if {$wh > 0} {
+        lappend lines {*}[header $sizes]
+    } else {
+        lappend lines "Vdds vdds 0 $vdd"
+    }
+    lappend lines "Vss vss 0 0"
+
+    # stimulus, or the sleep levels
+    if {$sleep} {
+        lappend lines "Vtn testn 0 0" "Vtp testp 0 $vdd" "Vage testn in_sn dc {dvth}"
+        lappend lines "Vpre pre_b 0 $vdd" "Vclr clr 0 $vdd"
+    } else {
+        lappend lines "Vtn testn 0 PULSE(0 $vhn 40n $edge $edge 9.7n 20n 24)"
+        lappend lines "Vtp testp 0 PULSE(0 $vdd 40n $edge $edge 9.7n 20n 24)"
+        lappend lines "Vage testn in_sn dc {dvth}"
+        lappend lines "Vpre pre_b 0 PWL(0 0 30n 0 30.3n 1.8)"
+        if {$sense_fall > 0} {
+            set fall [format %.4g [expr {$sense_fall * 1e9}]]
+            set settled [format %.4g [expr {$sense_fall * 1e9 + 0.3}]]
+            lappend lines "Vclr clr 0 PWL(0 1.8 ${fall}n 1.8 ${settled}n 0 520n 0 520.3n 1.8)"
+        } else {
+            lappend lines "Vclr clr 0 PWL(0 0 520n 0 520.3n 1.8)"
+        }
+    }
+
+    # bias replica
+    if {$lref > 0} {
+        lappend lines {*}[reference $sizes]
+    } else {
+        lappend lines "Iref gr vss $iref"
+    }
+    set fingers [expr {max(round($rep_ratio), 1)}]
+    lappend lines [fet Mp2rep gr gr vdds vdds p [expr {$wp2 * $rep_ratio}] $lp2 $fingers]
+
+    # stressed and reference branches
+    lappend lines "Xs in_sn testp vdd vdds vss pre_b clr gr out_s branch"
+    lappend lines "Xr testn testp vdd vdds vss pre_b clr gr out_r branch"
+    lappend lines ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
+
+    if {$sleep} {
+        lappend lines ".control" "set num_threads=1" "op" \
+            "let idd_sleep = i(vdd)" \
+            "let vdds_sleep = v(vdds)" \
+            "let ihdr_sleep = i(vdds)"
+        if {$lref > 0} {
+            lappend lines "let iref_sleep = i(vmref)"
+        }
+    } else {
+        lappend lines {*}[transient $sizes]
+    }
+
+    set fields [lmap key [measure_keys $sizes] {string cat $key "=\$&" $key}]
     lappend lines "echo RESULT [join $fields]" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -300,9 +463,13 @@ proc chain::run {folder decks} {
     return $failures
 }
 
-# The RESULT line of a log as a dict of numbers
-proc chain::results {log} {
+# The RESULT line of a log as a dict of numbers; keys are the measures
+# that must be on it, by default those of the measurement deck
+proc chain::results {log {keys {}}} {
     variable measures
+    if {![llength $keys]} {
+        set keys $measures
+    }
     set name [file tail $log]
     if {[catch {open $log r} chan]} {
         bad "cannot read $name"
@@ -320,7 +487,7 @@ proc chain::results {log} {
         }
         dict set values $key $value
     }
-    foreach key $measures {
+    foreach key $keys {
         if {![dict exists $values $key]} {
             bad "$name: no value for $key"
         }
@@ -347,13 +514,57 @@ proc chain::figures {sizes values} {
     dict set f tf_ps [expr {1e12 * $tfr}]
     dict set f dtf_pct [expr {100 * ($tfs - $tfr) / $tfr}]
     dict set f rise_share_pct [expr {$charge != 0 ? 100 * $qrise / $charge : ""}]
+    if {[dict get $sizes wh] > 0} {
+        dict set f droop_rest_mv [expr {1e3 * ($vdd - $vdds_rest)}]
+        dict set f droop_mv [expr {1e3 * ($vdd - $vdds_min)}]
+    }
+    if {[dict get $sizes wh] > 0 || [dict get $sizes lref] > 0} {
+        dict set f gr_dip_mv [expr {1e3 * ($gr_rest - $gr_min)}]
+        dict set f gr_drift_mv [expr {1e3 * ($gr_end - $gr_rest)}]
+    }
+    if {[dict get $sizes lref] > 0} {
+        dict set f iref_ua [expr {1e6 * $iref_rest}]
+        dict set f iref_end_ua [expr {1e6 * $iref_end}]
+    }
     return $f
+}
+
+# Sleep currents drawn from each supply, in nA
+proc chain::sleep_figures {sizes values} {
+    dict with values {}
+    dict set f header_na [expr {-1e9 * $ihdr_sleep}]
+    dict set f reference_na [expr {[info exists iref_sleep] ? 1e9 * $iref_sleep : ""}]
+    dict set f vdds_mv [expr {1e3 * $vdds_sleep}]
+    dict set f vdd_na [expr {-1e9 * $idd_sleep}]
+    return $f
+}
+
+# Table columns of the deck that sizes writes
+proc chain::columns {sizes} {
+    variable columns
+    variable header_columns
+    variable bias_columns
+    variable reference_columns
+    variable sleep_columns
+    if {[dict get $sizes sleep]} {
+        return $sleep_columns
+    }
+    set chosen $columns
+    if {[dict get $sizes wh] > 0} {
+        lappend chosen {*}$header_columns
+    }
+    if {[dict get $sizes wh] > 0 || [dict get $sizes lref] > 0} {
+        lappend chosen {*}$bias_columns
+    }
+    if {[dict get $sizes lref] > 0} {
+        lappend chosen {*}$reference_columns
+    }
+    return $chosen
 }
 
 # Table rows; rows is a list of {corner figures}, figures empty when the
 # corner failed
-proc chain::table {rows} {
-    variable columns
+proc chain::table {rows columns} {
     set headings [list corner]
     foreach {key heading format} $columns {
         lappend headings $heading
@@ -442,14 +653,19 @@ proc chain::main {arguments} {
             set f {}
             if {![dict exists $failures $corner.spice]} {
                 try {
-                    set f [figures $sizes [results [file join $folder $corner.log]]]
+                    set values [results [file join $folder $corner.log] [measure_keys $sizes]]
+                    if {[dict get $sizes sleep]} {
+                        set f [sleep_figures $sizes $values]
+                    } else {
+                        set f [figures $sizes $values]
+                    }
                 } trap {CHAIN BAD_INPUT} {message} {
                     dict set failures $corner.spice $message
                 }
             }
             lappend rows [list $corner $f]
         }
-        set text [table $rows]
+        set text [table $rows [columns $sizes]]
         write [file join $folder table.md] $text\n
     } trap {CHAIN BAD_INPUT} {message} {
         puts stderr "chain: error: $message"
