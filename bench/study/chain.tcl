@@ -221,12 +221,24 @@ proc chain::branch {sizes} {
     return $lines
 }
 
+# Option groups of the deck that sizes writes, beyond the base chain
+proc chain::groups {sizes} {
+    set groups {}
+    if {[dict get $sizes wh] > 0} {
+        lappend groups header
+    }
+    if {[dict get $sizes wh] > 0 || [dict get $sizes lref] > 0} {
+        lappend groups bias
+    }
+    if {[dict get $sizes lref] > 0} {
+        lappend groups reference
+    }
+    return $groups
+}
+
 # Measures of the deck that sizes writes
 proc chain::measure_keys {sizes} {
     variable measures
-    variable header_measures
-    variable bias_measures
-    variable reference_measures
     variable sleep_measures
     if {[dict get $sizes sleep]} {
         set keys $sleep_measures
@@ -236,21 +248,13 @@ proc chain::measure_keys {sizes} {
         return $keys
     }
     set keys $measures
-    if {[dict get $sizes wh] > 0} {
-        lappend keys {*}$header_measures
-    }
-    if {[dict get $sizes wh] > 0 || [dict get $sizes lref] > 0} {
-        lappend keys {*}$bias_measures
-    }
-    if {[dict get $sizes lref] > 0} {
-        lappend keys {*}$reference_measures
+    foreach group [groups $sizes] {
+        variable ${group}_measures
+        lappend keys {*}[set ${group}_measures]
     }
     return $keys
 }
 
-# Header from VDD to VDDS with its gate on SENSE_B (node clr), and the VDDS
-# clamp. The header has its own 1.8 V source so that i(vdds) stays the
-# current of the VDDS rail.
 proc chain::header {sizes} {
     variable header_finger_um
     dict with sizes {}
@@ -542,22 +546,14 @@ proc chain::sleep_figures {sizes values} {
 # Table columns of the deck that sizes writes
 proc chain::columns {sizes} {
     variable columns
-    variable header_columns
-    variable bias_columns
-    variable reference_columns
     variable sleep_columns
     if {[dict get $sizes sleep]} {
         return $sleep_columns
     }
     set chosen $columns
-    if {[dict get $sizes wh] > 0} {
-        lappend chosen {*}$header_columns
-    }
-    if {[dict get $sizes wh] > 0 || [dict get $sizes lref] > 0} {
-        lappend chosen {*}$bias_columns
-    }
-    if {[dict get $sizes lref] > 0} {
-        lappend chosen {*}$reference_columns
+    foreach group [groups $sizes] {
+        variable ${group}_columns
+        lappend chosen {*}[set ${group}_columns]
     }
     return $chosen
 }
