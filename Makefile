@@ -6,8 +6,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
 
 CELLS := $(patsubst schematic/%.sch,%,$(wildcard schematic/pw_*.sch))
+BLOCKS := hci_sensor
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
+BENCHES := $(patsubst bench/%.sch,build/bench/%.spice,$(wildcard bench/tb_*.sch))
 
 .PHONY: all layouts netlists check check-rings clean
 all: layouts netlists
@@ -16,7 +18,7 @@ all: layouts netlists
 PRIM := $(wildcard prim/*.tcl)
 
 layouts: $(GDS)
-netlists: $(SPICE)
+netlists: $(SPICE) $(BLOCKS:%=build/spice/%.spice) $(BENCHES)
 
 include schematic/netlist.mk
 
@@ -45,12 +47,13 @@ check-rings: layouts
 	done; \
 	exit $$status
 
-# The whole primitives sign-off, the capacitance match of the matched nets,
+# The whole primitives and HCI sensor sign-offs, the capacitance match of the matched nets,
 # the open items, and last the tests, some of which read the sign-off's
 # figures. Every step runs, and any failure fails the target.
 check: all
 	@status=0; \
 	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/hci_sensor.toml || status=1; \
 	signoff extract signoff/primitives.toml $(MATCHED) || status=1; \
 	$(foreach cell,$(MATCHED),echo "net match $(cell)"; $(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice $(MATCH_$(cell)) || status=1;) \
 	$(MAKE) -s check-rings || status=1; \

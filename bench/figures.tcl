@@ -1,5 +1,5 @@
 # Figures of the HCI sensor benches, from the table each deck writes
-# tclsh bench/figures.tcl sweep|mismatch|supply ?TABLE?
+# tclsh bench/figures.tcl sweep ?TABLE CASES?, or mismatch|supply ?TABLE?
 
 namespace eval figures {
     # Lowest OUT voltage at which the integrator's output transistor still
@@ -13,6 +13,13 @@ namespace eval figures {
     # sweep grid in mV, and the steps the figures need
     variable last_step 100
     variable fit_steps {0 10 20 30 40 50}
+
+    # start states of the zero step, as bias start and output order
+    variable biases {sleep measure}
+    variable orders {s_low r_low}
+    # The sweep table holds sleep s_low as its 0 mV step, and the cases
+    # table holds the other three.
+    variable case_states {{sleep r_low} {measure s_low} {measure r_low}}
 }
 
 # Raise a bad-input error (exit status 2 in main).
@@ -122,6 +129,44 @@ proc figures::read_steps {path} {
     return $steps
 }
 
+# Read the cases table of the zero step. Returns a dict: start state
+# ("bias order") -> {out_s1 out_r1 out_s2 out_r2} in V.
+proc figures::read_cases {path} {
+    variable biases
+    variable orders
+    variable case_states
+    set name [file tail $path]
+    set cases {}
+    foreach row [read_rows $path 6] {
+        lassign $row number fields
+        set where "$name:$number"
+        lassign $fields bias order
+        if {$bias ni $biases} {
+            bad "$where: unknown bias start '$bias'; the bias starts are\
+                 [join $biases {, }]"
+        }
+        if {$order ni $orders} {
+            bad "$where: unknown output order '$order'; the orders are\
+                 [join $orders {, }]"
+        }
+        set state [list $bias $order]
+        if {$state ni $case_states} {
+            bad "$where: start state $state is the 0 mV step of the sweep\
+                 table, not a case"
+        }
+        if {[dict exists $cases $state]} {
+            bad "$where: start state $state is given twice"
+        }
+        dict set cases $state [lmap field [lrange $fields 2 end] {number $field $where}]
+    }
+    foreach state $case_states {
+        if {![dict exists $cases $state]} {
+            bad "table '$path' is short: no start state $state"
+        }
+    }
+    return $cases
+}
+
 # The reading OUT_S - OUT_R in mV, at the first read (1) or the second (2).
 proc figures::reading {steps step read} {
     lassign [dict get $steps $step] s1 r1 s2 r2
@@ -142,6 +187,19 @@ proc figures::figure {name value {digits 4}} {
 
 proc figures::gain {steps} {
     return [expr {([reading $steps 50 1] - [reading $steps 0 1]) / 50.0}]
+}
+
+# The largest change of the first reading over pairs {from to} of keys
+proc figures::largest_change {steps pairs} {
+    set largest 0.0
+    foreach pair $pairs {
+        lassign $pair from to
+        set change [expr {abs([reading $steps $to 1] - [reading $steps $from 1])}]
+        if {$change > $largest} {
+            set largest $change
+        }
+    }
+    return $largest
 }
 
 proc figures::read_droop {steps} {
@@ -205,7 +263,10 @@ proc figures::range {steps clip} {
     return [list $previous ""]
 }
 
-proc figures::sweep_figures {path} {
+proc figures::sweep_figures {path cases_path} {
+    variable biases
+    variable orders
+    variable case_states
     set clip [clip_level]
     set steps [read_steps $path]
 
@@ -219,6 +280,8 @@ proc figures::sweep_figures {path} {
             bad "table '$path' is short: no step at $step mV"
         }
     }
+    set cases [read_cases $cases_path]
+    set starts [dict merge [dict create {sleep s_low} [dict get $steps 0]] $cases]
 
     set lines [list "note: clip level $clip V, checked at the first read only"]
     lappend lines [figure gain_mv_per_mv [gain $steps]]
@@ -233,7 +296,17 @@ proc figures::sweep_figures {path} {
         lappend lines $note
     }
     lappend lines [figure zero_offset_mv [reading $steps 0 1]]
-    lappend lines [figure read_droop_mv [read_droop $steps]]
+    lappend lines [figure read_droop_mv [read_droop [dict merge $steps $cases]]]
+
+    # zero step from the other start states
+    foreach state $case_states {
+        lappend lines "note: zero step from start state $state"
+        lappend lines [figure zero_offset_mv [reading $starts $state 1]]
+    }
+    set pairs [lmap bias $biases {list "$bias s_low" "$bias r_low"}]
+    lappend lines [figure order_change_mv [largest_change $starts $pairs]]
+    set pairs [lmap order $orders {list "sleep $order" "measure $order"}]
+    lappend lines [figure start_change_mv [largest_change $starts $pairs]]
     return $lines
 }
 
@@ -285,22 +358,33 @@ proc figures::supply_figures {path} {
 # Print the figures of one bench; returns the exit status.
 proc figures::main {arguments} {
     variable benches
-    set usage "usage: tclsh bench/figures.tcl [join $benches |] ?TABLE?"
+    set usage "usage: tclsh bench/figures.tcl sweep ?TABLE CASES?
+       tclsh bench/figures.tcl mismatch|supply ?TABLE?"
     try {
-        if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        if {[llength $arguments] < 1 || [llength $arguments] > 3} {
             bad "wrong number of arguments\n$usage"
         }
-        lassign $arguments bench path
+        set bench [lindex $arguments 0]
         if {$bench ni $benches} {
             bad "unknown bench '$bench'\n$usage"
         }
-        if {[llength $arguments] == 1} {
+
+        # tables given, or those of the run folder
+        set paths [lrange $arguments 1 end]
+        set names [list $bench.txt]
+        if {$bench eq "sweep"} {
+            lappend names cases.txt
+        }
+        if {[llength $paths] ni [list 0 [llength $names]]} {
+            bad "wrong number of arguments\n$usage"
+        }
+        if {![llength $paths]} {
             if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
                 bad "no TABLE given and SIGNOFF_DIR is not set\n$usage"
             }
-            set path [file join $::env(SIGNOFF_DIR) $bench.txt]
+            set paths [lmap name $names {file join $::env(SIGNOFF_DIR) $name}]
         }
-        set lines [${bench}_figures $path]
+        set lines [${bench}_figures {*}$paths]
     } trap {FIGURES BAD_INPUT} {message} {
         puts stderr "figures: error: $message"
         return 2

@@ -28,13 +28,19 @@
 
 XSCHEM ?= xschem
 
+# Netlist format: 1 writes the LVS form (L W nf m only). A cell that is
+# simulated at schematic stage sets 0, so its devices keep the junction
+# areas and perimeters of the schematic.
+PW_LVS_NETLIST ?= 1
+build/spice/hci_sensor.spice: PW_LVS_NETLIST = 0
+
 # $(call PW_NETLIST_FAIL,message): show xschem's log, drop the netlist, fail.
 PW_NETLIST_FAIL = { cat $@.log >&2; rm -f $@ $@.log; echo "netlist.mk: $(1)" >&2; exit 1; }
 
 define PW_XSCHEM_NETLIST
 	@mkdir -p "$$HOME/.xschem"
 	@rm -f $@ $@.log
-	$(XSCHEM) -n -s -q -x -r --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}' -o $(@D) -N $(@F) $< >$@.log 2>&1 || $(call PW_NETLIST_FAIL,xschem failed on $<)
+	$(XSCHEM) -n -s -q -x -r --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set lvs_netlist $(PW_LVS_NETLIST); set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}' -o $(@D) -N $(@F) $< >$@.log 2>&1 || $(call PW_NETLIST_FAIL,xschem failed on $<)
 	@test -s $@ || $(call PW_NETLIST_FAIL,xschem wrote no netlist (or an empty one) for $<)
 	@grep -Eq '^\.subckt $(*F)( |$$)' $@ || $(call PW_NETLIST_FAIL,no '.subckt $(*F)' line in $@)
 	@! grep -q 'IS MISSING' $@ || $(call PW_NETLIST_FAIL,missing symbol in $<)
@@ -52,3 +58,18 @@ build/spice/%.spice: schematic/%.sch schematic/%.sym | build/spice
 # Schematic without a symbol.
 build/spice/%.spice: schematic/%.sch | build/spice
 	$(PW_XSCHEM_NETLIST)
+
+# Testbenches under bench/: a plain deck for ngspice, with the project's
+# symbols found in schematic/. The cells themselves come from build/spice.
+build/bench:
+	mkdir -p $@
+
+build/bench/%.spice: bench/%.sch $(wildcard schematic/*.sym) | build/bench
+	@mkdir -p "$$HOME/.xschem"
+	@rm -f $@ $@.log
+	$(XSCHEM) -n -s -q -x -r --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set lvs_netlist 0; set top_is_subckt 0; set undo_type memory; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/schematic' -o $(@D) -N $(@F) $< >$@.log 2>&1 || $(call PW_NETLIST_FAIL,xschem failed on $<)
+	@test -s $@ || $(call PW_NETLIST_FAIL,xschem wrote no netlist (or an empty one) for $<)
+	@grep -q '^\.control' $@ || $(call PW_NETLIST_FAIL,no .control block in $@)
+	@! grep -q 'IS MISSING' $@ || $(call PW_NETLIST_FAIL,missing symbol in $<)
+	@! grep -Eq 'Symbol not found|SKIP RECORD' $@.log || $(call PW_NETLIST_FAIL,xschem could not read all of $<)
+	@rm -f $@.log

@@ -1,0 +1,207 @@
+# Sweep bench on a variant of the hci_sensor schematic netlist, outside CI
+# tclsh bench/study/variant.tcl NAME CHANGES ?CORNER?
+#
+# CHANGES is a dict from device to a dict of new values, for example
+# {Mmo_p {W 3 L 0.2} Mcl {G SENSE_B}}. A device name without its branch
+# suffix changes both Mmo_p_s and Mmo_p_r. The keys are W, L and nf, and
+# D, G, S and B for the nets of a FET. Run `make netlists` first.
+
+namespace eval variant {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable pins {D 1 G 2 S 3 B 4}
+    variable sizes {W L nf}
+
+    # figures of the sweep bench, with their table headings
+    variable columns {
+        gain_mv_per_mv "gain mV/mV" nonlinearity_pct "nonlinearity %"
+        range_mv "range mV" zero_offset_mv "zero stress mV"
+        order_change_mv "order change mV" start_change_mv "start change mV"
+        vtl_v "V_TL V" discharge_v "discharge V" vdds_droop_mv "VDDS droop mV"
+        vdd_current_ua "IDD uA"
+    }
+}
+
+proc variant::bad {message} {
+    return -code error -errorcode {VARIANT BAD_INPUT} $message
+}
+
+proc variant::read_text {path} {
+    if {[catch {open $path r} chan]} {
+        bad "cannot read $path"
+    }
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+proc variant::write_text {path text} {
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+}
+
+# Junction areas and perimeters as the schematic writes them
+proc variant::junctions {w nf} {
+    set finger [expr {double($w) / $nf}]
+    set drains [expr {($nf + 1) / 2}]
+    set sources [expr {($nf + 2) / 2}]
+    return [dict create \
+        ad [expr {$drains * $finger * 0.29}] as [expr {$sources * $finger * 0.29}] \
+        pd [expr {2 * $drains * ($finger + 0.29)}] ps [expr {2 * $sources * ($finger + 0.29)}]]
+}
+
+# One device line with its changes applied
+proc variant::change {fields values} {
+    variable pins
+    variable sizes
+    if {![string match sky130_fd_pr__?fet_01v8 [lindex $fields 5]]} {
+        bad "[lindex $fields 0] is not a FET; only FETs can be changed"
+    }
+    set params {}
+    foreach field [lrange $fields 6 end] {
+        if {![regexp {^(\w+)=(.*)$} $field -> key value]} {
+            bad "cannot read parameter '$field' of [lindex $fields 0]"
+        }
+        dict set params [string tolower $key] $value
+    }
+    dict for {key value} $values {
+        if {[dict exists $pins $key]} {
+            lset fields [dict get $pins $key] $value
+        } elseif {$key in $sizes} {
+            if {![string is double -strict $value] || $value <= 0} {
+                bad "[lindex $fields 0]: $key must be a positive number, not '$value'"
+            }
+            dict set params [string tolower $key] $value
+        } else {
+            bad "[lindex $fields 0]: unknown key '$key'; the keys are $sizes [dict keys $pins]"
+        }
+    }
+    if {[dict exists $params ad]} {
+        set params [dict merge $params [junctions [dict get $params w] [dict get $params nf]]]
+    }
+    set line [lrange $fields 0 5]
+    dict for {key value} $params {
+        lappend line $key=$value
+    }
+    return [join $line]
+}
+
+# The netlist text with every change applied; each change must hit a device
+proc variant::netlist {text changes} {
+    set text [string map [list "\n+" " "] $text]
+    set lines {}
+    set hits {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set name [string range [lindex $fields 0] 1 end]
+        if {[string index $line 0] eq "X" && [llength $fields] >= 6} {
+            dict for {device values} $changes {
+                if {$name eq $device || $name in [list ${device}_s ${device}_r]} {
+                    set line [change $fields $values]
+                    dict incr hits $device
+                }
+            }
+        }
+        lappend lines $line
+    }
+    dict for {device values} $changes {
+        if {![dict exists $hits $device]} {
+            bad "no device $device (or ${device}_s and ${device}_r) in the netlist"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Figures of each corner from the lines that signoff sim prints
+proc variant::figures {output} {
+    set rows {}
+    foreach line [split $output \n] {
+        if {[regexp {^sweep (\w+): (.*)$} $line -> corner rest]} {
+            set values {}
+            foreach item [split $rest ,] {
+                if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> key value]} {
+                    dict set values $key $value
+                }
+            }
+            dict set rows $corner $values
+        }
+    }
+    return $rows
+}
+
+proc variant::main {arguments} {
+    variable root
+    variable columns
+    set usage "usage: tclsh bench/study/variant.tcl NAME CHANGES ?CORNER?"
+    try {
+        if {[llength $arguments] < 2 || [llength $arguments] > 3} {
+            bad "wrong number of arguments\n$usage"
+        }
+        lassign $arguments name changes corner
+        if {![regexp {^[A-Za-z0-9][A-Za-z0-9_.-]*$} $name]} {
+            bad "bad run name '$name'"
+        }
+        if {[catch {dict size $changes}]} {
+            bad "changes are not a Tcl dict: $changes"
+        }
+        set folder [file join $root build study $name]
+        file delete -force $folder
+        file mkdir $folder
+        set source [read_text [file join $root build spice hci_sensor.spice]]
+        write_text [file join $folder hci_sensor.spice] [netlist $source $changes]\n
+
+        # a study configuration beside the variant netlist
+        set relative build/study/$name
+        write_text [file join $folder sweep.toml] [join [list \
+            "include = \"signoff/hci_sensor.limits.toml\"" \
+            "\[\[cell\]\]" "name = \"hci_sensor\"" "layout = \"\"" \
+            "schematic = \"$relative/hci_sensor.spice\"" \
+            "\[\[bench\]\]" "name = \"sweep\"" "deck = \"build/bench/tb_sweep.spice\"" \
+            "post = \"tclsh bench/figures.tcl sweep\""] \n]\n
+        set command [list signoff sim $relative/sweep.toml sweep --schematic --out $relative/sim]
+        if {$corner ne ""} {
+            lappend command --corner $corner
+        }
+        cd $root
+        if {[catch {exec {*}$command 2>@1} output]} {
+            puts stderr $output
+            return 1
+        }
+        write_text [file join $folder sim.txt] $output\n
+    } trap {VARIANT BAD_INPUT} {message} {
+        puts stderr "variant: error: $message"
+        return 2
+    }
+
+    # table of the figures, failing on a corner that printed none
+    set rows [figures $output]
+    set headings [list corner]
+    foreach {key heading} $columns {
+        lappend headings $heading
+    }
+    puts "$name {$changes}"
+    puts "| [join $headings { | }] |"
+    puts "|[string repeat ---| [llength $headings]]"
+    set status 0
+    foreach place {tt ss_cold ff_hot sf_cold fs_hot} {
+        if {$corner ne "" && $place ne $corner} {
+            continue
+        }
+        if {![dict exists $rows $place]} {
+            puts "| $place | failed |"
+            set status 1
+            continue
+        }
+        set cells [list $place]
+        foreach {key heading} $columns {
+            set values [dict get $rows $place]
+            lappend cells [expr {[dict exists $values $key] ? [dict get $values $key] : "n/a"}]
+        }
+        puts "| [join $cells { | }] |"
+    }
+    return $status
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "variant.tcl"} {
+    exit [variant::main $argv]
+}

@@ -1,0 +1,202 @@
+HCI sensor
+==========
+
+``hci_sensor`` compares the falling edge of an aged inverter with that of a
+fresh twin. Both branches see the same test signal. The stressed branch's
+NMOS Mn0_s has been switched by a stress clock over its life, so its output
+inv_s falls more slowly than inv_r. Each inverter drives a semi-inverter
+whose pull-up runs through R1, so every falling edge pulls node n1 below the
+sense rail VDDS for a short time. That dip is coupled through Cc onto the
+gate of Mp2, which idles just below conduction, and Mp2's current is mirrored
+by Mn2 and Mn3 into Cl. A slower edge gives a lower dip and a smaller charge
+packet, so after 24 pulses OUT_S stays higher than OUT_R. The reading is
+OUT_S − OUT_R.
+
+The schematic is ``schematic/hci_sensor.sch``. It is written, with its
+symbol, by ``schematic/hci_sensor.tcl`` from a device list in which every
+group of devices names the primitive that will place it. The cell contains
+only nfet_01v8, pfet_01v8, res_high_po_0p35 and cap_mim_m3_1 devices.
+
+How it works
+------------
+
+**Gate drivers.** The NMOS gates of the inverters under test are not driven
+from the pins. In measurement each branch has a non-inverting driver of two
+stages. The first stage is an inverter on VDDS, and its output drives the
+NMOS of the last stage directly and the PMOS of the last stage through a
+transfer gate. The last stage is supplied from the drive level V_TL, so DRV_S
+and DRV_R swing from VSS to V_TL. A lower level makes the fall of inv more
+sensitive to the threshold of Mn0, which is where most of the gain comes
+from. Outside measurement the first stage has no supply, the last stage's
+PMOS gate is held at VDD, its NMOS gate at VSS, and V_TL is tied to VDD, so
+no PMOS of the measurement driver sees a negative gate-source voltage.
+
+A separate stress driver on VDD drives DRV_S from IN_SN at full swing while
+SENSE_B is high, and its idle twin drives DRV_R from IN_RN. Each of the two
+drivers is high-impedance while the other one drives. DRV_S and DRV_R are
+joined to G_S and G_R at the level above. The testbenches put the ageing
+source between DRV_S and G_S.
+
+**Drive level.** V_TL is two thirds of VDD, tapped from a divider of three
+equal res_high_po_0p35 strips and buffered by a five-transistor OTA in unity
+gain. The OTA's output is V_TL itself, decoupled by 2 pF of MiM, so the
+output pole is dominant and the buffer needs no compensation. The divider,
+the OTA and its tail current are off while SENSE_B is high, and V_TL is then
+tied to VDD by Mtie.
+
+**Bias.** The sense rail VDDS comes from VDD through the header Mhdr, which
+is on while SENSE_B is low, and is clamped to VSS otherwise. A resistor from
+VDDS into the diode Mb0 sets about 6 µA, which is mirrored into the replica
+sink (Mbr) and the OTA's tail (Mbt). The replica Mrep is 100 times as wide
+as Mp2 and carries the replica sink's current, so Mp2 idles near 1/100 of it.
+Because the reference is a resistor on VDDS, the whole bias starts with VDDS
+and needs no start-up circuit, and every mirrored current is at its full
+value within a few nanoseconds of SENSE_B falling. This replaces the stack of
+long-channel devices of the earlier chain study, which passed only a small
+part of its current 30 ns after wake-up. The zero step is run once with gr,
+Mp2's gates, V_TL and VDDS started at their sleep values and once at their
+measurement values, and at every corner the two readings agree within the
+10 µV that the testbench prints, so the bias has settled by the first edge.
+
+**Integrator.** Cl is precharged to VDD by Mpcharg while PRE_B is low. The
+mirror node d2 is clamped to VSS while SENSE_B is high and while PRE_B is
+low. The second condition is needed because an output that rises from VSS
+during precharge kicks d2 through the gate-drain capacitance of Mn3. With the
+clamp on SENSE_B alone, that kick leaked into the first pulses and gave a
+zero-stress reading of up to 0.2 mV that followed the order in which the
+outputs had been left.
+
+Ports
+-----
+
+==========  =========  ==============================================================================
+port        direction  function
+==========  =========  ==============================================================================
+VDD         supply     1.8 V
+VSS         supply     ground and substrate, the only net that taps the substrate
+IN_SN       input      stressed branch's driver input: stress clock in stress mode, test signal in measurement
+IN_SP       input      gate of Mp0_s: VDD in stress mode, test signal in measurement
+IN_RN       input      reference branch's driver input: 0 in stress mode, test signal in measurement
+IN_RP       input      gate of Mp0_r: VDD in stress mode, test signal in measurement
+PU_B        input      gate of the stress pull-ups on inv_s and inv_r: stress clock in stress, low in sleep, high otherwise
+SENSE_B     input      low in measurement: powers VDDS, the bias, the drive level and the measurement drivers
+PRE_B       input      low precharges OUT_S and OUT_R to VDD and clamps the integrator mirrors
+DRV_S       output     stressed branch's driver output, VSS to VDD in stress, VSS to V_TL in measurement
+DRV_R       output     reference branch's driver output, the same levels
+G_S         input      gate of Mn0_s, joined to DRV_S at the level above
+G_R         input      gate of Mn0_r, joined to DRV_R at the level above
+OUT_S       output     integrator output of the stressed branch, high impedance, see below
+OUT_R       output     integrator output of the reference branch, high impedance, see below
+==========  =========  ==============================================================================
+
+OUT_S and OUT_R are the top plates of the two 1 pF integrating capacitors. A
+load on them shares the charge and lowers the gain, and a leaky load drains
+the reading. The figures of this block hold for the load below, and every
+testbench puts exactly that load on both outputs. Larger loads need the
+matched buffers of the monitor tile.
+
+==============================  =======  ========================================================
+output load                     limit    testbench element
+==============================  =======  ========================================================
+capacitance on each output      100 fF   ``Cload_s``, ``Cload_r``
+leakage from each output        1 nA     ``Ileak_s``, ``Ileak_r``, to VSS
+hold time after SENSE_B rises   1 µs     second reading, 1 µs after the first
+==============================  =======  ========================================================
+
+Within the hold time the reading OUT_S − OUT_R moves by at most 0.01 mV at
+every corner (``read_droop_mv`` of the sweep bench). Both outputs droop
+together by about 0.9 mV in that time, which is the 1 nA of load leakage on
+1.1 pF.
+
+Modes
+-----
+
+=========  ============  ============  ============  ============  ============  =======  ==========================
+mode       IN_SN         IN_SP         IN_RN         IN_RP         PU_B          SENSE_B  PRE_B
+=========  ============  ============  ============  ============  ============  =======  ==========================
+stress     stress clock  1             0             1             stress clock  1        1
+sleep      0             1             0             1             0             1        1
+park       0             0             0             0             1             1        1
+wake       0             0             0             0             1             0        1, then 0 for 50 ns or more
+measure    test signal   test signal   test signal   test signal   1             0        1
+read       0             0             0             0             1             1        1
+=========  ============  ============  ============  ============  ============  =======  ==========================
+
+Measurement sequence
+--------------------
+
+The testbenches run this sequence with t_wake = 500 ns. OUT_S and OUT_R start
+a full supply apart, set by ``.ic`` without ``uic``, so the first operating
+point is found in sleep.
+
+=========  ===============================================================
+time       event
+=========  ===============================================================
+0 ns       sleep, one output at VSS and the other at VDD
+5 ns       park
+10 ns      SENSE_B low: VDDS, the bias and V_TL start
+440 ns     PRE_B low
+490 ns     PRE_B high
+500 ns     first rising edge on all four inputs, 300 ps edges, 20 ns period
+960 ns     24th rising edge
+980 ns     SENSE_B high (read)
+985 ns     first reading of OUT_S and OUT_R
+1985 ns    second reading
+=========  ===============================================================
+
+Devices
+-------
+
+W is the total width over all fingers, in µm. The branch devices carry the
+suffix ``_s`` or ``_r``.
+
+===============================  ==================================================  ============================
+group                            devices (W/L, fingers)                              primitive
+===============================  ==================================================  ============================
+inverter under test              Mn0 4/0.15 (2), Mp0 4/0.15 (2), Mpu 0.42/0.15       inverter pair
+inverter load                    Cinv 10.64 × 10.64 µm, 233 fF                       MiM array
+semi-inverter                    Mn1 1/0.15, Mp1 8/0.15 (2) with its well on n1      inverter pair
+R1                               one 8.32 µm strip, 9.2 kΩ at tt                     resistor array
+semi-inverter load, Cc           Csemi 3.01 × 3.01 µm, Cc 5 × 5 µm                   MiM array
+Mp2 and its bias feed            Mp2 4/0.25, Rb one 180 µm strip                     current mirror, resistor array
+integrator                       Mn2 1/0.5, Mn3 2/0.5 (2), Mcl 0.5/0.15              current mirror
+precharge and Cl                 Mpcharg 6/0.5 (2), Cl 22.21 × 22.21 µm, 1 pF        current mirror, MiM array
+measurement driver, first stage  Mma_p 1/0.15 on VDDS, Mma_n 0.5/0.15                inverter pair
+transfer gate and holds          Mmt 0.5/0.15, Mmh 0.42/0.15                         current mirror (switch rows)
+measurement driver, last stage   Mmo_p 1/0.15 (2) on V_TL, Mmo_n 1/0.15              inverter pair
+stress driver                    NAND and NOR of 0.42/0.15, Mso_p 1/0.5, Mso_n 0.5   current mirror, inverter pair
+header and VDDS clamp            Mhdr 400/0.5 (80), Mvcl 0.5/0.15                    current mirror (switch rows)
+bias                             Rbias 180 µm, Mb0 2/2, Mbr 0.5/2, Mbt 4/2           resistor array, current mirror
+replica                          Mrep 400/0.25 (100), Mgcl 0.5/0.15                  current mirror
+drive level                      Rd1 to Rd3 100 µm, Mdsw 1/0.15, OTA of 4/1 devices  resistor array, current mirror
+V_TL tie and decoupling          Mtie 2/0.15, Cd1 and Cd2 1 pF each                  current mirror, MiM array
+control                          Men 1/0.5 and 0.5/0.15, mirror clamp NAND           inverter pair, current mirror
+===============================  ==================================================  ============================
+
+Mmo_p is drawn at the minimum length because the gain at sf_cold falls
+steeply with a weaker last stage (corner study, attempt 3). At that length it
+leaks in sleep, with its source on V_TL at VDD and its drain at VSS, so its
+share of the sleep current is for the supply bench to show.
+
+Results at schematic stage
+--------------------------
+
+The figures below come from ``signoff run signoff/hci_sensor.toml``, which
+``make check`` runs, on the schematic netlist. The zero-stress column spans
+the four start states of the zero step.
+
+=======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
+corner   gain mV/mV  nonlinearity %  range mV  zero stress mV  V_TL V  discharge V  VDDS droop mV  IDD µA
+=======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
+tt       1.005       2.03            100       0.00            1.187   0.396        5.1            78.8
+ss_cold  1.167       2.74            100       0.00            1.185   0.356        4.9            89.6
+ff_hot   0.794       1.79            100       0.00            1.187   0.538        5.5            72.0
+sf_cold  0.770       4.52            100       0.00            1.163   0.375        5.1            89.7
+fs_hot   0.932       1.05            100       0.00            1.188   0.404        4.6            70.5
+=======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
+
+V_TL is read at 960 ns, during the pulses. The discharge is VDD − OUT_R at the
+first reading of the zero step. The VDDS droop is the deepest point during
+the pulses, and IDD is the mean VDD current over the pulses, which the supply
+bench will report as its own figure. The range column is the end of the
+sweep, so it means at least 100 mV.

@@ -1,0 +1,312 @@
+# Writes schematic/hci_sensor.sch and its symbol from the device list below
+# tclsh schematic/hci_sensor.tcl ?FOLDER?  (also writes the symbol)
+
+namespace eval hci {
+    variable here [file dirname [file normalize [info script]]]
+
+    # Each device is {name kind nets sizes}. A FET's nets are drain, gate,
+    # source and body, and its sizes W L nf with W over all fingers. A
+    # resistor's nets are its two ends, its body is on VSS, and its size is
+    # the strip length. A MiM's nets are top and bottom plate and its sizes
+    # W L of one unit.
+    # Devices of one group are placed by one primitive generator.
+    variable shared {
+        "control inverter (inverter pair)" {
+            Men_p pfet {en SENSE_B VDD VDD} {1 0.5 1}
+            Men_n nfet {en SENSE_B VSS VSS} {0.5 0.15 1}
+        }
+        "mirror clamp gate, high outside measurement and in precharge (current mirror, switch rows)" {
+            Mmc_p1 pfet {clamp en VDD VDD} {0.42 0.15 1}
+            Mmc_p2 pfet {clamp PRE_B VDD VDD} {0.42 0.15 1}
+            Mmc_n1 nfet {clamp en mc VSS} {0.42 0.15 1}
+            Mmc_n2 nfet {mc PRE_B VSS VSS} {0.42 0.15 1}
+        }
+        "header and VDDS clamp (current mirror, switch rows)" {
+            Mhdr pfet {vdds SENSE_B VDD VDD} {400 0.5 80}
+            Mvcl nfet {vdds SENSE_B VSS VSS} {0.5 0.15 1}
+        }
+        "bias reference and mirror (resistor array, current mirror)" {
+            Rbias res {vdds nb} {180}
+            Mb0 nfet {nb nb VSS VSS} {2 2 1}
+            Mbr nfet {gr nb VSS VSS} {0.5 2 1}
+            Mbt nfet {tail nb VSS VSS} {4 2 1}
+        }
+        "replica of Mp2 and its clamp (current mirror)" {
+            Mrep pfet {gr gr vdds vdds} {400 0.25 100}
+            Mgcl nfet {gr SENSE_B VSS VSS} {0.5 0.15 1}
+        }
+        "drive level divider (resistor array)" {
+            Rd1 res {VDD vref} {100}
+            Rd2 res {vref vd1} {100}
+            Rd3 res {vd1 vdb} {100}
+            Mdsw nfet {vdb en VSS VSS} {1 0.15 1}
+        }
+        "drive level buffer and tie (current mirror)" {
+            Mo1 nfet {oa vref tail VSS} {4 1 1}
+            Mo2 nfet {vtl vtl tail VSS} {4 1 1}
+            Mo3 pfet {oa oa VDD VDD} {4 1 1}
+            Mo4 pfet {vtl oa VDD VDD} {4 1 1}
+            Mtie pfet {vtl en VDD VDD} {2 0.15 1}
+        }
+        "drive level decoupling (MiM array)" {
+            Cd1 mim {vtl VSS} {22.21 22.21}
+            Cd2 mim {vtl VSS} {22.21 22.21}
+        }
+    }
+
+    # One branch; @ is replaced by the branch letter, and IN_N, IN_P, DRV,
+    # G and OUT by the branch's ports.
+    variable branch {
+        "measurement driver, first stage on VDDS (inverter pair)" {
+            Mma_p_@ pfet {xa_@ IN_N vdds vdds} {1 0.15 1}
+            Mma_n_@ nfet {xa_@ IN_N VSS VSS} {0.5 0.15 1}
+        }
+        "measurement driver, gate transfer and holds (current mirror, switch rows)" {
+            Mmt_p_@ pfet {pg_@ SENSE_B xa_@ VDD} {0.5 0.15 1}
+            Mmt_n_@ nfet {pg_@ en xa_@ VSS} {0.5 0.15 1}
+            Mmh_p_@ pfet {pg_@ en VDD VDD} {0.42 0.15 1}
+            Mmh_n_@ nfet {xa_@ SENSE_B VSS VSS} {0.42 0.15 1}
+        }
+        "measurement driver, last stage on the drive level (inverter pair)" {
+            Mmo_p_@ pfet {DRV pg_@ vtl VDD} {1 0.15 2}
+            Mmo_n_@ nfet {DRV xa_@ VSS VSS} {1 0.15 1}
+        }
+        "stress driver gates (current mirror, switch rows)" {
+            Msa_p1_@ pfet {ps_@ IN_N VDD VDD} {0.42 0.15 1}
+            Msa_p2_@ pfet {ps_@ SENSE_B VDD VDD} {0.42 0.15 1}
+            Msa_n1_@ nfet {ps_@ IN_N sa_@ VSS} {0.42 0.15 1}
+            Msa_n2_@ nfet {sa_@ SENSE_B VSS VSS} {0.42 0.15 1}
+            Msb_p1_@ pfet {sb_@ en VDD VDD} {0.42 0.15 1}
+            Msb_p2_@ pfet {ns_@ IN_N sb_@ VDD} {0.42 0.15 1}
+            Msb_n1_@ nfet {ns_@ IN_N VSS VSS} {0.42 0.15 1}
+            Msb_n2_@ nfet {ns_@ en VSS VSS} {0.42 0.15 1}
+        }
+        "stress driver output (inverter pair)" {
+            Mso_p_@ pfet {DRV ps_@ VDD VDD} {1 0.5 1}
+            Mso_n_@ nfet {DRV ns_@ VSS VSS} {0.5 0.15 1}
+        }
+        "inverter under test, stress pull-up and load (inverter pair, MiM array)" {
+            Mn0_@ nfet {inv_@ G VSS VSS} {4 0.15 2}
+            Mp0_@ pfet {inv_@ IN_P VDD VDD} {4 0.15 2}
+            Mpu_@ pfet {inv_@ PU_B VDD VDD} {0.42 0.15 1}
+            Cinv_@ mim {inv_@ VSS} {10.64 10.64}
+        }
+        "semi-inverter with R1 (inverter pair, resistor array, MiM array)" {
+            Mn1_@ nfet {sout_@ inv_@ VSS VSS} {1 0.15 1}
+            Mp1_@ pfet {sout_@ inv_@ n1_@ n1_@} {8 0.15 2}
+            R1_@ res {vdds n1_@} {8.32}
+            Csemi_@ mim {sout_@ VSS} {3.01 3.01}
+        }
+        "Mp2 with its coupling and bias feed (current mirror, MiM array, resistor array)" {
+            Cc_@ mim {g2_@ n1_@} {5 5}
+            Rb_@ res {g2_@ gr} {180}
+            Mp2_@ pfet {d2_@ g2_@ vdds vdds} {4 0.25 1}
+        }
+        "integrator mirror, clamp, precharge and Cl (current mirror, MiM array)" {
+            Mn2_@ nfet {d2_@ d2_@ VSS VSS} {1 0.5 1}
+            Mn3_@ nfet {OUT d2_@ VSS VSS} {2 0.5 2}
+            Mcl_@ nfet {d2_@ clamp VSS VSS} {0.5 0.15 1}
+            Mpcharg_@ pfet {OUT PRE_B VDD VDD} {6 0.5 2}
+            Cl_@ mim {OUT VSS} {22.21 22.21}
+        }
+    }
+
+    variable branches {
+        s {IN_N IN_SN IN_P IN_SP DRV DRV_S G G_S OUT OUT_S}
+        r {IN_N IN_RN IN_P IN_RP DRV DRV_R G G_R OUT OUT_R}
+    }
+
+    # port order of the symbol, and the pin symbol of each
+    variable ports {
+        VDD iopin VSS iopin IN_SN ipin IN_SP ipin IN_RN ipin IN_RP ipin
+        PU_B ipin SENSE_B ipin PRE_B ipin DRV_S opin DRV_R opin
+        G_S ipin G_R ipin OUT_S opin OUT_R opin
+    }
+
+    # pin offsets of the kit symbols, as {pin dx dy side}
+    variable pins {
+        nfet {D 20 -30 r G -20 0 l S 20 30 r B 20 0 r}
+        pfet {S 20 -30 r G -20 0 l D 20 30 r B 20 0 r}
+        res {P 0 -30 r M 0 30 r B -20 0 l}
+        mim {c0 0 -30 r c1 0 30 r}
+    }
+    variable net_order {
+        nfet {D G S B} pfet {D G S B} res {P M B} mim {c0 c1}
+    }
+}
+
+# Junction areas and perimeters of a FET of nf fingers, from the kit's
+# default formulas, so the schematic simulates with its diffusions
+proc hci::junctions {w nf} {
+    set finger [expr {double($w) / $nf}]
+    set drains [expr {($nf + 1) / 2}]
+    set sources [expr {($nf + 2) / 2}]
+    return [list \
+        [expr {$drains * $finger * 0.29}] [expr {$sources * $finger * 0.29}] \
+        [expr {2 * $drains * ($finger + 0.29)}] [expr {2 * $sources * ($finger + 0.29)}]]
+}
+
+proc hci::number {value} {
+    return [string trimright [string trimright [format %.6f $value] 0] .]
+}
+
+proc hci::attributes {name kind sizes} {
+    switch $kind {
+        nfet - pfet {
+            lassign $sizes w l nf
+            lassign [junctions $w $nf] ad as pd ps
+            set lines [list "name=$name" "L=$l" "W=$w" "nf=$nf" "mult=1" \
+                "ad=[number $ad]" "as=[number $as]" "pd=[number $pd]" "ps=[number $ps]" \
+                "nrd=[number [expr {0.29 / $w}]]" "nrs=[number [expr {0.29 / $w}]]" \
+                "sa=0" "sb=0" "sd=0" "model=${kind}_01v8" "spiceprefix=X"]
+        }
+        res {
+            lassign $sizes length
+            set lines [list "name=$name" "L=$length" "model=res_high_po_0p35" \
+                "spiceprefix=X" "mult=1"]
+        }
+        mim {
+            lassign $sizes w l
+            set lines [list "name=$name" "model=cap_mim_m3_1" "W=$w" "L=$l" \
+                "MF=1" "spiceprefix=X"]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc hci::symbol {kind} {
+    switch $kind {
+        nfet { return sky130_fd_pr/nfet_01v8.sym }
+        pfet { return sky130_fd_pr/pfet_01v8.sym }
+        res { return sky130_fd_pr/res_high_po_0p35.sym }
+        mim { return sky130_fd_pr/cap_mim_m3_1.sym }
+    }
+    error "unknown device kind '$kind'"
+}
+
+# Every device, with the branch letters and ports filled in
+proc hci::devices {} {
+    variable shared
+    variable branch
+    variable branches
+    set groups {}
+    foreach {title list} $shared {
+        lappend groups $title $list
+    }
+    foreach {letter map} $branches {
+        foreach {title list} $branch {
+            set devices {}
+            foreach {name kind nets sizes} $list {
+                set name [string map [list @ $letter] $name]
+                set nets [lmap net $nets {
+                    string map [list @ $letter] [expr {[dict exists $map $net] ? [dict get $map $net] : $net}]
+                }]
+                lappend devices $name $kind $nets $sizes
+            }
+            lappend groups "$title, branch [string toupper $letter]" $devices
+        }
+    }
+    return $groups
+}
+
+proc hci::schematic {} {
+    variable pins
+    variable net_order
+    variable ports
+    set lines [list "v \{xschem version=3.4.7 file_version=1.2" "\}" \
+        "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"]
+    lappend lines "T \{hci_sensor: generated by schematic/hci_sensor.tcl, edit the device list there\} 0 -200 0 0 0.4 0.4 \{\}"
+
+    # ports
+    set y 0
+    foreach {port type} $ports {
+        lappend lines "C \{devices/$type.sym\} -300 $y 0 0 \{name=p_$port lab=$port\}"
+        incr y 40
+    }
+
+    # one column a group, one row a device
+    set x 0
+    set label 0
+    foreach {title devices} [devices] {
+        lappend lines "T \{$title\} $x -80 0 0 0.25 0.25 \{\}"
+        set y 0
+        foreach {name kind nets sizes} $devices {
+            lappend lines "C \{[symbol $kind]\} $x $y 0 0 \{[attributes $name $kind $sizes]\n\}"
+            set offsets [dict get $pins $kind]
+            if {$kind eq "res"} {
+                lappend nets VSS
+            }
+            foreach pin [dict get $net_order $kind] net $nets {
+                set index [lsearch -exact $offsets $pin]
+                lassign [lrange $offsets $index+1 $index+3] dx dy side
+                set flip [expr {$side eq "r"}]
+                incr label
+                lappend lines "C \{devices/lab_pin.sym\} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip \{name=l$label sig_type=std_logic lab=$net\}"
+            }
+            incr y 120
+        }
+        incr x 260
+    }
+    return [join $lines \n]\n
+}
+
+# Symbol with the inputs on the left, outputs on the right and the
+# supplies at top and bottom; the pin order is the port order.
+proc hci::symbol_file {} {
+    variable ports
+    set lines [list "v \{xschem version=3.4.7 file_version=1.2" "\}" "G \{\}" \
+        "K \{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\}" \
+        "V \{\}" "S \{\}" "E \{\}"]
+    lappend lines "T \{hci_sensor symbol: generated by schematic/hci_sensor.tcl\} -120 -330 0 0 0.2 0.2 \{\}"
+    set left 0
+    set right 0
+    foreach {port type} $ports {
+        switch $type {
+            iopin {
+                set x 0
+                set y [expr {$port eq "VDD" ? -290 : 290}]
+                set end [expr {$port eq "VDD" ? -270 : 270}]
+                lappend lines "L 4 $x $y $x $end \{\}"
+                lappend lines "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] \{name=$port dir=inout\}"
+                lappend lines "T \{$port\} [expr {$x - 12}] [expr {$end + ($port eq "VDD" ? 4 : -16)}] 0 0 0.2 0.2 \{\}"
+            }
+            ipin {
+                set y [expr {-240 + 40 * $left}]
+                incr left
+                lappend lines "L 4 -140 $y -120 $y \{\}"
+                lappend lines "B 5 -142.5 [expr {$y - 2.5}] -137.5 [expr {$y + 2.5}] \{name=$port dir=in\}"
+                lappend lines "T \{$port\} -115 [expr {$y - 6}] 0 0 0.2 0.2 \{\}"
+            }
+            opin {
+                set y [expr {-240 + 40 * $right}]
+                incr right
+                lappend lines "L 4 120 $y 140 $y \{\}"
+                lappend lines "B 5 137.5 [expr {$y - 2.5}] 142.5 [expr {$y + 2.5}] \{name=$port dir=out\}"
+                lappend lines "T \{$port\} 115 [expr {$y - 6}] 0 1 0.2 0.2 \{\}"
+            }
+        }
+    }
+    lappend lines "P 4 5 -120 -270 120 -270 120 270 -120 270 -120 -270 \{\}"
+    lappend lines "T \{@symname\} -60 -300 0 0 0.25 0.25 \{\}" "T \{@name\} 125 275 0 0 0.25 0.25 \{\}"
+    return [join $lines \n]\n
+}
+
+proc hci::write {path text} {
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+}
+
+proc hci::main {arguments} {
+    variable here
+    set folder $here
+    if {[llength $arguments]} {
+        set folder [lindex $arguments 0]
+    }
+    write [file join $folder hci_sensor.sch] [schematic]
+    write [file join $folder hci_sensor.sym] [symbol_file]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "hci_sensor.tcl"} {
+    hci::main $argv
+}

@@ -1,0 +1,72 @@
+# HCI sensor schematic: generated views, device kinds and the drive level
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+proc read_text {path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+# device lines of a netlist as {name model} pairs; anything else fails
+proc devices {path} {
+    set found {}
+    set text [string map [list "\n+" " "] [read_text $path]]
+    foreach line [split $text \n] {
+        if {$line eq "" || [string match {\**} $line] || [string match .* $line]} {
+            continue
+        }
+        if {![regexp {^(X\S+)\s.*\s(sky130_fd_pr__\S+)\s} $line -> name model]} {
+            error "not a kit device: $line"
+        }
+        lappend found $name $model
+    }
+    return $found
+}
+
+# The schematic and symbol are written by schematic/hci_sensor.tcl, so the
+# committed files must be exactly what it writes now.
+test generated-views {the committed schematic and symbol match the device list} -setup {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] pw_hci_[pid]]
+    file mkdir $folder
+} -body {
+    exec [info nameofexecutable] [file join $root schematic hci_sensor.tcl] $folder
+    list [expr {[read_text [file join $folder hci_sensor.sch]] eq [read_text [file join $root schematic hci_sensor.sch]]}] \
+        [expr {[read_text [file join $folder hci_sensor.sym]] eq [read_text [file join $root schematic hci_sensor.sym]]}]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test device-kinds {the netlist holds only the four kit devices of the primitives} -body {
+    set kinds {}
+    foreach {name model} [devices [file join $root build spice hci_sensor.spice]] {
+        dict incr kinds $model
+    }
+    lsort [dict keys $kinds]
+} -result {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_high_po_0p35}
+
+test device-kinds-ideal {an ideal element in the netlist is refused} -setup {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] pw_ideal_[pid].spice]
+    set chan [open $path w]
+    puts $chan ".subckt x a b\nXM1 a b b b sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1\nC1 a b 1p\n.ends"
+    close $chan
+} -body {
+    devices $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -result {not a kit device: C1 a b 1p}
+
+# V_TL is two thirds of VDD by the divider of three equal strips. A factor
+# of 2, or the divider tapped at the wrong strip (0.6 or 1.2 V), is caught.
+test drive-level {V_TL at tt lies within 3% of the divider's 1.2 V} -body {
+    set log [file join $root build signoff hci_sensor spec sweep tt run.log]
+    if {![regexp -line {^vtl_v = (\S+)$} [read_text $log] -> vtl]} {
+        error "no vtl_v line in $log"
+    }
+    expr {abs($vtl - 1.2) / 1.2 < 0.03}
+} -result 1
+
+cleanupTests
