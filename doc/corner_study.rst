@@ -1,6 +1,185 @@
 Schematic corner study of the HCI sensor
 ========================================
 
+The gain row has been attempted three times. Attempts 1 and 2 used a study
+deck of the sensing chain alone, with an ideal 1.2 V drive on the NMOS gates
+and, in attempt 1, an ideal bias. Attempt 3 is the block schematic
+``schematic/hci_sensor.sch`` with its own gate drivers, drive level, header
+and bias, run by ``signoff`` on the sweep testbench. The design itself is
+described in ``doc/hci_sensor.rst``.
+
+Attempt 3: the block schematic
+------------------------------
+
+What changed against attempt 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sensing chain keeps the sizes of run b2r (Mn0 and Mp0 at 4 µm, 233 fF on
+inv, R1 of one strip, Mp2 at 4/0.25 µm, the 400/0.5 µm header). Around it:
+
+- The ideal 1.2 V stimulus on IN_SN and IN_RN is replaced by the block's
+  two-stage measurement drivers, whose last stage runs on V_TL, and by a
+  stress driver with its idle twin.
+- V_TL is two thirds of VDD from a divider of three 100 µm strips, buffered
+  by a five-transistor OTA in unity gain with 2 pF of MiM on its output.
+- The reference stack of attempt 2 is replaced by a 180 µm strip from VDDS
+  into a diode, mirrored into the replica sink and the OTA's tail. It is at
+  full current within nanoseconds of SENSE_B falling, so t_wake is 500 ns
+  instead of 30 ns.
+- The precharge lasts 50 ns and the outputs start 1.8 V apart, in both
+  orders. The mirror clamp now also holds while PRE_B is low (below).
+- Mpcharg is 6/0.5 µm instead of 2/0.15 µm, so its leakage no longer moves
+  the reading in the read phase at the hot corners (below).
+- Every output carries the load of the port table, 100 fF and 1 nA.
+- The schematic netlist carries the junction areas of every FET.
+
+Results at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All figures of this section come from ``signoff run
+signoff/hci_sensor.toml`` on the schematic (run
+``build/signoff/hci_sensor``), which ``make check`` runs. The sweep testbench
+``bench/tb_sweep.sch`` runs the zero step from four start states and the
+shift from 10 to 100 mV from the first one. t_wake is 500 ns at every corner.
+
+=======  ======  ===========  =============  ==========  ==============  ========
+corner   V_TL V  discharge V  VDDS droop mV  gain mV/mV  nonlinearity %  range mV
+=======  ======  ===========  =============  ==========  ==============  ========
+tt       1.187   0.396        5.1            1.005       2.03            100
+ss_cold  1.185   0.356        4.9            1.167       2.74            100
+ff_hot   1.187   0.538        5.5            0.794       1.79            100
+sf_cold  1.163   0.375        5.1            0.770       4.52            100
+fs_hot   1.188   0.404        4.6            0.932       1.05            100
+=======  ======  ===========  =============  ==========  ==============  ========
+
+V_TL is read at 960 ns, during the pulses, and the discharge is VDD − OUT_R
+at the first reading of the zero step. The least gain is 0.770 mV/mV at
+sf_cold, 54% above the floor of 0.5 mV/mV, so the target of 20% above the
+floor is met at every corner. The range is the end of the sweep. The
+zero-stress readings of the four start states are below, in mV. A sleep start
+has the bias nodes, V_TL and VDDS at their sleep values, a measure start at
+the values that the first run measured 65 ns before the first edge.
+
+=======  ============  ============  ==============  ==============  ==============
+corner   sleep, s_low  sleep, r_low  measure, s_low  measure, r_low  read droop mV
+=======  ============  ============  ==============  ==============  ==============
+tt       0.00          0.00          0.00            0.00            0.01
+ss_cold  0.00          0.00          0.00            0.00            0.01
+ff_hot   0.00          0.00          0.00            0.00            0.02
+sf_cold  0.00          0.00          0.00            0.00            0.01
+fs_hot   0.00          0.00          0.00            0.00            0.01
+=======  ============  ============  ==============  ==============  ==============
+
+The testbench prints the outputs to 10 µV, so 0.00 means below that. The
+branches are identical in the schematic, so these readings test the
+sequence (precharge from a full swing, settling of the bias), not matching.
+
+Trials
+~~~~~~
+
+Three trials were run on variants of the schematic netlist by ``tclsh
+bench/study/variant.tcl NAME CHANGES``, which changes the named devices in
+both branches and runs the same testbench. The gains are in mV/mV.
+
+================  ==============================  ======================================================
+run               change                          result
+================  ==============================  ======================================================
+a3_clamp_sense    ``Mcl {G SENSE_B}``             zero-stress reading follows the order of the outputs,
+                                                  ±0.04 (sf_cold) to ±0.19 mV (fs_hot), order change
+                                                  up to 0.38 mV
+a3_mmo_l02        ``Mmo_p {W 3 L 0.2}``           gain 0.234 at sf_cold with 0.224 V of discharge,
+                                                  1.018 at tt
+a3_pch_short      ``Mpcharg {W 2 L 0.15 nf 1}``   read droop 3.84 mV at ff_hot and 2.34 mV at fs_hot,
+                                                  0.01 mV elsewhere
+================  ==============================  ======================================================
+
+In a3_clamp_sense the mirror clamp is released for the whole wake phase, as
+in attempts 1 and 2. The output that starts at VSS rises by 1.8 V in the
+precharge and kicks the mirror node d2 through the gate-drain capacitance of
+Mn3. At the rest current of Mp2, d2 takes tens of nanoseconds to recover, so
+that branch's first pulses discharge a little more. The clamp now holds
+while PRE_B is low as well. d2 then starts each measurement from VSS in both
+branches.
+
+In a3_mmo_l02 the last-stage PMOS of the measurement driver is longer, as a
+way to cut its sleep leakage. At sf_cold, with the slow PMOS at −40 °C and
+only V_TL of source voltage, the gate edge on Mn0 becomes slow enough that
+the fall of inv follows it, and the gain collapses. Mmo_p stays at the
+minimum length.
+
+In a3_pch_short, the attempt 2 size of Mpcharg leaks about 25 nA into each
+output at ff_hot, and the difference between the two outputs' leakage moves
+the reading by 3.84 mV within the 1 µs hold time.
+
+Run time and step limit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each corner's sweep deck was copied from the sign-off run folder and run
+again with ``ngspice -b run.sp`` pinned to one core of an 8-core machine,
+with four corners running at once. The deck needs the sign-off tool's
+``.spiceinit`` (``ngbehavior=hsa`` among others). Without it the kit's models
+load differently and the readings move by 1 to 50 mV, so the decks are only
+run through ``signoff``. With it the copies reproduced ``sweep.txt`` and
+``cases.txt`` of the sign-off run to the printed digit.
+
+=======  ==========
+corner   one core s
+=======  ==========
+tt       100.3
+ss_cold  105.0
+ff_hot   97.5
+sf_cold  104.7
+fs_hot   95.4
+sum      502.9
+=======  ==========
+
+A second batch, slowed by other runs on the machine, took 561 s in all, so
+the times are good to about 15%. Each deck runs 14 transients of 1.99 µs. The
+step limit is 200 ps with ``reltol=1e-5``. At tt, halving it to 100 ps moves
+the gain from 1.0046 to 1.0032 mV/mV (−0.14%) and takes 1.5 times as long,
+and doubling it to 400 ps gives 1.0040 mV/mV (−0.06%). Both are inside the
+0.5% that "Sign-off and CI" of the architecture allows, so 400 ps would also pass
+it. We keep 200 ps until the deck has been timed on the extracted netlist.
+
+The sign-off run simulates the sweep deck at five corners for the spec
+check, and again at five corners for each of the three faults and for the
+clean copy that the fault check compares against. That is 25 deck runs, or
+about 2500 s of one core, which is about 21 minutes on a two-core machine
+and fits the 45 minutes that the plan aims at. The whole sign-off of
+``make check`` took 8 minutes 12 s on this 8-core machine, with 121 s for the
+spec check and 316 s for the faults.
+
+Against the specification rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+============  ====================  ==========================================  ==================
+row           limit                 attempt 3 on the schematic                  status
+============  ====================  ==========================================  ==================
+gain          at least 0.5 mV/mV    0.770 (sf_cold) to 1.167 (ss_cold)          met on schematic
+nonlinearity  at most 10%           1.05 to 4.52%                               met on schematic
+range         at least 80 mV        at least 100 mV                             met on schematic
+zero_stress   within ±2 mV          0.00 mV from every start state              met on schematic
+gain_spread   at most 0.10          no mismatch bench yet                       open
+idd_measure   at most 100 µA at tt  78.8 µA over the pulses in the sweep bench  no supply bench yet
+offset_sigma  at most 10 mV         no mismatch bench yet                       open (stretch)
+idd_sleep     at most 100 nA        no supply bench yet                         open (stretch)
+area          at most 4000 µm²      no layout                                   open (stretch)
+============  ====================  ==========================================  ==================
+
+Not covered by attempt 3
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- mismatch samples, so the gain spread, the offset spread and the spread of
+  V_TL are not known
+- the current of each mode and the sleep current
+- extracted parasitics, among them the bottom sheet of Cc on n1 and the load
+  match on inv
+- the crossings of the specification's ranges and 40 ps input edges
+- the gate-source voltages in every mode (stress study)
+
+The chain deck of attempts 1 and 2
+----------------------------------
+
 The study simulates the sensing chain of both branches in one ngspice deck per
 corner. Each branch has the inverter under test Mn0/Mp0 with split gates, the
 semi-inverter Mn1/Mp1 with R1 from VDDS to n1, and Mp2, whose gate is coupled

@@ -27,7 +27,9 @@ covers it. A row stays open until that test or run exists and passes.
      - The schematic corner study (dip at Mp2's gate, rest current and VDDS
        droop at ss_cold and sf_cold), and ``signoff run
        signoff/hci_sensor.toml`` row gain at ss_cold and sf_cold.
-     - open
+     - open: on the schematic the gain is 1.167 mV/mV at ss_cold and
+       0.770 mV/mV at sf_cold (``signoff run signoff/hci_sensor.toml``).
+       The layout and the extracted run are not built yet
    * - R2
      - With Mp2 as a switch under a fixed bias, the charge follows the width
        of the dip, which grows with τ. At ff_hot the reading reverses, with a
@@ -37,7 +39,10 @@ covers it. A row stays open until that test or run exists and passes.
        follows the dip height.
      - A tcltest of step 4 of ``model/slew.tcl`` at a switching level of 0.4
        of the dip height, and the gain row at ff_hot and fs_hot.
-     - open
+     - open: on the schematic the reading rises with the shift at every
+       corner, with 0.794 mV/mV at ff_hot and 0.932 mV/mV at fs_hot
+       (``signoff run signoff/hci_sensor.toml``). The slew model is not
+       written yet
    * - R3
      - The benches found the stressed NMOS through the inner net inv_s, which
        loses its name under a layout fault. Both spec faults would crash the
@@ -47,7 +52,10 @@ covers it. A row stays open until that test or run exists and passes.
        the bench between the test signal and IN_SN, and no netlist is edited.
      - The r1_quarter and mn3_wide faults reported as caught by ``signoff
        run signoff/hci_sensor.toml``.
-     - open
+     - open: on the schematic both spec faults are caught by ``signoff
+       run signoff/hci_sensor.toml``, r1_quarter with a gain of 0.094 to
+       0.142 mV/mV and mn3_wide with a zero-stress reading of −1158 to
+       −1398 mV. The layout part of both patches is not written yet
    * - R4
      - In one ABBA row the B drains share a strip while the A drains sit at
        the row ends. That puts 0.3 to 1 fF more on one 60 fF load, or 3 to
@@ -91,7 +99,11 @@ covers it. A row stays open until that test or run exists and passes.
        (no ``uic``), in both orders. R_on·Cl is held to 3.5 ns at ss_cold.
      - The weak_precharge fault failing spec:zero_stress, and the two orders
        of the sweep bench agreeing within 0.2 mV.
-     - open
+     - open: the sweep bench starts the zero step with the outputs 1.8 V
+       apart in both orders, and ``order_change_mv`` is 0.00 mV at every
+       corner. The weak_precharge fault is caught on the schematic with
+       zero-stress readings up to ±63.3 mV at sf_cold (``signoff run
+       signoff/hci_sensor.toml``). The extracted run is not built yet
    * - R8
      - With R1 at a quarter, ΔVout is zero at every step and the nonlinearity
        is 0/0. With Mn3 four times wider, OUT_S clips at 0 mV and the range
@@ -102,7 +114,9 @@ covers it. A row stays open until that test or run exists and passes.
        simulation exits non-zero.
      - Tcltests of ``bench/figures.tcl`` with a flat, a clipped and a falling
        table, and both spec faults reported as caught.
-     - open
+     - open: the tcltests of ``bench/figures.tcl`` pass, and both spec
+       faults are reported as caught on the schematic, with figures and
+       no crash. The extracted run is not built yet
    * - R9
      - After the last pulse the mirror gate node decays in weak inversion, so
        Cl keeps losing about 17 mV per decade of read delay. Mirror mismatch
@@ -112,7 +126,9 @@ covers it. A row stays open until that test or run exists and passes.
        benches read after SENSE_B rises and again 1 µs later.
      - The two readings agreeing within 0.2 mV at every corner and sample,
        held as a goal.
-     - open
+     - open: the goal is the project's row read_droop of
+       ``signoff/hci_sensor.toml``. On the schematic the two readings agree
+       within 0.02 mV at every corner. The mismatch samples are not run yet
    * - R10
      - A header of about 10 µm at L = 0.15 µm leaks at least 120 nA at
        ff 125 °C, above the 100 nA sleep row.
@@ -120,7 +136,8 @@ covers it. A row stays open until that test or run exists and passes.
      - The header is drawn at L of at least 0.5 µm, and the sleep budget names
        each leaking device.
      - idd_sleep_na at ff_hot in the supply bench.
-     - open
+     - open: the header is drawn at 400/0.5 µm in the schematic. The
+       supply bench is not written yet
    * - R11
      - cap_mim_m3_1 has its bottom plate on met3 and its top plate on met4.
        OUT routed on met3 would join the bottom plates, and a closed met4
@@ -157,24 +174,36 @@ until the part exists.
      - Preset Mp2's bias nodes during precharge, set the minimum precharge
        time from their settling, and bench the sensor after a short and a
        long sleep.
-     - confirmed by the chain study (the schematic corner study, bias network
-       attempt 2): with a real header and reference, the replica node needs
-       about 0.5 µs after SENSE_B falls, and sf_cold keeps only 0.565 mV/mV.
-       Not fixed yet, pending row ``hci_sensor:review:bias_settling``
+     - fixed in the schematic: the replica sink is mirrored from a resistor
+       on VDDS, so it is at its full current within nanoseconds of SENSE_B
+       falling, and t_wake is 500 ns. The zero step started with the bias
+       nodes and V_TL at their sleep values and at their measurement values
+       agrees within 0.01 mV at every corner (``start_change_mv`` of the
+       sweep bench in ``signoff run signoff/hci_sensor.toml``)
    * - Precharge was sized for outputs 56 mV apart, but OUT_S and OUT_R float
        apart in stress and sleep, by up to the full 1.8 V. A 20 ns precharge
        at an R_on·Cl of 3.5 ns then leaves about 6 mV.
      - The zero-stress reading after stress or sleep.
      - Raise the minimum precharge to about 50 ns, and start the benches with
        one output at VSS and the other at VDD, in both orders.
-     - not built yet, pending row ``hci_sensor:review:precharge_swing``
+     - fixed in the schematic: the precharge is 50 ns, and the sweep bench
+       starts the zero step with one output at VSS and the other at VDD, in
+       both orders. The two orders first differed at every corner
+       because the rising output kicked the mirror node through Mn3 (up to
+       0.38 mV in run a3_clamp_sense of ``bench/study/variant.tcl``). The
+       mirror clamp now also holds during precharge, and the orders agree
+       within 0.01 mV at every corner (``order_change_mv`` in ``signoff run
+       signoff/hci_sensor.toml``)
    * - The high-impedance outputs have no stated load, hold time or buffer. A
        5 pF pad cuts the gain from 0.5 to about 0.08 mV/mV, and the reading
        droops within 100 µs.
      - Reading OUT_S and OUT_R in the tile or off chip.
      - State the maximum load, leakage and hold time in the port table and
        apply them in every bench. Matched output buffers go in the tile.
-     - not built yet, pending row ``hci_sensor:review:output_load``
+     - fixed: the port table of ``doc/hci_sensor.rst`` states 100 fF, 1 nA
+       and a 1 µs hold time for each output, and the sweep bench applies that
+       load. The reading moves by at most 0.02 mV over the hold time at every
+       corner
    * - If ``reset`` draws the mismatch again, the mismatch bench compares
        different devices at 0 and 50 mV, which gives a false gain σ of about
        0.28 mV/mV.
@@ -204,4 +233,88 @@ until the part exists.
        ``signoff run signoff/primitives.toml``. Its extraction, run once
        outside CI, puts about 0.49 pF from the bottom sheet to the ground
        plane, which the schematic study must count on n1 or Mp2's gate.
-     - fixed in the primitive; the schematic study is not built yet
+     - fixed in the primitive. The block schematic puts Cc's bottom plate on
+       n1, but the sheet's capacitance to the ground plane is not in the
+       schematic netlist, so it is first counted in the extracted run
+
+Review of the drive-level revision
+----------------------------------
+
+The plan was revised once the corner study showed that the gain floor needs
+the NMOS gates driven to about 1.2 V and that the bias did not settle in the
+old 30 ns wake-up. A further review of that revision found the five cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - A single inverter as gate driver makes G_S the complement of IN_SN
+       while IN_SP carries the test signal. Mn0 and Mp0 are then on together
+       (647 µA a branch at tt), and with the signal high neither is on, so
+       inv never falls.
+     - blocking
+     - A non-inverting measurement driver of two stages, the last one on
+       V_TL, so G is in phase with IN_SP.
+     - The gain row at every corner, and the current of each mode in the
+       supply bench.
+     - open: the schematic has the two-stage driver, and the gain is met on
+       the schematic at every corner, 0.770 to 1.167 mV/mV, with 78.8 µA of
+       VDD current at tt during the pulses (``signoff run
+       signoff/hci_sensor.toml``). The supply bench is not written yet
+   * - D2
+     - With the stress clock passed through the measurement driver, the
+       PMOS that pulls G_S up sits at −1.8 V for half the stress life, and
+       its twin on G_R sees another duty. A 30 mV shift on one driver PMOS
+       moves the zero-stress reading by 0.65 to 3.4 mV.
+     - serious
+     - A separate stress driver with an idle twin on DRV_R, each driver
+       high-impedance while the other drives. The measurement driver's first
+       stage runs on VDDS, which is clamped to VSS outside measurement, and
+       its last stage has its PMOS gate held at VDD with V_TL tied to VDD.
+     - The stress study, which fails on any measurement-driver PMOS below
+       0 V, and a selectivity case with a shift on a driver PMOS.
+     - open: built in the schematic. The stress and selectivity studies are
+       not written yet
+   * - D3
+     - A replica of Mn0 cannot make V_TL. The narrowest one carries 41 to
+       89 µA, its 55 mV σ spreads the gain by about 16%, and tied to VDD it
+       draws about 200 µA in sleep.
+     - serious
+     - V_TL is a divider of VDD in res_high_po_0p35, buffered by an OTA in
+       unity gain with 2 pF of decoupling. The divider, the OTA and its tail
+       are off while V_TL is tied to VDD.
+     - V_TL at every corner with the gain, its spread in the mismatch bench,
+       and the supply bench.
+     - open: V_TL is 1.163 V (sf_cold) to 1.188 V (fs_hot) during the pulses
+       on the schematic, against 1.2 V from the divider (``vtl_v`` of the
+       sweep bench). The mismatch and supply benches are not written yet
+   * - D4
+     - The real-bias deck takes 7.2 s for 0.5 µs on one core, so the plan's
+       300 transients of the full sequence take about 64 minutes on two
+       cores before extraction and the drivers.
+     - serious
+     - Cut simulated time, never rows. t_wake is 500 ns, the other start
+       states run at the zero step only, and the step limit is set by a
+       halving run. Each bench is timed on one core before it enters CI.
+     - The timing table of the corner study (attempt 3) and the CI run time
+       in each closing note.
+     - open: at schematic stage the sweep deck takes 503 s of one core for
+       the five corners, and the sign-off run with its three faults about
+       2500 s, or about 21 minutes on two cores (corner study, attempt 3).
+       The extracted deck is not timed yet
+   * - D5
+     - One sentence of the plan put the ageing source at IN_SN, where 50 mV
+       only shifts the switching time of a logic driver (−0.02 mV/mV at tt).
+     - serious
+     - The ageing source sits between DRV_S and G_S in every bench.
+     - The hand-written gain bench agreeing with the sweep bench within 5%.
+     - open: ``bench/tb_sweep.sch`` has ``Vage`` between DRV_S and G_S. The
+       hand-written bench is not written yet

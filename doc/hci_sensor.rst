@@ -103,7 +103,7 @@ leakage from each output        1 nA     ``Ileak_s``, ``Ileak_r``, to VSS
 hold time after SENSE_B rises   1 µs     second reading, 1 µs after the first
 ==============================  =======  ========================================================
 
-Within the hold time the reading OUT_S − OUT_R moves by at most 0.01 mV at
+Within the hold time the reading OUT_S − OUT_R moves by at most 0.02 mV at
 every corner (``read_droop_mv`` of the sweep bench). Both outputs droop
 together by about 0.9 mV in that time, which is the 1 nA of load leakage on
 1.1 pF.
@@ -200,3 +200,10 @@ first reading of the zero step. The VDDS droop is the deepest point during
 the pulses, and IDD is the mean VDD current over the pulses, which the supply
 bench will report as its own figure. The range column is the end of the
 sweep, so it means at least 100 mV.
+
+Besides the rows of the specification, ``signoff/hci_sensor.toml`` holds
+three rows of the project's own, each at most 0.2 mV at every corner: the
+change of the zero-stress reading between the two output orders
+(``order_change``) and between the sleep and measure starts
+(``start_change``), and the change of the reading over the hold time
+(``read_droop``). On the schematic they are 0.00, 0.00 and at most 0.02 mV.

@@ -69,4 +69,31 @@ test drive-level {V_TL at tt lies within 3% of the divider's 1.2 V} -body {
     expr {abs($vtl - 1.2) / 1.2 < 0.03}
 } -result 1
 
+# variant netlists of the study
+source [file join $root bench study variant.tcl]
+set sample [join {
+    ".subckt hci_sensor A B VSS"
+    "XMn3_s A d2_s VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1"
+    "XMn3_r B d2_r VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1"
+    "XR1_s A B VSS sky130_fd_pr__res_high_po_0p35 L=8.32 mult=1 m=1"
+    ".ends"} \n]
+
+test variant-both {a name without suffix changes both branches, with new junctions} -body {
+    set text [variant::netlist $sample {Mn3 {W 4 G clamp}}]
+    list [llength [regexp -all -inline { clamp VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=2 ad=0.58 as=1.16 } $text]] \
+        [string match "*XMn3_s A clamp*" $text]
+} -result {2 1}
+test variant-one {a name with its suffix changes one branch} -body {
+    regexp -all { w=8 } [variant::netlist $sample {Mn3_s {W 8}}]
+} -result 1
+test variant-missing {a device that is not in the netlist fails} -body {
+    variant::netlist $sample {Mn9 {W 4}}
+} -returnCodes error -match glob -result {no device Mn9*}
+test variant-resistor {only FETs can be changed} -body {
+    variant::netlist $sample {R1_s {L 2}}
+} -returnCodes error -match glob -result {*not a FET*}
+test variant-key {an unknown key fails} -body {
+    variant::netlist $sample {Mn3 {X 4}}
+} -returnCodes error -match glob -result {*unknown key 'X'*}
+
 cleanupTests

@@ -2,7 +2,7 @@
 # tclsh bench/study/variant.tcl NAME CHANGES ?CORNER?
 #
 # CHANGES is a dict from device to a dict of new values, for example
-# {Mmo_p {W 3 L 0.2} Mcl {G SENSE_B}}. A device name without its branch
+# "Mmo_p {W 3 L 0.2} Mcl {G SENSE_B}". A device name without its branch
 # suffix changes both Mmo_p_s and Mmo_p_r. The keys are W, L and nf, and
 # D, G, S and B for the nets of a FET. Run `make netlists` first.
 
@@ -17,7 +17,7 @@ namespace eval variant {
         range_mv "range mV" zero_offset_mv "zero stress mV"
         order_change_mv "order change mV" start_change_mv "start change mV"
         vtl_v "V_TL V" discharge_v "discharge V" vdds_droop_mv "VDDS droop mV"
-        vdd_current_ua "IDD uA"
+        vdd_current_ua "IDD uA" read_droop_mv "read droop mV"
     }
 }
 
@@ -162,11 +162,11 @@ proc variant::main {arguments} {
         if {$corner ne ""} {
             lappend command --corner $corner
         }
+        # signoff sim exits non-zero when a row is missed, which a variant
+        # may well do, so its figures are read all the same
         cd $root
-        if {[catch {exec {*}$command 2>@1} output]} {
-            puts stderr $output
-            return 1
-        }
+        catch {exec {*}$command 2>@1} output
+        regsub {\n?child process exited abnormally$} $output {} output
         write_text [file join $folder sim.txt] $output\n
     } trap {VARIANT BAD_INPUT} {message} {
         puts stderr "variant: error: $message"

@@ -1,6 +1,6 @@
 # ponder-wear
 
-ponder-wear is a library of Magic layout primitives for the SKY130 process, written in Tcl, and a set of on-chip wear-out monitors built only from those primitives. The first monitor will be a hot-carrier (HCI) sensor that follows the transition-time scheme of "New HCI and TDDB sensors based on transition time monitoring" (Scientia Iranica D, 2015).
+ponder-wear is a library of Magic layout primitives for the SKY130 process, written in Tcl, and a set of on-chip wear-out monitors built only from those primitives. The first monitor is a hot-carrier (HCI) sensor that follows the transition-time scheme of "New HCI and TDDB sensors based on transition time monitoring" (Scientia Iranica D, 2015). Its schematic and sweep testbench exist and are held to the specification at schematic stage, and its layout is not drawn yet.
 
 Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter dict, checks it, draws a new cell in Magic and returns the cell's bounding box and the location and layer of each pin. Every primitive has a test cell `pw_<primitive>` with an xschem schematic in `schematic/`.
 
@@ -83,9 +83,15 @@ The current-mirror generator draws one row of nfet_01v8 or pfet_01v8 fingers in 
 
 The test cell `pw_current_mirror` holds an NMOS 1:8 mirror (MREF diode-connected on IREF with one slot, MOUT on IOUT with eight, sources on VSS) and a PMOS pair (MPA and MPB with four slots each, drains PA and PB, gate PG, sources and well on VDD), each in its own 0.29 um ring. Both rows use 1 um fingers at L = 0.5 um, two fingers a slot and one dummy at each end. Its ports are IREF IOUT PA PB PG VDD VSS. The mirror bench of `signoff run signoff/primitives.toml` forces 10 uA into IREF. With IOUT held at VDD/2 the ratio at tt is 8.13, the slot ratio plus 1.6% of channel-length modulation, and with IOUT held at the voltage of IREF it is 8.00 (`tests/current_mirror.test`).
 
+## The HCI sensor
+
+`hci_sensor` compares the falling edge of an aged NMOS inverter with that of a fresh twin, through a semi-inverter with R1 in its pull-up, a coupled PMOS and a mirror that discharges a MiM capacitor once per edge. The NMOS gates are driven from a drive level V_TL of two thirds of VDD, made inside the block by a resistor divider and an OTA, because a lower gate drive makes the fall more sensitive to the threshold. `doc/hci_sensor.rst` describes the design, its ports, the output load for which its figures hold (100 fF, 1 nA, 1 µs), its modes and the measurement sequence.
+
+The schematic `schematic/hci_sensor.sch` and its symbol are written by `schematic/hci_sensor.tcl` from a device list grouped by the primitive that places each device, so the list is edited and not the schematic. The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 0.770 mV/mV at sf_cold and at most 1.167 mV/mV (ss_cold), the nonlinearity at most 4.52%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. `doc/corner_study.rst` has the figures of each corner.
+
 ## Tools
 
-The build and the checks use Magic, Netgen, ngspice, xschem, KLayout, tclsh with tcllib (tcltest, csv, json), GNU make and patch, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs any of them that is missing from the Debian packages, with Netgen as the package netgen-lvs. Debian 13 serves no Magic package, so the Magic 8.3 that the machine carries is used, and `.ci/run` stops with a message when it is absent. CACE is named for the benches of the HCI sensor, which do not exist yet, so it is not installed.
+The build and the checks use Magic, Netgen, ngspice, xschem, KLayout, tclsh with tcllib (tcltest, csv, json), GNU make and patch, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs any of them that is missing from the Debian packages, with Netgen as the package netgen-lvs. Debian 13 serves no Magic package, so the Magic 8.3 that the machine carries is used, and `.ci/run` stops with a message when it is absent. CACE is named for the datasheet of the HCI sensor, which is not written yet, so it is not installed. The plain ngspice decks that xschem netlists from the testbenches stand in for it.
 
 The project also needs the `signoff` command, the sign-off tool installed on the machine. It runs the kit's DRC decks, LVS with device sizes, parasitic extraction and the benches on the extracted netlists, and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is signed off. Items that are not met yet are listed, with their reasons, in `signoff/pending`.
 
@@ -96,7 +102,7 @@ On a fresh machine, with `PDK_ROOT` set:
     make
     make check
 
-`make` draws every test cell into `build/gds/` and netlists every schematic into `build/spice/`. `make check` runs `signoff run signoff/primitives.toml` whole, the net-capacitance match of every matched pair of nets in the test cells and the ring enclosure check, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
+`make` draws every test cell into `build/gds/`, netlists every schematic into `build/spice/` and every testbench of `bench/tb_*.sch` into `build/bench/`. `make check` runs `signoff run signoff/primitives.toml` and `signoff run signoff/hci_sensor.toml` whole, the net-capacitance match of every matched pair of nets in the test cells and the ring enclosure check, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
 
 ## Checks and tests
 
@@ -110,7 +116,7 @@ On a fresh machine, with `PDK_ROOT` set:
 
 `checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the cells with transistors, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
 
-The sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch.
+The sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists three more, planted in its schematic for now. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` makes Mpcharg four times longer in both branches, and both must fail the zero-stress row.
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed`. A test that is known to fail is listed with its reason in `tests/known_misses.txt`. It is still run and printed, and does not fail the suite. Any other failure, a file that crashes or a file with no tests fails it.
 
@@ -119,9 +125,9 @@ The sign-off configuration lists two planted faults, each a patch that says in i
 | folder | contents |
 |---|---|
 | `prim/` | the generators, the shared drawing helpers and the test-cell definitions |
-| `schematic/` | xschem schematics and symbols of the test cells |
-| `bench/` | characterisation benches, the figure code of the HCI sensor's benches, and the chain study (`bench/study/`, run outside CI) |
+| `schematic/` | xschem schematics and symbols of the test cells and of the HCI sensor, with the sensor's schematic generator |
+| `bench/` | characterisation benches, the HCI sensor's xschem testbenches and their figure code, and the studies (`bench/study/`, run outside CI) |
 | `checks/` | the project's own netlist checks |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest files, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere |
-| `doc/` | the design review table and the schematic corner study of the HCI sensor |
+| `doc/` | the HCI sensor's description, the design review table and the schematic corner study |
