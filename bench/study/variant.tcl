@@ -21,6 +21,8 @@ namespace eval variant {
     }
 }
 
+source [file join $variant::root schematic hci_sensor.tcl]
+
 proc variant::bad {message} {
     return -code error -errorcode {VARIANT BAD_INPUT} $message
 }
@@ -38,16 +40,6 @@ proc variant::write_text {path text} {
     set chan [open $path w]
     puts -nonewline $chan $text
     close $chan
-}
-
-# Junction areas and perimeters as the schematic writes them
-proc variant::junctions {w nf} {
-    set finger [expr {double($w) / $nf}]
-    set drains [expr {($nf + 1) / 2}]
-    set sources [expr {($nf + 2) / 2}]
-    return [dict create \
-        ad [expr {$drains * $finger * 0.29}] as [expr {$sources * $finger * 0.29}] \
-        pd [expr {2 * $drains * ($finger + 0.29)}] ps [expr {2 * $sources * ($finger + 0.29)}]]
 }
 
 # One device line with its changes applied
@@ -77,7 +69,8 @@ proc variant::change {fields values} {
         }
     }
     if {[dict exists $params ad]} {
-        set params [dict merge $params [junctions [dict get $params w] [dict get $params nf]]]
+        lassign [::hci::junctions [dict get $params w] [dict get $params nf]] ad as pd ps
+        set params [dict merge $params [dict create ad $ad as $as pd $pd ps $ps]]
     }
     set line [lrange $fields 0 5]
     dict for {key value} $params {
