@@ -46,8 +46,8 @@ tied to VDD by Mtie.
 
 **Bias.** The sense rail VDDS comes from VDD through the header Mhdr, which
 is on while SENSE_B is low, and is clamped to VSS otherwise. A resistor from
-VDDS into the diode Mb0 sets about 6 µA, which is mirrored into the replica
-sink (Mbr) and the OTA's tail (Mbt). The replica Mrep is 100 times as wide
+VDDS into the diode Mb0 sets about 6 µA by hand (1.0 V over about 180 kΩ),
+which is mirrored into the replica sink (Mbr) and the OTA's tail (Mbt). The replica Mrep is 100 times as wide
 as Mp2 and carries the replica sink's current, so Mp2 idles near 1/100 of it.
 Because the reference is a resistor on VDDS, the whole bias starts with VDDS
 and needs no start-up circuit, and every mirrored current is at its full
