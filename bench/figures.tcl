@@ -8,7 +8,11 @@ namespace eval figures {
     variable clip_v 0.3
 
     variable benches {sweep mismatch supply}
-    variable supply_names {idd_meas idd_sleep}
+    # supply table: mode, then its figure and the scale from A
+    variable supply_modes {
+        stress idd_stress_ua 1e6 sleep idd_sleep_na 1e9 park idd_park_na 1e9
+        wake idd_wake_ua 1e6 measure idd_meas_ua 1e6 read idd_read_na 1e9
+    }
 
     # sweep grid in mV, and the steps the figures need
     variable last_step 100
@@ -326,33 +330,44 @@ proc figures::mismatch_figures {path} {
     return [list \
         [figure gain_mv_per_mv [gain $steps]] \
         [figure zero_offset_mv [reading $steps 0 1]] \
-        [figure read_droop_mv [read_droop $steps]]]
+        [figure read_droop_mv [read_droop $steps]] \
+        [figure ref_change_mv [ref_change $steps]]]
+}
+
+# The shift acts on the stressed branch only, so OUT_R must come out the same
+# at both steps. A sample whose devices were drawn again between the steps
+# moves OUT_R by its own mismatch spread.
+proc figures::ref_change {steps} {
+    set first [lindex [dict get $steps 0] 1]
+    set second [lindex [dict get $steps 50] 1]
+    return [expr {1e3 * abs($second - $first)}]
 }
 
 proc figures::supply_figures {path} {
-    variable supply_names
+    variable supply_modes
     set name [file tail $path]
+    set modes [lmap {mode figure scale} $supply_modes {set mode}]
     set currents {}
     foreach row [read_rows $path 2] {
         lassign $row number fields
-        lassign $fields key text
-        if {$key ni $supply_names} {
-            bad "$name:$number: unknown name '$key'; the names are\
-                 [join $supply_names {, }]"
+        lassign $fields mode text
+        if {$mode ni $modes} {
+            bad "$name:$number: unknown mode '$mode'; the modes are\
+                 [join $modes {, }]"
         }
-        if {[dict exists $currents $key]} {
-            bad "$name:$number: $key is given twice"
+        if {[dict exists $currents $mode]} {
+            bad "$name:$number: $mode is given twice"
         }
-        dict set currents $key [number $text "$name:$number"]
+        dict set currents $mode [number $text "$name:$number"]
     }
-    foreach key $supply_names {
-        if {![dict exists $currents $key]} {
-            bad "table '$path' is short: no $key"
+    set lines {}
+    foreach {mode figure scale} $supply_modes {
+        if {![dict exists $currents $mode]} {
+            bad "table '$path' is short: no $mode"
         }
+        lappend lines [figure $figure [expr {$scale * [dict get $currents $mode]}]]
     }
-    return [list \
-        [figure idd_meas_ua [expr {1e6 * [dict get $currents idd_meas]}]] \
-        [figure idd_sleep_na [expr {1e9 * [dict get $currents idd_sleep]}]]]
+    return $lines
 }
 
 # Print the figures of one bench; returns the exit status.

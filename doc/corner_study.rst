@@ -5,8 +5,9 @@ The gain row has been attempted three times. Attempts 1 and 2 used a study
 deck of the sensing chain alone, with an ideal 1.2 V drive on the NMOS gates
 and, in attempt 1, an ideal bias. Attempt 3 is the block schematic
 ``schematic/hci_sensor.sch`` with its own gate drivers, drive level, header
-and bias, run by ``signoff`` on the sweep testbench. The design itself is
-described in ``doc/hci_sensor.rst``.
+and bias, run by ``signoff`` on the sweep, mismatch and supply testbenches,
+with the stress, selectivity and spread studies beside them. The design
+itself is described in ``doc/hci_sensor.rst``.
 
 Attempt 3: the block schematic
 ------------------------------
@@ -30,6 +31,9 @@ inv, R1 of one strip, Mp2 at 4/0.25 µm, the 400/0.5 µm header). Around it:
   orders. The mirror clamp now also holds while PRE_B is low (below).
 - Mpcharg is 6/0.5 µm instead of 2/0.15 µm, so its leakage no longer moves
   the reading in the read phase at the hot corners (below).
+- The PMOS of the drivers' transfer gate, Mmt_p, is 1/0.5 µm instead of
+  0.5/0.15 µm. Outside measurement it has 1.8 V across it, and at the short
+  length it leaked 23 nA per branch at ff_hot (section "Supply current").
 - Every output carries the load of the port table, 100 fF and 1 nA.
 - The schematic netlist carries the junction areas of every FET.
 
@@ -45,16 +49,16 @@ shift from 10 to 100 mV from the first one. t_wake is 500 ns at every corner.
 =======  ======  ===========  =============  ==========  ==============  ========
 corner   V_TL V  discharge V  VDDS droop mV  gain mV/mV  nonlinearity %  range mV
 =======  ======  ===========  =============  ==========  ==============  ========
-tt       1.187   0.396        5.1            1.005       2.03            100
-ss_cold  1.185   0.356        4.9            1.167       2.74            100
-ff_hot   1.187   0.538        5.5            0.794       1.79            100
-sf_cold  1.163   0.375        5.1            0.770       4.52            100
-fs_hot   1.188   0.404        4.6            0.932       1.05            100
+tt       1.187   0.403        5.3            1.073       2.05            100
+ss_cold  1.185   0.356        5.1            1.239       2.80            100
+ff_hot   1.187   0.561        5.7            0.853       1.63            100
+sf_cold  1.163   0.397        5.3            0.818       4.52            100
+fs_hot   1.188   0.393        4.8            0.994       1.07            100
 =======  ======  ===========  =============  ==========  ==============  ========
 
 V_TL is read at 960 ns, during the pulses, and the discharge is VDD − OUT_R
-at the first reading of the zero step. The least gain is 0.770 mV/mV at
-sf_cold, 54% above the floor of 0.5 mV/mV, so the target of 20% above the
+at the first reading of the zero step. The least gain is 0.818 mV/mV at
+sf_cold, 64% above the floor of 0.5 mV/mV, so the target of 20% above the
 floor is met at every corner. The range is the end of the sweep. The
 zero-stress readings of the four start states are below, in mV. A sleep start
 has the bias nodes, V_TL and VDDS at their sleep values, a measure start at
@@ -65,7 +69,7 @@ corner   sleep, s_low  sleep, r_low  measure, s_low  measure, r_low  read droop 
 =======  ============  ============  ==============  ==============  ==============
 tt       0.00          0.00          0.00            0.00            0.01
 ss_cold  0.00          0.00          0.00            0.00            0.01
-ff_hot   0.00          0.00          0.00            0.00            0.02
+ff_hot   0.00          0.00          0.00            0.00            0.01
 sf_cold  0.00          0.00          0.00            0.00            0.01
 fs_hot   0.00          0.00          0.00            0.00            0.01
 =======  ============  ============  ==============  ==============  ==============
@@ -77,9 +81,12 @@ sequence (precharge from a full swing, settling of the bias), not matching.
 Trials
 ~~~~~~
 
-Three trials were run on variants of the schematic netlist by ``tclsh
+Four trials were run on variants of the schematic netlist by ``tclsh
 bench/study/variant.tcl NAME CHANGES``, which changes the named devices in
-both branches and runs the same testbench. The gains are in mV/mV.
+both branches and runs the same testbench. The gains are in mV/mV. The first
+three were run on the design before Mmt_p was lengthened, and the fourth is
+that change. All four came before the integrator mirror was lengthened
+(section "Mismatch").
 
 ================  ==============================  ======================================================
 run               change                          result
@@ -91,6 +98,9 @@ a3_mmo_l02        ``Mmo_p {W 3 L 0.2}``           gain 0.234 at sf_cold with 0.2
                                                   1.018 at tt
 a3_pch_short      ``Mpcharg {W 2 L 0.15 nf 1}``   read droop 3.84 mV at ff_hot and 2.34 mV at fs_hot,
                                                   0.01 mV elsewhere
+a4_mmt_long       ``Mmt_p {W 1 L 0.5}``           every gain within 0.15% of the design before it,
+                                                  0.5 µA more VDD current during the pulses, and
+                                                  47 nA less in sleep at ff_hot; taken into the design
 ================  ==============================  ======================================================
 
 In a3_clamp_sense the mirror clamp is released for the whole wake phase, as
@@ -110,6 +120,301 @@ minimum length.
 In a3_pch_short, the attempt 2 size of Mpcharg leaks about 25 nA into each
 output at ff_hot, and the difference between the two outputs' leakage moves
 the reading by 3.84 mV within the 1 µs hold time.
+
+In a4_mmt_long the transfer gate's PMOS is lengthened. Outside measurement
+pg sits at VDD and xa at VSS, so Mmt_p has the full supply across it. At
+0.5/0.15 µm it leaked 23 nA a branch at ff_hot, and the leakage also pulled
+pg 0.3 mV below VDD against the small hold switch, which the stress study
+saw as a gate-source voltage of −0.3 mV on Mmo_p. The transfer gate's PMOS
+only passes the rising edge of pg, which turns the last stage's PMOS off at
+the end of each pulse, so the longer device does not touch the measured
+edge.
+
+Mismatch
+~~~~~~~~
+
+The mismatch testbench ``bench/tb_mismatch.sch`` runs the sequence of the
+sweep twice in one ngspice run, with Vage at 0 and at 50 mV, from sleep with
+OUT_S low. ``signoff`` runs it for 40 fixed-seed samples at tt, and each
+sample keeps its devices across ``alterparam`` and ``reset``. The shift acts
+on the stressed branch only, so OUT_R must come out the same at both steps.
+That change is printed as ``ref_change_mv`` and held by the project's row
+same_devices to at most 2 mV. Over the 40 samples it is at most 0.64 mV,
+against a spread of OUT_R between samples of 43.5 mV σ, so a sample drawn
+again between the steps would fail the row.
+
+===========================  ==============  ==========  ==========  ==============
+figure                       mean            σ           hand σ      row
+===========================  ==============  ==========  ==========  ==============
+gain                         1.062 mV/mV     5.23% of    5.43% of    at most 10%
+                                             the mean    the mean
+zero-stress reading          22.7 mV         55.8 mV     50.4 mV     at most 10 mV
+                                                                     (stretch)
+V_TL during the pulses       1186.7 mV       4.05 mV     4.64 mV     at most 5 mV
+                                                                     (own, stretch)
+read droop, largest sample   0.01 mV                                 at most 0.2 mV
+===========================  ==============  ==========  ==========  ==============
+
+The sample figures come from ``signoff run signoff/hci_sensor.toml``. The two
+branches are drawn alike, so the expected mean of the zero-stress reading is
+0. The 22.7 mV of these 40 samples is 2.6 standard errors (8.8 mV) from it.
+
+The hand estimates use the kit's mismatch laws of the architecture's
+"Sensing budget" for the FETs, 3.47% µm/√(W·L) for a res_high_po_0p35 strip
+body and 2.8% µm/√(W·L) for a MiM unit, as written in the kit's model files.
+For V_TL they are combined by hand. The divider of three equal 100 µm strips
+gives VDD/9·√6·σ_R = 2.87 mV, the OTA's nfet_01v8 input pair of 4/1 µm
+2.61 mV, and its pfet_01v8 load of 4/1 µm 2.54 mV referred to the input by
+gm_p/gm_n = 0.613 at its operating point in wake. For the gain and the
+offset, each device of the stressed branch is moved by one σ of its own law
+in a copy of the netlist, a FET by a source in series with its gate, a
+resistor by its length and a MiM unit by its width. The mismatch testbench
+is run on each copy at tt, and the changes are summed as squares. The
+reference branch's devices add the same sum again to the offset and nothing
+to the gain, and the shared Mrep and Mo1 (moved by the hand σ of V_TL) add to
+the gain only. ``tclsh bench/study/spread.tcl run`` makes these figures in
+117 s on four cores.
+
+==========  ==========  ======================  =============
+device      σ           zero-stress change mV   gain change %
+==========  ==========  ======================  =============
+Mp2_s       5.86 mV     +21.1                   −2.5
+Mn2_s       2.80 mV     −19.7                   +2.9
+R1_s        2.03%       −13.5                   +2.0
+Mn3_s       1.84 mV     +12.8                   −2.1
+Mn0_s       6.89 mV     +6.9                    +2.1
+Csemi_s     0.93%       −5.1                    +0.3
+Mp1_s       5.35 mV     +3.0                    −0.7
+Mn1_s       20.4 mV     +2.3                    +1.1
+Mo1 (V_TL)  4.64 mV     0                       +1.0
+others                  below 1.2 each          below 0.3 each
+==========  ==========  ======================  =============
+
+The hand figures fall within 15% of the samples (a factor of 0.90 for the
+offset, 1.04 for the gain and 1.15 for V_TL). A σ from 40 samples carries
+about 11% of sampling error, so the estimate and the samples agree, and a
+factor of 2 in either would show.
+
+The gain spread meets its row with room. The offset spread is more than five
+times the stretch row, and Mn0 takes only a small part of it. Mn0 was sized
+against its own offset in review item R5 and moves the reading by 6.9 mV for
+one σ. Mp2, the integrator mirror and R1 take most of it, because each of
+them scales the common discharge of about 0.4 V, and a 1% mismatch of one
+branch's discharge moves the reading by 4 mV. Two trials enlarged those
+devices at the same W/L. Each was run with ``tclsh bench/study/variant.tcl
+NAME CHANGES`` for the sweep and again with ``tt mismatch`` appended for the
+40 samples, on the design before the mirror change.
+
+=================  =========================================  ==================  ===========  ==========
+run                change                                     least gain mV/mV    gain σ/μ     offset σ mV
+=================  =========================================  ==================  ===========  ==========
+before             Mn2 1/0.5, Mn3 2/0.5 (2), Mp2 4/0.25       0.770 (sf_cold)     0.054        71.7
+a4_mirror_big      ``Mn2 {W 2 L 1} Mn3 {W 4 L 1}``,           0.377 (sf_cold)     0.086        23.9
+                   ``Mp2 {W 8 L 0.5} Mrep {W 800 L 0.5}``
+a4_mirror          ``Mn2 {W 2 L 1} Mn3 {W 4 L 1}``            0.818 (sf_cold)     0.052        55.7
+=================  =========================================  ==================  ===========  ==========
+
+In a4_mirror_big the larger Mp2 adds about 25 fF to its gate, and Cc
+(50 fF) then couples much less of the dip onto it. The common discharge
+falls to 0.08 V at ss_cold and the gain below its floor at every corner,
+so Mp2 stays at 4/0.25 µm. A larger Mp2 would need a larger Cc,
+whose bottom plate loads n1. The mirror alone (a4_mirror) costs nothing. The
+gain rises by 6 to 8% at every corner and the offset spread falls by a fifth, so
+Mn2 and Mn3 are now drawn at L = 1 µm in the design, and every figure of this
+section and of the sections above is of that design.
+
+So the offset spread is not closed at schematic stage, and the stretch row
+stays unmet. Halving it again would take Mp2 and R1 at four times their area
+with Cc grown to match, which is a change of the sensing chain and not of
+its sizing. Readings of the block must be taken against a first reading of
+the same sensor before stress, which removes the offset of each part. The
+block's document says so.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The supply testbench ``bench/tb_supply.sch`` counts the current of the
+block's VDD pin only, with every input driven by its own source. Sleep is the
+operating point before the transient, which starts from it. The transient
+then runs 10 periods of a 50 MHz stress clock on IN_SN and PU_B, sleep again,
+park, wake with the precharge, the 24 pulses at 50 MHz and the hold time of
+read. Each other mode is the mean current over a window of that mode: the
+last 5 stress periods, the last 100 ns of park, the whole of wake, the 24
+pulses, and the second half of the hold time, after V_TL has been tied back
+to VDD.
+
+=======  ==========  =========  =========  =========  ==========  =========
+corner   stress µA   sleep nA   park nA    wake µA    measure µA  read nA
+=======  ==========  =========  =========  =========  ==========  =========
+tt       22.3        0.26       0.26       35.5       79.4        0.72
+ss_cold  21.6        0.09       0.09       41.6       90.1        0.49
+ff_hot   21.3        86.9       86.9       32.0       72.6        87.4
+sf_cold  20.2        0.09       0.09       41.3       90.2        0.39
+fs_hot   21.1        82.6       82.6       31.3       71.1        83.3
+=======  ==========  =========  =========  =========  ==========  =========
+
+All figures are from ``signoff run signoff/hci_sensor.toml``. The row
+idd_measure holds the measure column at tt to 100 µA, and the stretch row
+idd_sleep holds the sleep column to 100 nA at every corner. The project's
+rows idd_park and idd_read hold park and read to 1 µA at every corner, so
+that a bias, a level generator or a driver left on outside measurement
+fails. The planted fault divider_on ties the divider switch on and is caught
+by idd_park.
+
+The measure current checks by hand at tt. The bias diode Mb0 carries 6.1 µA
+(200.8 kΩ of Rbias with 0.6 V across Mb0), the OTA's tail 12.1 µA, the
+replica sink 1.5 µA and the divider 5.4 µA, 25 µA in all. Each branch
+charges inv, about 253 fF with the gates of the semi-inverter, by 1.8 V at
+50 MHz, which is 22.8 µA a branch. That gives about 71 µA against 79.4 µA
+simulated, and the rest is the drivers, the pulses through R1 and the
+shoot-through of the inverters under test. In stress only inv_s toggles,
+which gives the same 22.8 µA against 22.3 µA simulated.
+
+Park and sleep draw the same current because the same devices leak in both.
+The sleep current was split by device with ``signoff sim
+bench/study/leakage.toml leakage --schematic --corner ff_hot``, which prints
+the channel current of every FET with its source on VDD.
+
+==================================================  ==========  ==========
+path                                                ff_hot nA   fs_hot nA
+==================================================  ==========  ==========
+Mtie into V_TL, out through the two Mmo_p           83.8        81.7
+stress pull-ups into inv, out through the two Mn0   1.8         0.3
+every other FET on VDD, and the divider             0.9         0.2
+rest (wells and junctions)                          0.35        0.35
+total                                               86.9        82.6
+==================================================  ==========  ==========
+
+Mmo_p is held at the minimum length by the gain at sf_cold (trial
+a3_mmo_l02), and with V_TL tied to VDD and DRV at VSS it has the whole supply
+across it, so it sets the sleep current. The header (400/0.5 µm) and Mpcharg
+(6/0.5 µm) leak less than 0.01 nA each. The sleep row is met with 13% to
+spare at ff_hot.
+
+Stress study
+~~~~~~~~~~~~
+
+The sensor reads the shift of Mn0_s only while the PMOS devices that shape
+its edges stay unaged. In stress and sleep, where the block spends its life,
+no signal-path PMOS (Mp0, Mp1 and Mp2 of both branches) and no PMOS of the
+measurement drivers' edge path (Mma_p, Mmt_p and Mmo_p) may see a
+gate-source voltage below 0 V. In park, wake, measure and read, Mp0 and the
+driver PMOS are on by design, so those modes are printed and not judged.
+
+``tclsh bench/study/stress.tcl run`` takes an operating point of the
+schematic netlist in every mode at the five corners, with the pins at the
+levels of the mode table. Stress and measure get one point for each clock
+level. DRV_S and DRV_R are joined to G_S and G_R, and each output carries the
+port load. The voltages of every FET are worked out from the node voltages
+and the netlist. The source of a PMOS is its higher diffusion and that of an
+NMOS its lower, so a device is judged by what it sees (in stress, Mmt_p_s
+has pg_s at VDD above its drawn source xa_s). The check fails on any judged
+PMOS below 0 V as printed, to 0.1 mV, and ``tclsh bench/study/stress.tcl
+check TABLE`` checks a stored table. The run takes 14 s on one core.
+
+==============  ======  ======================  ===============================
+mode            judged  worst PMOS Vgs V        worst signal or driver PMOS V
+==============  ======  ======================  ===============================
+stress_high     yes     −1.80 (Mmc_p1, Mtie)    0.0000
+stress_low      yes     −1.80 (Mpu_s, Mpu_r)    0.0000
+sleep           yes     −1.80 (Mpu_s, Mpu_r)    0.0000
+park            no      −1.80                   −1.80 (Mp0)
+wake            no      −1.80 (Men_p, Mhdr)     −1.80 (Mp0, Mma_p, Mmt_p)
+wake_precharge  no      −1.80 (Mpcharg)         −1.80 (Mp0, Mma_p, Mmt_p)
+measure_high    no      −1.80 (Men_p, Mhdr)     −1.80 (Mp1)
+measure_low     no      −1.80 (Men_p, Mhdr)     −1.80 (Mp0, Mma_p, Mmt_p)
+read            no      −1.80                   −1.80 (Mp0)
+==============  ======  ======================  ===============================
+
+The check passes at every corner. Every judged PMOS sits at 0 V, to 0.1 mV,
+in stress and sleep. The hold PMOS Mmh_p_s and Mmh_p_r keep the gate of the
+drivers' last stage at VDD outside measurement, so they are on, at −1.80 V,
+in stress, sleep, park and read. They are off during measurement, so their
+wear cannot move the gate edge, and they are printed but not judged. These
+other PMOS are below 0 V in stress or sleep, none of them on the edge path:
+
+======================================  =================  ==============
+device                                  group              Vgs V
+======================================  =================  ==============
+Mpu_s, Mpu_r                            stress pull-up     −1.80
+Msa_p1, Msb_p1, Msb_p2, Mso_p_s         stress driver      −1.80
+Mtie                                    V_TL tie           −1.80
+Mmc_p1                                  mirror clamp gate  −1.80
+Mo3, Mo4                                V_TL buffer        −0.32 to −0.53
+======================================  =================  ==============
+
+Mo3 and Mo4 sit below their threshold because the buffer's diode node floats
+while its tail is off. Both see the same voltage, so their wear is common
+to the mirror. In the operating points the 1 nA load pulls the floating
+outputs 0.12 to 0.35 V below VSS, which touches only Mpcharg and Mn3.
+
+The operating points miss the edges, so the study also runs 10 stress-clock
+periods of 20 ns from sleep at tt, which is printed and not judged.
+
+=======  =============  =====================  =====================
+device   worst Vgs V    below 0 V, ns a period  below −0.1 V, ns a period
+=======  =============  =====================  =====================
+Mp2_s    −0.283         2.84                   0.42
+Mmo_p_s  −0.084         0.55                   0
+Mp2_r    −0.023         12.3                   0
+others   −0.007 or up   up to 10.2             0
+=======  =============  =====================  =====================
+
+On each rising clock edge inv_s falls, and the gate capacitance of Mp1_s
+pulls n1_s down to −0.32 V while VDDS is clamped. Cc carries the dip onto
+g2_s, which reaches −0.28 V with both diffusions of Mp2_s near 0 V, for
+about 0.4 ns in every period. On the falling clock edge DRV_S overshoots VDD
+by 84 mV, and Mmo_p_s, whose source is then DRV_S, sees −84 mV for about
+0.5 ns. Both stay well below the threshold and last a few percent of each
+period.
+
+Selectivity
+~~~~~~~~~~~
+
+The reading should follow the threshold of Mn0_s and nothing else.
+``tclsh bench/study/selectivity.tcl`` gives each device in turn a source in
+series with its gate, in a copy of the schematic netlist, as the testbenches
+age Mn0_s with Vage. The source is poled so that the device gets weaker (an
+NMOS gate sees its net minus the shift, a PMOS gate its net plus the shift).
+Each copy runs the sweep testbench's sequence at tt with Vage at 0, from
+sleep with OUT_S low, with the shift at 0, 20 and 50 mV. Mn0_s was run the
+same way as the reference. The study takes 155 s on one core, running one
+simulation at a time on an otherwise idle machine.
+
+==========  ====================================  ==============  ========  ===========  =========
+device      role                                  change at       mV/mV     shift for    share of
+                                                  50 mV, mV                 2 mV, mV     Mn0_s
+==========  ====================================  ==============  ========  ===========  =========
+Mn0_s       inverter under test, stressed         53.59           1.072     2            100%
+Mp0_s       inverter PMOS, stressed               −0.05           −0.001    over 1000    −0.1%
+Mp0_r       inverter PMOS, reference              0.05            0.001     over 1000    0.1%
+Mn1_s       semi-inverter NMOS, stressed          5.03            0.101     20           9.4%
+Mn1_r       semi-inverter NMOS, reference         −5.03           −0.101    20           −9.4%
+Mmo_p_s     last-stage PMOS of the S driver       3.20            0.064     31           6.0%
+==========  ====================================  ==============  ========  ===========  =========
+
+The inverter PMOS hardly matters. A 50 mV shift on Mp0_s or Mp0_r moves the
+reading by 0.05 mV, equal and opposite in the two branches, so no plausible
+PMOS shift reaches the 2 mV zero-stress limit. Mn1 is the most sensitive
+device after Mn0_s. A 20 mV shift on either branch moves the reading by the
+whole zero-stress limit, because a weaker Mn1 draws less current through R1
+on both edges. The drivers' last-stage PMOS slows the rise of G_S when it
+weakens, so it reads as ageing at 6% of the gain. Neither effect is linear
+over 50 mV. Over the first 20 mV, Mn1 gives 0.112 mV/mV and Mmo_p_s
+0.050 mV/mV. These shifts only matter if the devices age. The stress study shows
+that Mmo_p sees no negative gate-source voltage in stress or sleep. Mn1
+carries no current in stress, because VDDS is clamped, but its gate is at VDD
+for half of each stress period in the stressed branch and for all of it in
+the reference branch.
+
+The method was checked two ways. The Mn0_s row gives 1.072 mV/mV against
+1.073 mV/mV from the sweep testbench on the same netlist, which confirms the
+source and its sign for an NMOS. For a PMOS, Mmo_p_s was instead made
+stronger by widening it from 1 to 1.2 µm, which at full gate drive carries
+the current of the 1 µm device with its gate 50 mV lower. The wider device
+moves the reading by −3.10 mV, against −2.21 mV for a 50 mV shift down and
++3.20 mV for a shift up, a ratio of 1.40. The study fails its own check when the two differ
+by more than 1.5 times either way or a sign is wrong.
 
 Run time and step limit
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -141,41 +446,59 @@ and doubling it to 400 ps gives 1.0040 mV/mV (−0.06%). Both are inside the
 0.5% that "Sign-off and CI" of the architecture allows, so 400 ps would also pass
 it. We keep 200 ps until the deck has been timed on the extracted netlist.
 
-The sign-off run simulates the sweep deck at five corners for the spec
-check, and again at five corners for each of the three faults and for the
-clean copy that the fault check compares against. That is 25 deck runs, or
-about 2500 s of one core, which is about 21 minutes on a two-core machine
-and fits the 45 minutes that the plan aims at. The whole sign-off of
-``make check`` took 8 minutes 12 s on this 8-core machine, with 121 s for the
-spec check and 316 s for the faults.
+Each bench was then timed through ``signoff sim ... -j 1`` pinned to one
+core, with the three benches on three cores of the same machine at once.
+
+=========  ===================  ==================  ======================  ============
+bench      one run              one core s per run  runs in the sign-off    one core s
+=========  ===================  ==================  ======================  ============
+sweep      one corner (tt)      121                 25                      3030
+mismatch   one sample           16                  40                      640
+supply     one corner           10.5                15                      160
+sum                                                                         3830
+=========  ===================  ==================  ======================  ============
+
+The sign-off run simulates the sweep at five corners for the spec check, and
+again at five corners for each of the three faults on the sweep's rows and
+for the clean copy that the fault check compares against. The supply bench
+runs at five corners for the spec check, for the fault divider_on and for its
+clean copy, and the mismatch bench runs its 40 samples once. The sum is
+about 3830 s of one core, or about 32 minutes on a two-core machine, which
+still fits the 45 minutes that the plan aims at, with the primitives' sign-off
+and the tests to add. In the first timing above the other corners of the
+sweep took within 5% of tt. On this 8-core machine ``signoff run
+signoff/hci_sensor.toml`` took 9 minutes 22 s, with 210 s for the spec check
+and 352 s for the faults.
 
 Against the specification rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-============  ====================  ==========================================  ==================
-row           limit                 attempt 3 on the schematic                  status
-============  ====================  ==========================================  ==================
-gain          at least 0.5 mV/mV    0.770 (sf_cold) to 1.167 (ss_cold)          met on schematic
-nonlinearity  at most 10%           1.05 to 4.52%                               met on schematic
-range         at least 80 mV        at least 100 mV                             met on schematic
-zero_stress   within ±2 mV          0.00 mV from every start state              met on schematic
-gain_spread   at most 0.10          no mismatch bench yet                       open
-idd_measure   at most 100 µA at tt  78.8 µA over the pulses in the sweep bench  no supply bench yet
-offset_sigma  at most 10 mV         no mismatch bench yet                       open (stretch)
-idd_sleep     at most 100 nA        no supply bench yet                         open (stretch)
-area          at most 4000 µm²      no layout                                   open (stretch)
-============  ====================  ==========================================  ==================
+==============  ====================  ==============================================  ==================
+row             limit                 attempt 3 on the schematic                      status
+==============  ====================  ==============================================  ==================
+gain            at least 0.5 mV/mV    0.818 (sf_cold) to 1.239 (ss_cold)              met on schematic
+nonlinearity    at most 10%           1.07 to 4.52%                                   met on schematic
+range           at least 80 mV        at least 100 mV                                 met on schematic
+zero_stress     within ±2 mV          0.00 mV from every start state                  met on schematic
+gain_spread     at most 0.10          0.052 over 40 samples                           met on schematic
+idd_measure     at most 100 µA at tt  79.4 µA                                         met on schematic
+offset_sigma    at most 10 mV         55.8 mV over 40 samples                         missed (stretch)
+idd_sleep       at most 100 nA        86.9 nA (ff_hot)                                met on schematic
+                                                                                      (stretch)
+area            at most 4000 µm²      no layout                                       open (stretch)
+==============  ====================  ==============================================  ==================
+
+The project's own rows (order_change, start_change, read_droop,
+same_devices, mismatch_droop, idd_park, idd_read, and the stretch row
+vtl_sigma) are all met on the schematic, with the figures given above.
 
 Not covered by attempt 3
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-- mismatch samples, so the gain spread, the offset spread and the spread of
-  V_TL are not known
-- the current of each mode and the sleep current
 - extracted parasitics, among them the bottom sheet of Cc on n1 and the load
   match on inv
 - the crossings of the specification's ranges and 40 ps input edges
-- the gate-source voltages in every mode (stress study)
+- mismatch at corners other than tt, which the specification does not ask for
 
 The chain deck of attempts 1 and 2
 ----------------------------------

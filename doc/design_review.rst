@@ -27,8 +27,8 @@ covers it. A row stays open until that test or run exists and passes.
      - The schematic corner study (dip at Mp2's gate, rest current and VDDS
        droop at ss_cold and sf_cold), and ``signoff run
        signoff/hci_sensor.toml`` row gain at ss_cold and sf_cold.
-     - open: on the schematic the gain is 1.167 mV/mV at ss_cold and
-       0.770 mV/mV at sf_cold (``signoff run signoff/hci_sensor.toml``).
+     - open: on the schematic the gain is 1.239 mV/mV at ss_cold and
+       0.818 mV/mV at sf_cold (``signoff run signoff/hci_sensor.toml``).
        The layout and the extracted run are not built yet
    * - R2
      - With Mp2 as a switch under a fixed bias, the charge follows the width
@@ -40,7 +40,7 @@ covers it. A row stays open until that test or run exists and passes.
      - A tcltest of step 4 of ``model/slew.tcl`` at a switching level of 0.4
        of the dip height, and the gain row at ff_hot and fs_hot.
      - open: on the schematic the reading rises with the shift at every
-       corner, with 0.794 mV/mV at ff_hot and 0.932 mV/mV at fs_hot
+       corner, with 0.853 mV/mV at ff_hot and 0.994 mV/mV at fs_hot
        (``signoff run signoff/hci_sensor.toml``). The slew model is not
        written yet
    * - R3
@@ -78,7 +78,13 @@ covers it. A row stays open until that test or run exists and passes.
      - The mismatch bench (gain_spread and offset_sigma), and the 40-sample
        nfet_01v8 pair run against the 28.9 mV hand value in the equation
        study.
-     - open
+     - open: over 40 samples on the schematic the gain spreads by 5.2% of
+       its mean and the zero-stress reading by 55.8 mV σ (``signoff run
+       signoff/hci_sensor.toml``), after Mn2 and Mn3 were lengthened to
+       1 µm. Mn0 takes 6.9 mV of one branch's share, and Mp2, the mirror and
+       R1 most of the rest, so the stretch row of 10 mV is missed (corner
+       study, Mismatch). The pair run of the equation study is not done
+       yet
    * - R6
      - With IN_R at 0 in stress, Mp0_r saw −1.8 V gate-source for the whole
        stress life and Mp0_s for half of it. A PMOS shift would then read as
@@ -89,7 +95,11 @@ covers it. A row stays open until that test or run exists and passes.
        low while SENSE_B is still high.
      - The stress study, which fails on any signal-path PMOS below 0 V and has
        a case at −0.01 V, and the selectivity study.
-     - open
+     - closed on the schematic: in stress and sleep every signal-path PMOS
+       is at 0 V at the five corners (``tclsh bench/study/stress.tcl run``),
+       and a 50 mV shift on Mp0_s or Mp0_r moves the reading by 0.05 mV
+       (``tclsh bench/study/selectivity.tcl``). The extracted run is not
+       built yet
    * - R7
      - The benches started already precharged, so precharge and wake-up were
        never exercised. An Mpcharg with R_on·Cl of 11 ns carries 9 mV of a
@@ -126,9 +136,10 @@ covers it. A row stays open until that test or run exists and passes.
        benches read after SENSE_B rises and again 1 µs later.
      - The two readings agreeing within 0.2 mV at every corner and sample,
        held as a goal.
-     - open: the goal is the project's row read_droop of
-       ``signoff/hci_sensor.toml``. On the schematic the two readings agree
-       within 0.02 mV at every corner. The mismatch samples are not run yet
+     - open: the goal is the project's rows read_droop and mismatch_droop
+       of ``signoff/hci_sensor.toml``. On the schematic the two readings
+       agree within 0.01 mV at every corner and in each of the 40 mismatch
+       samples. The layout is not drawn yet
    * - R10
      - A header of about 10 µm at L = 0.15 µm leaks at least 120 nA at
        ff 125 °C, above the 100 nA sleep row.
@@ -136,8 +147,10 @@ covers it. A row stays open until that test or run exists and passes.
      - The header is drawn at L of at least 0.5 µm, and the sleep budget names
        each leaking device.
      - idd_sleep_na at ff_hot in the supply bench.
-     - open: the header is drawn at 400/0.5 µm in the schematic. The
-       supply bench is not written yet
+     - open: the header is drawn at 400/0.5 µm in the schematic and leaks
+       below 0.01 nA. The sleep current is 86.9 nA at ff_hot and 82.6 nA at
+       fs_hot, of which the two last-stage driver PMOS Mmo_p take 83.8 nA
+       (corner study, Supply current). The extracted run is not built yet
    * - R11
      - cap_mim_m3_1 has its bottom plate on met3 and its top plate on met4.
        OUT routed on met3 would join the bottom plates, and a closed met4
@@ -266,9 +279,10 @@ below.
      - The gain row at every corner, and the current of each mode in the
        supply bench.
      - open: the schematic has the two-stage driver, and the gain is met on
-       the schematic at every corner, 0.770 to 1.167 mV/mV, with 78.8 µA of
-       VDD current at tt during the pulses (``signoff run
-       signoff/hci_sensor.toml``). The supply bench is not written yet
+       the schematic at every corner, 0.818 to 1.239 mV/mV. The supply bench
+       gives 79.4 µA at tt during the pulses, 20 to 22 µA in stress at
+       50 MHz and at most 87.4 nA in park and read (``signoff run
+       signoff/hci_sensor.toml``). The layout is not drawn yet
    * - D2
      - With the stress clock passed through the measurement driver, the
        PMOS that pulls G_S up sits at −1.8 V for half the stress life, and
@@ -281,8 +295,12 @@ below.
        its last stage has its PMOS gate held at VDD with V_TL tied to VDD.
      - The stress study, which fails on any measurement-driver PMOS below
        0 V, and a selectivity case with a shift on a driver PMOS.
-     - open: built in the schematic. The stress and selectivity studies are
-       not written yet
+     - closed on the schematic: Mma_p, Mmt_p and Mmo_p are at 0 V in stress
+       and sleep at the five corners, once Mmt_p was lengthened to 1/0.5 µm
+       (``tclsh bench/study/stress.tcl run``). The hold PMOS Mmh_p is on in
+       stress and sleep by design and off in measurement. A 50 mV shift on
+       Mmo_p_s moves the reading by 2.98 mV, 6% of the gain
+       (``tclsh bench/study/selectivity.tcl``)
    * - D3
      - A replica of Mn0 cannot make V_TL. The narrowest one carries 41 to
        89 µA, its 55 mV σ spreads the gain by about 16%, and tied to VDD it
@@ -294,8 +312,11 @@ below.
      - V_TL at every corner with the gain, its spread in the mismatch bench,
        and the supply bench.
      - open: V_TL is 1.163 V (sf_cold) to 1.188 V (fs_hot) during the pulses
-       on the schematic, against 1.2 V from the divider (``vtl_v`` of the
-       sweep bench). The mismatch and supply benches are not written yet
+       on the schematic, against 1.2 V from the divider, and spreads by
+       4.05 mV σ over 40 samples against 4.64 mV by hand. The divider, the
+       OTA and its tail draw nothing measurable in sleep, park or read
+       (``signoff run signoff/hci_sensor.toml``). The layout is not drawn
+       yet
    * - D4
      - The real-bias deck takes 7.2 s for 0.5 µs on one core, so the plan's
        300 transients of the full sequence take about 64 minutes on two
@@ -306,10 +327,11 @@ below.
        halving run. Each bench is timed on one core before it enters CI.
      - The timing table of the corner study (attempt 3) and the CI run time
        in each closing note.
-     - open: at schematic stage the sweep deck takes 503 s of one core for
-       the five corners, and the sign-off run with its three faults about
-       2500 s, or about 21 minutes on two cores (corner study, attempt 3).
-       The extracted deck is not timed yet
+     - open: at schematic stage the sweep takes about 120 s of one core a
+       corner, a mismatch sample 16 s and the supply bench 10.5 s a corner.
+       The sign-off run with its four faults needs about 3830 s of one core,
+       or about 32 minutes on two cores (corner study, attempt 3). The
+       extracted decks are not timed yet
    * - D5
      - One sentence of the plan put the ageing source at IN_SN, where 50 mV
        only shifts the switching time of a logic driver (−0.02 mV/mV at tt).

@@ -46,8 +46,9 @@ tied to VDD by Mtie.
 
 **Bias.** The sense rail VDDS comes from VDD through the header Mhdr, which
 is on while SENSE_B is low, and is clamped to VSS otherwise. A resistor from
-VDDS into the diode Mb0 sets about 6 µA by hand (1.0 V over about 180 kΩ),
-which is mirrored into the replica sink (Mbr) and the OTA's tail (Mbt). The replica Mrep is 100 times as wide
+VDDS into the diode Mb0 sets about 6 µA by hand (1.2 V over the 200 kΩ of a
+180 µm strip), which is mirrored into the replica sink (Mbr) and the OTA's
+tail (Mbt). The replica Mrep is 100 times as wide
 as Mp2 and carries the replica sink's current, so Mp2 idles near 1/100 of it.
 Because the reference is a resistor on VDDS, the whole bias starts with VDDS
 and needs no start-up circuit, and every mirrored current is at its full
@@ -103,7 +104,7 @@ leakage from each output        1 nA     ``Ileak_s``, ``Ileak_r``, to VSS
 hold time after SENSE_B rises   1 µs     second reading, 1 µs after the first
 ==============================  =======  ========================================================
 
-Within the hold time the reading OUT_S − OUT_R moves by at most 0.02 mV at
+Within the hold time the reading OUT_S − OUT_R moves by at most 0.01 mV at
 every corner (``read_droop_mv`` of the sweep bench). Both outputs droop
 together by about 0.9 mV in that time, which is the 1 nA of load leakage on
 1.1 pF.
@@ -159,10 +160,10 @@ semi-inverter                    Mn1 1/0.15, Mp1 8/0.15 (2) with its well on n1 
 R1                               one 8.32 µm strip, 9.2 kΩ at tt                     resistor array
 semi-inverter load, Cc           Csemi 3.01 × 3.01 µm, Cc 5 × 5 µm                   MiM array
 Mp2 and its bias feed            Mp2 4/0.25, Rb one 180 µm strip                     current mirror, resistor array
-integrator                       Mn2 1/0.5, Mn3 2/0.5 (2), Mcl 0.5/0.15              current mirror
+integrator                       Mn2 2/1, Mn3 4/1 (2), Mcl 0.5/0.15                  current mirror
 precharge and Cl                 Mpcharg 6/0.5 (2), Cl 22.21 × 22.21 µm, 1 pF        current mirror, MiM array
 measurement driver, first stage  Mma_p 1/0.15 on VDDS, Mma_n 0.5/0.15                inverter pair
-transfer gate and holds          Mmt 0.5/0.15, Mmh 0.42/0.15                         current mirror (switch rows)
+transfer gate and holds          Mmt_p 1/0.5, Mmt_n 0.5/0.15, Mmh 0.42/0.15          current mirror (switch rows)
 measurement driver, last stage   Mmo_p 1/0.15 (2) on V_TL, Mmo_n 1/0.15              inverter pair
 stress driver                    NAND and NOR of 0.42/0.15, Mso_p 1/0.5, Mso_n 0.5   current mirror, inverter pair
 header and VDDS clamp            Mhdr 400/0.5 (80), Mvcl 0.5/0.15                    current mirror (switch rows)
@@ -175,8 +176,12 @@ control                          Men 1/0.5 and 0.5/0.15, mirror clamp NAND      
 
 Mmo_p is drawn at the minimum length because the gain at sf_cold falls
 steeply with a weaker last stage (corner study, attempt 3). At that length it
-leaks in sleep, with its source on V_TL at VDD and its drain at VSS, so its
-share of the sleep current is for the supply bench to show.
+leaks in sleep, with its source on V_TL at VDD and its drain at VSS, and the
+two Mmo_p carry 83.8 of the 86.9 nA that the block draws in sleep at ff_hot.
+Mmt_p has the full supply across it outside measurement too, but it only
+passes the edge that turns the last stage off, so it is drawn long. Mn2 and
+Mn3 are drawn at L = 1 µm because their mismatch scales the whole discharge
+of a branch (corner study, Mismatch).
 
 Results at schematic stage
 --------------------------
@@ -188,22 +193,51 @@ the four start states of the zero step.
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 corner   gain mV/mV  nonlinearity %  range mV  zero stress mV  V_TL V  discharge V  VDDS droop mV  IDD µA
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
-tt       1.005       2.03            100       0.00            1.187   0.396        5.1            78.8
-ss_cold  1.167       2.74            100       0.00            1.185   0.356        4.9            89.6
-ff_hot   0.794       1.79            100       0.00            1.187   0.538        5.5            72.0
-sf_cold  0.770       4.52            100       0.00            1.163   0.375        5.1            89.7
-fs_hot   0.932       1.05            100       0.00            1.188   0.404        4.6            70.5
+tt       1.073       2.05            100       0.00            1.187   0.403        5.3            79.4
+ss_cold  1.239       2.80            100       0.00            1.185   0.356        5.1            90.1
+ff_hot   0.853       1.63            100       0.00            1.187   0.561        5.7            72.6
+sf_cold  0.818       4.52            100       0.00            1.163   0.397        5.3            90.2
+fs_hot   0.994       1.07            100       0.00            1.188   0.393        4.8            71.1
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 
 V_TL is read at 960 ns, during the pulses. The discharge is VDD − OUT_R at the
 first reading of the zero step. The VDDS droop is the deepest point during
-the pulses, and IDD is the mean VDD current over the pulses, which the supply
-bench will report as its own figure. The range column is the end of the
-sweep, so it means at least 100 mV.
+the pulses, and IDD is the mean VDD current over the pulses from the supply
+testbench. The range column is the end of the sweep, so it means at least
+100 mV.
+
+Over 40 mismatch samples at tt (``bench/tb_mismatch.sch``) the gain is
+1.062 mV/mV with a spread of 5.2% of its mean, V_TL spreads by 4.05 mV σ and
+the zero-stress reading by 55.8 mV σ. The last figure misses the stretch row
+of 10 mV σ. Most of it comes from Mp2, the integrator mirror and R1, which
+scale the discharge of one branch against the other, and Mn0's own mismatch
+gives only 6.9 mV for one σ (corner study, Mismatch). A sensor must therefore
+be read once before stress, and each later reading taken against that first
+one. The gain spread then sets how well a shift is known, to about 5% σ.
+
+=========  ==========  ========  ===========================================
+mode       tt          largest   window (``bench/tb_supply.sch``)
+=========  ==========  ========  ===========================================
+stress     22.3 µA     22.3 µA   stress clock at 50 MHz, last 5 periods
+sleep      0.26 nA     86.9 nA   operating point, largest at ff_hot
+park       0.26 nA     86.9 nA   last 100 ns
+wake       35.5 µA     41.6 µA   SENSE_B low to the first edge
+measure    79.4 µA     90.2 µA   the 24 pulses, largest at sf_cold
+read       0.72 nA     87.4 nA   second half of the hold time
+=========  ==========  ========  ===========================================
+
+The stress current scales with the stress clock. In sleep, park and read the
+two last-stage driver PMOS Mmo_p carry almost all of the current at the hot
+corners (83.8 nA at ff_hot).
 
 Besides the rows of the specification, ``signoff/hci_sensor.toml`` holds
-three rows of the project's own, each at most 0.2 mV at every corner: the
-change of the zero-stress reading between the two output orders
-(``order_change``) and between the sleep and measure starts
-(``start_change``), and the change of the reading over the hold time
-(``read_droop``). On the schematic they are 0.00, 0.00 and at most 0.02 mV.
+rows of the project's own. The change of the zero-stress reading between the
+two output orders (``order_change``), between the sleep and measure starts
+(``start_change``) and over the hold time (``read_droop``, and
+``mismatch_droop`` in every mismatch sample) must each stay within 0.2 mV,
+and they are 0.00, 0.00 and at most 0.01 mV. OUT_R must not move between the
+two steps of a mismatch sample by more than 2 mV (``same_devices``), and it
+moves by at most 0.64 mV. Park and read must each draw at most 1 µA
+(``idd_park``, ``idd_read``), so that a bias, the level generator or a
+driver left on outside measurement fails. The stretch row ``vtl_sigma`` holds
+the spread of V_TL to 5 mV σ.

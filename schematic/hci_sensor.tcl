@@ -62,7 +62,7 @@ namespace eval hci {
             Mma_n_@ nfet {xa_@ IN_N VSS VSS} {0.5 0.15 1}
         }
         "measurement driver, gate transfer and holds (current mirror, switch rows)" {
-            Mmt_p_@ pfet {pg_@ SENSE_B xa_@ VDD} {0.5 0.15 1}
+            Mmt_p_@ pfet {pg_@ SENSE_B xa_@ VDD} {1 0.5 1}
             Mmt_n_@ nfet {pg_@ en xa_@ VSS} {0.5 0.15 1}
             Mmh_p_@ pfet {pg_@ en VDD VDD} {0.42 0.15 1}
             Mmh_n_@ nfet {xa_@ SENSE_B VSS VSS} {0.42 0.15 1}
@@ -103,8 +103,8 @@ namespace eval hci {
             Mp2_@ pfet {d2_@ g2_@ vdds vdds} {4 0.25 1}
         }
         "integrator mirror, clamp, precharge and Cl (current mirror, MiM array)" {
-            Mn2_@ nfet {d2_@ d2_@ VSS VSS} {1 0.5 1}
-            Mn3_@ nfet {OUT d2_@ VSS VSS} {2 0.5 2}
+            Mn2_@ nfet {d2_@ d2_@ VSS VSS} {2 1 1}
+            Mn3_@ nfet {OUT d2_@ VSS VSS} {4 1 2}
             Mcl_@ nfet {d2_@ clamp VSS VSS} {0.5 0.15 1}
             Mpcharg_@ pfet {OUT PRE_B VDD VDD} {6 0.5 2}
             Cl_@ mim {OUT VSS} {22.21 22.21}

@@ -346,15 +346,22 @@ test figures-7.16 {SIGNOFF_DIR with sweep.txt but no cases.txt} -setup {
 
 # --- mismatch ----------------------------------------------------------------
 
-test figures-8.1 {a mismatch sample gives gain, zero offset and droop only} -body {
+test figures-8.1 {a mismatch sample gives gain, zero offset, droop and the reference change} -body {
     run mismatch [case mismatch]
 } -result {0 {gain_mv_per_mv = 0.5300
 zero_offset_mv = 1.2000
-read_droop_mv = 0.0800} {}}
+read_droop_mv = 0.0800
+ref_change_mv = 0.0000} {}}
 
 test figures-8.2 {a mismatch sample with no reading gives gain 0} -body {
     case_figures mismatch mismatch_flat
-} -result {gain_mv_per_mv 0.0000 zero_offset_mv 0.0000 read_droop_mv 0.0000}
+} -result {gain_mv_per_mv 0.0000 zero_offset_mv 0.0000 read_droop_mv 0.0000 ref_change_mv 0.0000}
+
+# OUT_R moving up or down between the steps gives the same change
+test figures-8.6 {the reference change of OUT_R, in both directions} -body {
+    list [dict get [case_figures mismatch mismatch_ref_up] ref_change_mv] \
+        [dict get [case_figures mismatch mismatch_ref_down] ref_change_mv]
+} -result {0.3500 0.3500}
 
 test figures-8.3 {a mismatch table without 50 mV is short} -body {
     refused "*is short: no step at 50 mV" mismatch [case mismatch_short]
@@ -370,10 +377,14 @@ test figures-8.5 {a sweep table is not a mismatch table} -body {
 
 # --- supply ------------------------------------------------------------------
 
-test figures-9.1 {supply currents in uA and nA} -body {
+test figures-9.1 {supply currents of every mode in uA and nA} -body {
     run supply [case supply]
-} -result {0 {idd_meas_ua = 42.7310
-idd_sleep_na = 3.8500} {}}
+} -result {0 {idd_stress_ua = 12.5000
+idd_sleep_na = 3.8500
+idd_park_na = 7.2000
+idd_wake_ua = 21.0400
+idd_meas_ua = 42.7310
+idd_read_na = 15.1000} {}}
 
 test figures-9.2 {the conversion agrees with the hand value} -body {
     set values [case_figures supply supply]
@@ -381,16 +392,24 @@ test figures-9.2 {the conversion agrees with the hand value} -body {
         [expr {abs([dict get $values idd_sleep_na] - 3.85e-09 * 1e9) < 1e-4}]
 } -result {1 1}
 
-test figures-9.3 {a missing supply name} -body {
-    refused "*is short: no idd_sleep" supply [case supply_short]
+test figures-9.3 {a missing mode} -body {
+    refused "*is short: no read" supply [case supply_short]
 } -result {2 1 1}
 
-test figures-9.4 {an unknown supply name} -body {
-    refused "supply_unknown.txt:4: unknown name 'idd_stress'*" supply [case supply_unknown]
+test figures-9.4 {an unknown mode} -body {
+    refused "supply_unknown.txt:4: unknown mode 'standby'*" supply [case supply_unknown]
 } -result {2 1 1}
 
-test figures-9.5 {a supply name given twice} -body {
-    refused "supply_repeated.txt:3: idd_meas is given twice" supply [case supply_repeated]
+test figures-9.5 {a mode given twice} -body {
+    refused "supply_repeated.txt:7: measure is given twice" supply [case supply_repeated]
+} -result {2 1 1}
+
+test figures-9.7 {the modes in another order give the same figures} -body {
+    expr {[case_figures supply supply_order] eq [case_figures supply supply]}
+} -result 1
+
+test figures-9.8 {a current that is not a number} -body {
+    refused "supply_garbled.txt:5: not a number: '21uA'" supply [case supply_garbled]
 } -result {2 1 1}
 
 test figures-9.6 {a sweep table is not a supply table} -body {

@@ -1,10 +1,12 @@
-# Sweep bench on a variant of the hci_sensor schematic netlist, outside CI
-# tclsh bench/study/variant.tcl NAME CHANGES ?CORNER?
+# Sweep or mismatch bench on a variant of the hci_sensor schematic netlist, outside CI
+# tclsh bench/study/variant.tcl NAME CHANGES ?CORNER? ?BENCH?
 #
 # CHANGES is a dict from device to a dict of new values, for example
 # "Mmo_p {W 3 L 0.2} Mcl {G SENSE_B}". A device name without its branch
 # suffix changes both Mmo_p_s and Mmo_p_r. The keys are W, L and nf, and
-# D, G, S and B for the nets of a FET. Run `make netlists` first.
+# D, G, S and B for the nets of a FET. BENCH is sweep (the default) or
+# mismatch, which runs the 40 samples of its rows at tt and prints the rows.
+# Run `make netlists` first.
 
 namespace eval variant {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -125,12 +127,18 @@ proc variant::figures {output} {
 proc variant::main {arguments} {
     variable root
     variable columns
-    set usage "usage: tclsh bench/study/variant.tcl NAME CHANGES ?CORNER?"
+    set usage "usage: tclsh bench/study/variant.tcl NAME CHANGES ?CORNER? ?BENCH?"
     try {
-        if {[llength $arguments] < 2 || [llength $arguments] > 3} {
+        if {[llength $arguments] < 2 || [llength $arguments] > 4} {
             bad "wrong number of arguments\n$usage"
         }
-        lassign $arguments name changes corner
+        lassign $arguments name changes corner bench
+        if {$bench eq ""} {
+            set bench sweep
+        }
+        if {$bench ni {sweep mismatch}} {
+            bad "unknown bench '$bench'; the benches are sweep and mismatch"
+        }
         if {![regexp {^[A-Za-z0-9][A-Za-z0-9_.-]*$} $name]} {
             bad "bad run name '$name'"
         }
@@ -149,9 +157,9 @@ proc variant::main {arguments} {
             "include = \"signoff/hci_sensor.limits.toml\"" \
             "\[\[cell\]\]" "name = \"hci_sensor\"" "layout = \"\"" \
             "schematic = \"$relative/hci_sensor.spice\"" \
-            "\[\[bench\]\]" "name = \"sweep\"" "deck = \"build/bench/tb_sweep.spice\"" \
-            "post = \"tclsh bench/figures.tcl sweep\""] \n]\n
-        set command [list signoff sim $relative/sweep.toml sweep --schematic --out $relative/sim]
+            "\[\[bench\]\]" "name = \"$bench\"" "deck = \"build/bench/tb_$bench.spice\"" \
+            "post = \"tclsh bench/figures.tcl $bench\""] \n]\n
+        set command [list signoff sim $relative/sweep.toml $bench --schematic --out $relative/sim]
         if {$corner ne ""} {
             lappend command --corner $corner
         }
@@ -164,6 +172,14 @@ proc variant::main {arguments} {
     } trap {VARIANT BAD_INPUT} {message} {
         puts stderr "variant: error: $message"
         return 2
+    }
+
+    # the mismatch rows as signoff prints them, failing on none
+    if {$bench eq "mismatch"} {
+        set lines [lsearch -all -inline [split $output \n] "row *"]
+        puts "$name {$changes}"
+        puts [join $lines \n]
+        return [expr {[llength $lines] ? 0 : 1}]
     }
 
     # table of the figures, failing on a corner that printed none

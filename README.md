@@ -1,6 +1,6 @@
 # ponder-wear
 
-ponder-wear is a library of Magic layout primitives for the SKY130 process, written in Tcl, and a set of on-chip wear-out monitors built only from those primitives. The first monitor is a hot-carrier (HCI) sensor that follows the transition-time scheme of "New HCI and TDDB sensors based on transition time monitoring" (Scientia Iranica D, 2015). Its schematic and sweep testbench exist and are held to the specification at schematic stage, and its layout is not drawn yet.
+ponder-wear is a library of Magic layout primitives for the SKY130 process, written in Tcl, and a set of on-chip wear-out monitors built only from those primitives. The first monitor is a hot-carrier (HCI) sensor that follows the transition-time scheme of "New HCI and TDDB sensors based on transition time monitoring" (Scientia Iranica D, 2015). Its schematic and its sweep, mismatch and supply testbenches exist and are held to the specification at schematic stage, and its layout is not drawn yet.
 
 Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter dict, checks it, draws a new cell in Magic and returns the cell's bounding box and the location and layer of each pin. Every primitive has a test cell `pw_<primitive>` with an xschem schematic in `schematic/`.
 
@@ -87,7 +87,15 @@ The test cell `pw_current_mirror` holds an NMOS 1:8 mirror (MREF diode-connected
 
 `hci_sensor` compares the falling edge of an aged NMOS inverter with that of a fresh twin, through a semi-inverter with R1 in its pull-up, a coupled PMOS and a mirror that discharges a MiM capacitor once per edge. The NMOS gates are driven from a drive level V_TL of two thirds of VDD, made inside the block by a resistor divider and an OTA, because a lower gate drive makes the fall more sensitive to the threshold. `doc/hci_sensor.rst` describes the design, its ports, the output load for which its figures hold (100 fF, 1 nA, 1 µs), its modes and the measurement sequence.
 
-The schematic `schematic/hci_sensor.sch` and its symbol are written by `schematic/hci_sensor.tcl` from a device list grouped by the primitive that places each device, so the list is edited and not the schematic. The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 0.770 mV/mV at sf_cold and at most 1.167 mV/mV (ss_cold), the nonlinearity at most 4.52%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. `doc/corner_study.rst` has the figures of each corner.
+The schematic `schematic/hci_sensor.sch` and its symbol are written by `schematic/hci_sensor.tcl` from a device list grouped by the primitive that places each device, so the list is edited and not the schematic. The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 0.818 mV/mV at sf_cold and at most 1.239 mV/mV (ss_cold), the nonlinearity at most 4.52%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.2% of its mean, and the zero-stress reading by 55.8 mV σ, so a sensor is read against its own first reading. The block draws 79.4 µA during the pulses at tt and at most 86.9 nA in sleep (ff_hot). `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
+
+| study | command |
+|---|---|
+| variants of the schematic | `tclsh bench/study/variant.tcl NAME CHANGES ?CORNER? ?BENCH?` |
+| gate-source and drain-source voltage of every device in every mode | `tclsh bench/study/stress.tcl run` |
+| reading change per mV of a shift on other devices | `tclsh bench/study/selectivity.tcl` |
+| mismatch spread by hand from the kit's laws | `tclsh bench/study/spread.tcl run` |
+| sleep current by device | `signoff sim bench/study/leakage.toml leakage --schematic --corner ff_hot` |
 
 ## Tools
 
@@ -116,7 +124,7 @@ On a fresh machine, with `PDK_ROOT` set:
 
 `checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the cells with transistors, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
 
-The sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists three more, planted in its schematic for now. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` makes Mpcharg four times longer in both branches, and both must fail the zero-stress row.
+The sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists four more, planted in its schematic for now. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` makes Mpcharg four times longer in both branches, and both must fail the zero-stress row. `tests/faults/divider_on.patch` leaves the drive level divider switched on and must fail the park current row.
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed`. A test that is known to fail is listed with its reason in `tests/known_misses.txt`. It is still run and printed, and does not fail the suite. Any other failure, a file that crashes or a file with no tests fails it.
 
