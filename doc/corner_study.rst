@@ -33,7 +33,7 @@ inv, R1 of one strip, Mp2 at 4/0.25 µm, the 400/0.5 µm header). Around it:
   the reading in the read phase at the hot corners (below).
 - The PMOS of the drivers' transfer gate, Mmt_p, is 1/0.5 µm instead of
   0.5/0.15 µm. Outside measurement it has 1.8 V across it, and at the short
-  length it leaked 23 nA per branch at ff_hot (section "Supply current").
+  length it leaked 23 nA per branch at ff_hot (trial a4_mmt_long below).
 - Every output carries the load of the port table, 100 fF and 1 nA.
 - The schematic netlist carries the junction areas of every FET.
 
@@ -123,9 +123,13 @@ the reading by 3.84 mV within the 1 µs hold time.
 
 In a4_mmt_long the transfer gate's PMOS is lengthened. Outside measurement
 pg sits at VDD and xa at VSS, so Mmt_p has the full supply across it. At
-0.5/0.15 µm it leaked 23 nA a branch at ff_hot, and the leakage also pulled
-pg 0.3 mV below VDD against the small hold switch, which the stress study
-saw as a gate-source voltage of −0.3 mV on Mmo_p. The transfer gate's PMOS
+0.5/0.15 µm it leaked 23 nA a branch at ff_hot, the current of the hold
+switch Mmh_p that feeds it, from ``bench/study/leakage.spice`` run by
+``signoff sim`` at ff_hot on a netlist with Mmt_p set back to 0.5/0.15 µm.
+That run puts the block's sleep current at 133.7 nA, against 86.9 nA with
+the longer device. The leakage also pulled pg 0.3 mV below VDD
+against the small hold switch, which the stress study saw as a gate-source
+voltage of −0.3 mV on Mmo_p. The transfer gate's PMOS
 only passes the rising edge of pg, which turns the last stage's PMOS off at
 the end of each pulse, so the longer device does not touch the measured
 edge.

@@ -177,7 +177,9 @@ control                          Men 1/0.5 and 0.5/0.15, mirror clamp NAND      
 Mmo_p is drawn at the minimum length because the gain at sf_cold falls
 steeply with a weaker last stage (corner study, attempt 3). At that length it
 leaks in sleep, with its source on V_TL at VDD and its drain at VSS, and the
-two Mmo_p carry 83.8 of the 86.9 nA that the block draws in sleep at ff_hot.
+two Mmo_p carry 83.8 of the 86.9 nA that the block draws in sleep at ff_hot
+(``signoff sim bench/study/leakage.toml leakage --schematic --corner
+ff_hot``).
 Mmt_p has the full supply across it outside measurement too, but it only
 passes the edge that turns the last stage off, so it is drawn long. Mn2 and
 Mn3 are drawn at L = 1 µm because their mismatch scales the whole discharge
@@ -228,7 +230,8 @@ read       0.72 nA     87.4 nA   second half of the hold time
 
 The stress current scales with the stress clock. In sleep, park and read the
 two last-stage driver PMOS Mmo_p carry almost all of the current at the hot
-corners (83.8 nA at ff_hot).
+corners (83.8 nA at ff_hot in the leakage study of the corner study's
+section "Supply current").
 
 Besides the rows of the specification, ``signoff/hci_sensor.toml`` holds
 rows of the project's own. The change of the zero-stress reading between the

@@ -96,4 +96,28 @@ test variant-key {an unknown key fails} -body {
     variant::netlist $sample {Mn3 {X 4}}
 } -returnCodes error -match glob -result {*unknown key 'X'*}
 
+test variant-config {a study configuration with a post script on one bench only} -body {
+    variant::config build/study/x/hci_sensor.spice {
+        {sweep build/bench/tb_sweep.spice "tclsh bench/figures.tcl sweep"}
+        {op build/study/x/op.spice}
+    }
+} -result {include = "signoff/hci_sensor.limits.toml"
+[[cell]]
+name = "hci_sensor"
+layout = ""
+schematic = "build/study/x/hci_sensor.spice"
+[[bench]]
+name = "sweep"
+deck = "build/bench/tb_sweep.spice"
+post = "tclsh bench/figures.tcl sweep"
+[[bench]]
+name = "op"
+deck = "build/study/x/op.spice"
+}
+
+test variant-figures-bench {figures are read for the bench named, and sweep by default} -body {
+    set output "sweep tt: gain_mv_per_mv=1.07\nmismatch tt: gain_mv_per_mv=1.02, vtl_mv=1186"
+    list [variant::figures $output] [variant::figures $output mismatch]
+} -result {{tt {gain_mv_per_mv 1.07}} {tt {gain_mv_per_mv 1.02 vtl_mv 1186}}}
+
 cleanupTests

@@ -151,21 +151,21 @@ test stress-3.2 {an NMOS takes its lower diffusion as source} -body {
 # gate pg_s at 1.6 V: Vgs = 1.6 - 1.8 = -0.2 V, Vds = 1.5 - 1.8 = -0.3 V,
 # Vgd = 1.6 - 1.5 = 0.1 V, Vbs = 1.8 - 1.8 = 0 V.
 test stress-3.3 {a row from an operating point, with the source on the drawn drain} -body {
-    set parsed [stress::netlist [stress::read_text [case source.spice]]]
+    set parsed [stress::netlist [variant::read_text [case source.spice]]]
     stress::rows stress_high tt $parsed [stress::read_op [case source_op.txt]]
 } -result {{stress_high tt Mmo_p_s pfet driver -0.2000 -0.3000 0.1000 0.0000}}
 
 test stress-3.4 {an operating point whose pins do not match the mode is refused} -body {
-    set parsed [stress::netlist [stress::read_text [case source.spice]]]
+    set parsed [stress::netlist [variant::read_text [case source.spice]]]
     stress::rows sleep tt $parsed [stress::read_op [case source_op.txt]]
 } -returnCodes error -result {sleep at tt: IN_SN is at 1.8000 V, not 0.0000 V}
 
 test stress-3.5 {the gate pins are joined to the driver outputs in the testbench} -body {
-    stress::instance [dict get [stress::netlist [stress::read_text [case source.spice]]] ports]
+    stress::instance [dict get [stress::netlist [variant::read_text [case source.spice]]] ports]
 } -result {xdut vdd 0 in_sn in_sp in_rn in_rp pu_b sense_b pre_b drv_s drv_r drv_s drv_r out_s out_r hci_sensor}
 
 test stress-3.6 {class entries that match no PMOS are reported} -body {
-    stress::unmatched [dict get [stress::netlist [stress::read_text [case source.spice]]] fets]
+    stress::unmatched [dict get [stress::netlist [variant::read_text [case source.spice]]] fets]
 } -result {Mp0_s Mp0_r Mp1_s Mp1_r Mp2_s Mp2_r Mma_p_* Mmt_p_* Mmh_p_*}
 
 test stress-3.7 {time below a limit across one step, by linear crossing} -body {
@@ -177,7 +177,7 @@ test stress-3.7 {time below a limit across one step, by linear crossing} -body {
 # --- the real netlist --------------------------------------------------------
 
 test stress-4.1 {every PMOS of the block's netlist is in a class or a printed group} -body {
-    set parsed [stress::netlist [stress::read_text [file join $root build spice hci_sensor.spice]]]
+    set parsed [stress::netlist [variant::read_text [file join $root build spice hci_sensor.spice]]]
     set pmos {}
     dict for {device fet} [dict get $parsed fets] {
         if {[lindex $fet 0] eq "pfet"} {

@@ -2,6 +2,7 @@
 # tclsh bench/study/selectivity.tcl ?--tables FOLDER? ?DEVICE ...?
 
 source [file join [file dirname [file normalize [info script]]] variant.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] figures.tcl]
 
 namespace eval selectivity {
     variable root $::variant::root
@@ -36,18 +37,6 @@ namespace eval selectivity {
 
 proc selectivity::bad {message} {
     return -code error -errorcode {SELECTIVITY BAD_INPUT} $message
-}
-
-# A finite decimal number; Tcl's own parsing would take 0x10 and NaN
-proc selectivity::number {text where} {
-    if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $text]} {
-        bad "$where: not a number: '$text'"
-    }
-    set value [scan $text %g]
-    if {abs($value) > 1e300} {
-        bad "$where: number out of range: '$text'"
-    }
-    return $value
 }
 
 # Netlist text with a shift source in series with the gate of one FET. An
@@ -147,26 +136,11 @@ proc selectivity::deck {sweep title steps} {
 
 # A run table: step (mV) -> {reading_mv out_s out_r}
 proc selectivity::read_table {path} {
-    if {![file isfile $path] || [catch {open $path r} chan]} {
-        bad "cannot read table '$path'"
-    }
-    set text [read $chan]
-    close $chan
-
     set name [file tail $path]
     set table {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            bad "$name:$number: [llength $fields] columns, 4 wanted: $line"
-        }
-        set values [lmap field $fields {number $field $name:$number}]
+    foreach row [::figures::read_rows $path 4] {
+        lassign $row number fields
+        set values [lmap field $fields {::figures::number $field $name:$number}]
         set step [lindex $values 0]
         if {$step != round($step)} {
             bad "$name:$number: step $step mV is not a whole mV"
@@ -176,9 +150,6 @@ proc selectivity::read_table {path} {
             bad "$name:$number: step $step mV is repeated"
         }
         dict set table $step [lrange $values 1 end]
-    }
-    if {![dict size $table]} {
-        bad "table '$path' is empty"
     }
     return $table
 }
@@ -305,12 +276,8 @@ proc selectivity::simulate {name netlist steps} {
         [deck $sweep "selectivity of $name" $steps]
 
     set relative build/study/selectivity/$name
-    write_text [file join $here study.toml] [join [list \
-        "include = \"signoff/hci_sensor.limits.toml\"" \
-        "\[\[cell\]\]" "name = \"hci_sensor\"" "layout = \"\"" \
-        "schematic = \"$relative/hci_sensor.spice\"" \
-        "\[\[bench\]\]" "name = \"selectivity\"" \
-        "deck = \"$relative/selectivity.spice\""] \n]\n
+    write_text [file join $here study.toml] [variant::config \
+        $relative/hci_sensor.spice [list [list selectivity $relative/selectivity.spice]]]
     set command [list signoff sim $relative/study.toml selectivity \
         --schematic --corner $corner --out $relative/sim]
     cd $root
@@ -399,6 +366,9 @@ proc selectivity::main {arguments} {
         puts stderr "selectivity: error: $message"
         return 2
     } trap {VARIANT BAD_INPUT} {message} {
+        puts stderr "selectivity: error: $message"
+        return 2
+    } trap {FIGURES BAD_INPUT} {message} {
         puts stderr "selectivity: error: $message"
         return 2
     }

@@ -151,21 +151,6 @@ proc spread::shifted {text device kind sigma} {
     return [list [join $lines \n] 0]
 }
 
-proc spread::write_text {path text} {
-    set chan [open $path w]
-    puts -nonewline $chan $text
-    close $chan
-}
-
-proc spread::read_text {path} {
-    if {[catch {open $path r} chan]} {
-        bad "cannot read $path"
-    }
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
 # Study folder of one run: the netlist, the mismatch deck with the shift
 # value, and a configuration; returns the signoff sim command
 proc spread::prepare {name netlist shift} {
@@ -175,19 +160,16 @@ proc spread::prepare {name netlist shift} {
     set here [file join $folder $name]
     file delete -force $here
     file mkdir $here
-    write_text [file join $here hci_sensor.spice] $netlist\n
-    set deck [read_text [file join $root build bench tb_mismatch.spice]]
+    ::variant::write_text [file join $here hci_sensor.spice] $netlist\n
+    set deck [::variant::read_text [file join $root build bench tb_mismatch.spice]]
     if {![regsub {\n\.control\n} $deck "\n.param sel_shift=$shift\n.control\n" deck]} {
         bad "the mismatch deck has no .control line"
     }
-    write_text [file join $here deck.spice] $deck
+    ::variant::write_text [file join $here deck.spice] $deck
     set relative build/study/spread/$name
-    write_text [file join $here spread.toml] [join [list \
-        "include = \"signoff/hci_sensor.limits.toml\"" \
-        "\[\[cell\]\]" "name = \"hci_sensor\"" "layout = \"\"" \
-        "schematic = \"$relative/hci_sensor.spice\"" \
-        "\[\[bench\]\]" "name = \"spread\"" "deck = \"$relative/deck.spice\"" \
-        "post = \"tclsh bench/figures.tcl mismatch\""] \n]\n
+    ::variant::write_text [file join $here spread.toml] [::variant::config \
+        $relative/hci_sensor.spice \
+        [list [list spread $relative/deck.spice "tclsh bench/figures.tcl mismatch"]]]
     return [list signoff sim $relative/spread.toml spread --schematic \
         --corner $corner --out $relative/sim]
 }
@@ -199,7 +181,7 @@ proc spread::prepare_buffer {} {
     set here [file join $folder buffer]
     file delete -force $here
     file mkdir $here
-    write_text [file join $here deck.spice] [join {
+    ::variant::write_text [file join $here deck.spice] [join {
         "* drive level buffer in wake, operating point"
         "Vdd vdd 0 {vdd}"
         "xdut vdd 0 0 0 0 0 vdd 0 vdd g_s g_r g_s g_r out_s out_r hci_sensor"
@@ -215,39 +197,30 @@ proc spread::prepare_buffer {} {
         ".endc"
         ".end"} \n]\n
     set relative build/study/spread/buffer
-    write_text [file join $here buffer.toml] [join [list \
-        "include = \"signoff/hci_sensor.limits.toml\"" \
-        "\[\[cell\]\]" "name = \"hci_sensor\"" "layout = \"\"" \
-        "schematic = \"build/spice/hci_sensor.spice\"" \
-        "\[\[bench\]\]" "name = \"buffer\"" "deck = \"$relative/deck.spice\""] \n]\n
+    ::variant::write_text [file join $here buffer.toml] [::variant::config \
+        build/spice/hci_sensor.spice [list [list buffer $relative/deck.spice]]]
     return [list signoff sim $relative/buffer.toml buffer --schematic \
         --corner $corner --out $relative/sim]
 }
 
-# Figures of the one corner that signoff sim prints
+# Figures of the one corner that signoff sim prints, each a number
 proc spread::figures {output bench keys} {
     variable corner
-    foreach line [split $output \n] {
-        if {[regexp "^$bench $corner: (.*)\$" $line -> rest]} {
-            set values {}
-            foreach item [split $rest ,] {
-                if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> key value]} {
-                    dict set values $key $value
-                }
-            }
-            foreach key $keys {
-                if {![dict exists $values $key]} {
-                    bad "no $key in the output"
-                }
-                set value [dict get $values $key]
-                if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $value]} {
-                    bad "$key is not a number: '$value'"
-                }
-            }
-            return $values
+    set rows [::variant::figures $output $bench]
+    if {![dict exists $rows $corner]} {
+        bad "no figures of $corner in the output"
+    }
+    set values [dict get $rows $corner]
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            bad "no $key in the output"
+        }
+        set value [dict get $values $key]
+        if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $value]} {
+            bad "$key is not a number: '$value'"
         }
     }
-    bad "no figures of $corner in the output"
+    return $values
 }
 
 # Run every command, a few at a time; returns a dict name -> figures
@@ -305,7 +278,7 @@ proc spread::main {arguments} {
         if {$arguments ni {{} run}} {
             bad "usage: tclsh bench/study/spread.tcl ?run?"
         }
-        set text [read_text [file join $root build spice hci_sensor.spice]]
+        set text [::variant::read_text [file join $root build spice hci_sensor.spice]]
         set table [devices $text]
 
         # V_TL by hand, with gm_p/gm_n of the buffer from its operating point
@@ -337,6 +310,9 @@ proc spread::main {arguments} {
         puts stderr "spread: error: $message"
         return 2
     } trap {SELECTIVITY BAD_INPUT} {message} {
+        puts stderr "spread: error: $message"
+        return 2
+    } trap {VARIANT BAD_INPUT} {message} {
         puts stderr "spread: error: $message"
         return 2
     }

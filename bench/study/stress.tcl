@@ -38,25 +38,10 @@ namespace eval stress {
     variable clock {start 10e-9 period 20e-9 periods 10 step 20e-12}
 }
 
-source [file join $stress::root schematic hci_sensor.tcl]
+source [file join $stress::root bench study variant.tcl]
 
 proc stress::bad {message} {
     return -code error -errorcode {STRESS BAD_INPUT} $message
-}
-
-proc stress::read_text {path} {
-    if {![file isfile $path] || [catch {open $path r} chan]} {
-        bad "cannot read $path"
-    }
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
-proc stress::write_text {path text} {
-    set chan [open $path w]
-    puts -nonewline $chan $text
-    close $chan
 }
 
 proc stress::number {value} {
@@ -213,7 +198,7 @@ proc stress::terminals {type drain gate source body} {
 # Node voltages of one operating point, from ngspice's "print all"
 proc stress::read_op {path} {
     set values {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::variant::read_text $path] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
@@ -343,12 +328,10 @@ proc stress::tran_deck {ports vectors} {
 # --- simulation ----------------------------------------------------------
 
 proc stress::config {} {
-    return [join [list \
-        "include = \"signoff/hci_sensor.limits.toml\"" \
-        "\[\[cell\]\]" "name = \"hci_sensor\"" "layout = \"\"" \
-        "schematic = \"build/spice/hci_sensor.spice\"" \
-        "\[\[bench\]\]" "name = \"stress_op\"" "deck = \"build/study/stress/op.spice\"" \
-        "\[\[bench\]\]" "name = \"stress_tran\"" "deck = \"build/study/stress/tran.spice\""] \n]\n
+    return [::variant::config build/spice/hci_sensor.spice {
+        {stress_op build/study/stress/op.spice}
+        {stress_tran build/study/stress/tran.spice}
+    }]
 }
 
 # One signoff sim call on one core; any ngspice error fails the study
@@ -358,13 +341,13 @@ proc stress::simulate {bench chosen out} {
         --corner [join $chosen ,] -j 1 --out build/study/stress/$out]
     cd $root
     set status [catch {exec {*}$command 2>@1} output]
-    write_text [file join $root build study stress $out.txt] $output\n
+    ::variant::write_text [file join $root build study stress $out.txt] $output\n
     if {$status} {
         bad "signoff sim of $bench failed:\n$output"
     }
     foreach corner $chosen {
         set log [file join $root build study stress $out spec $bench $corner run.log]
-        set text [read_text $log]
+        set text [::variant::read_text $log]
         if {[regexp -line {^(Error.*|.*simulation\(s\) aborted.*)$} $text -> line]} {
             bad "$log: $line"
         }
@@ -373,7 +356,7 @@ proc stress::simulate {bench chosen out} {
 
 # Columns of wrdata with a header, as a dict of name -> list
 proc stress::read_wave {path} {
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [split [string trim [::variant::read_text $path]] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[lindex $names 0] ne "time" || [llength $lines] < 3} {
         bad "$path: no time column or no data"
@@ -514,7 +497,7 @@ proc stress::read_table {path} {
     set rows {}
     set seen {}
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::variant::read_text $path] \n] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
         if {![llength $fields] || [string index [lindex $fields 0] 0] eq "#"} {
@@ -747,7 +730,7 @@ proc stress::run {} {
     if {![file isfile $netlist_path]} {
         bad "no build/spice/hci_sensor.spice; run make netlists first"
     }
-    set parsed [netlist [read_text $netlist_path]]
+    set parsed [netlist [::variant::read_text $netlist_path]]
     set missing [unmatched [dict get $parsed fets]]
     if {[llength $missing]} {
         bad "no PMOS in the netlist for class entries: $missing"
@@ -763,9 +746,9 @@ proc stress::run {} {
     file mkdir $folder
     set ports [dict get $parsed ports]
     set vectors [tran_vectors $parsed]
-    write_text [file join $folder stress.toml] [config]
-    write_text [file join $folder op.spice] [op_deck $ports]
-    write_text [file join $folder tran.spice] [tran_deck $ports $vectors]
+    ::variant::write_text [file join $folder stress.toml] [config]
+    ::variant::write_text [file join $folder op.spice] [op_deck $ports]
+    ::variant::write_text [file join $folder tran.spice] [tran_deck $ports $vectors]
 
     simulate stress_op $corners op
     set rows {}
@@ -776,7 +759,7 @@ proc stress::run {} {
         }
     }
     set table_path [file join $folder table.txt]
-    write_text $table_path [format_table $rows]
+    ::variant::write_text $table_path [format_table $rows]
 
     simulate stress_tran tt tran
     set waves [read_wave [file join $folder tran spec stress_tran tt tran.txt]]
@@ -811,6 +794,9 @@ proc stress::main {arguments} {
             }
         }
     } trap {STRESS BAD_INPUT} {message} {
+        puts stderr "stress: error: $message"
+        return 2
+    } trap {VARIANT BAD_INPUT} {message} {
         puts stderr "stress: error: $message"
         return 2
     }

@@ -30,12 +30,28 @@ proc variant::bad {message} {
 }
 
 proc variant::read_text {path} {
-    if {[catch {open $path r} chan]} {
+    if {![file isfile $path] || [catch {open $path r} chan]} {
         bad "cannot read $path"
     }
     set text [read $chan]
     close $chan
     return $text
+}
+
+# A study configuration: the block's schematic netlist and benches, each
+# {name deck ?post?}
+proc variant::config {schematic benches} {
+    set lines [list "include = \"signoff/hci_sensor.limits.toml\"" \
+        "\[\[cell\]\]" "name = \"hci_sensor\"" "layout = \"\"" \
+        "schematic = \"$schematic\""]
+    foreach bench $benches {
+        lassign $bench name deck post
+        lappend lines "\[\[bench\]\]" "name = \"$name\"" "deck = \"$deck\""
+        if {$post ne ""} {
+            lappend lines "post = \"$post\""
+        }
+    }
+    return [join $lines \n]\n
 }
 
 proc variant::write_text {path text} {
@@ -108,10 +124,10 @@ proc variant::netlist {text changes} {
 }
 
 # Figures of each corner from the lines that signoff sim prints
-proc variant::figures {output} {
+proc variant::figures {output {bench sweep}} {
     set rows {}
     foreach line [split $output \n] {
-        if {[regexp {^sweep (\w+): (.*)$} $line -> corner rest]} {
+        if {[regexp "^$bench (\\w+): (.*)\$" $line -> corner rest]} {
             set values {}
             foreach item [split $rest ,] {
                 if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> key value]} {
@@ -153,12 +169,8 @@ proc variant::main {arguments} {
 
         # a study configuration beside the variant netlist
         set relative build/study/$name
-        write_text [file join $folder sweep.toml] [join [list \
-            "include = \"signoff/hci_sensor.limits.toml\"" \
-            "\[\[cell\]\]" "name = \"hci_sensor\"" "layout = \"\"" \
-            "schematic = \"$relative/hci_sensor.spice\"" \
-            "\[\[bench\]\]" "name = \"$bench\"" "deck = \"build/bench/tb_$bench.spice\"" \
-            "post = \"tclsh bench/figures.tcl $bench\""] \n]\n
+        write_text [file join $folder sweep.toml] [config $relative/hci_sensor.spice \
+            [list [list $bench build/bench/tb_$bench.spice "tclsh bench/figures.tcl $bench"]]]
         set command [list signoff sim $relative/sweep.toml $bench --schematic --out $relative/sim]
         if {$corner ne ""} {
             lappend command --corner $corner
