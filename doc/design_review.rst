@@ -41,8 +41,11 @@ covers it. A row stays open until that test or run exists and passes.
        of the dip height, and the gain row at ff_hot and fs_hot.
      - open: on the schematic the reading rises with the shift at every
        corner, with 0.853 mV/mV at ff_hot and 0.994 mV/mV at fs_hot
-       (``signoff run signoff/hci_sensor.toml``). The slew model is not
-       written yet
+       (``signoff run signoff/hci_sensor.toml``). The tcltest slew-4.2
+       passes, and in the equation study, with the block's own fall times
+       at each corner, a width-following charge rises by 1.3 to 2.3% for
+       the 50 mV edge while the square-law charge falls by 12.5 to 22.4%
+       (``tclsh model/study.tcl``). The extracted run is not built yet
    * - R3
      - The benches found the stressed NMOS through the inner net inv_s, which
        loses its name under a layout fault. Both spec faults would crash the
@@ -83,8 +86,10 @@ covers it. A row stays open until that test or run exists and passes.
        signoff/hci_sensor.toml``), after Mn2 and Mn3 were lengthened to
        1 µm. Mn0 takes 6.9 mV of one branch's share, and Mp2, the mirror and
        R1 most of the rest, so the stretch row of 10 mV is missed (corner
-       study, Mismatch). The pair run of the equation study is not done
-       yet
+       study, Mismatch). The nfet_01v8 pair at 1 × 0.15 µm spreads by
+       35.1 mV σ over the 40 samples and 29.8 mV over 300, against the
+       28.9 mV hand value (``signoff sim model/equation.toml pair
+       --schematic --samples 40``, equation study)
    * - R6
      - With IN_R at 0 in stress, Mp0_r saw −1.8 V gate-source for the whole
        stress life and Mp0_s for half of it. A PMOS shift would then read as

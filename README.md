@@ -87,7 +87,7 @@ The test cell `pw_current_mirror` holds an NMOS 1:8 mirror (MREF diode-connected
 
 `hci_sensor` compares the falling edge of an aged NMOS inverter with that of a fresh twin, through a semi-inverter with R1 in its pull-up, a coupled PMOS and a mirror that discharges a MiM capacitor once per edge. The NMOS gates are driven from a drive level V_TL of two thirds of VDD, made inside the block by a resistor divider and an OTA, because a lower gate drive makes the fall more sensitive to the threshold. `doc/hci_sensor.rst` describes the design, its ports, the output load for which its figures hold (100 fF, 1 nA, 1 µs), its modes and the measurement sequence.
 
-The schematic `schematic/hci_sensor.sch` and its symbol are written by `schematic/hci_sensor.tcl` from a device list grouped by the primitive that places each device, so the list is edited and not the schematic. The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 0.818 mV/mV at sf_cold and at most 1.239 mV/mV (ss_cold), the nonlinearity at most 4.52%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.2% of its mean, and the zero-stress reading by 55.8 mV σ, so a sensor is read against its own first reading. The block draws 79.4 µA during the pulses at tt and at most 86.9 nA in sleep (ff_hot). `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
+The schematic `schematic/hci_sensor.sch` and its symbol are written by `schematic/hci_sensor.tcl` from a device list grouped by the primitive that places each device, so the list is edited and not the schematic. The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 0.818 mV/mV at sf_cold and at most 1.239 mV/mV (ss_cold), the nonlinearity at most 4.52%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.2% of its mean, and the zero-stress reading by 55.8 mV σ, so a sensor is read against its own first reading. The block draws 79.4 µA during the pulses at tt and at most 86.9 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
 
 | study | command |
 |---|---|
@@ -96,6 +96,8 @@ The schematic `schematic/hci_sensor.sch` and its symbol are written by `schemati
 | reading change per mV of a shift on other devices | `tclsh bench/study/selectivity.tcl` |
 | mismatch spread by hand from the kit's laws | `tclsh bench/study/spread.tcl run` |
 | sleep current by device | `signoff sim bench/study/leakage.toml leakage --schematic --corner ff_hot` |
+| kit values of the slew model, and the block's step values | `tclsh model/kit.tcl table` |
+| the slew model against the block, step by step | `tclsh model/study.tcl` |
 
 ## Tools
 
@@ -135,7 +137,8 @@ The sign-off configuration lists two planted faults, each a patch that says in i
 | `prim/` | the generators, the shared drawing helpers and the test-cell definitions |
 | `schematic/` | xschem schematics and symbols of the test cells and of the HCI sensor, with the sensor's schematic generator |
 | `bench/` | characterisation benches, the HCI sensor's xschem testbenches and their figure code, and the studies (`bench/study/`, run outside CI) |
+| `model/` | the fall-slew model of the HCI sensor, its kit-value decks and the generated tables of kit and block values |
 | `checks/` | the project's own netlist checks |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest files, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere |
-| `doc/` | the HCI sensor's description, the design review table and the schematic corner study |
+| `doc/` | the HCI sensor's description, the design review table, the schematic corner study and the equation study |
