@@ -85,9 +85,10 @@ over a gate drive of 0.8 to 1.5 V, where the law stays within 2.0% (ff_hot)
 to 7.4% (ss_cold) of the simulated current. Kp is the slope of Mp1's current
 over 0.8 to 1.4 V of overdrive at half the supply across it. β and Vt2 are
 Mp2's square law over the gate drives at which it carries 2 to 60 µA, which
-spans its pulses in the block. C is the charge that inv takes from VDD to 0
-with the semi-inverter, Cinv and the drains of the off devices on it, over
-VDD, and CL the same for sout. κ is the step that 1 V on n1 gives at Mp2's
+spans its pulses in the block. C is the charge that a ramp of inv from VDD
+to 0 draws, with the semi-inverter, Cinv and the drains of the off devices
+on it, divided by VDD. CL is the same for a ramp of sout from 0 to VDD with
+Mn1 and Mp1 off. κ is the step that 1 V on n1 gives at Mp2's
 gate through Cc with Rb on a fixed bias. R1 at tt is a quarter of the
 36.965 kΩ of the four-strip R1 pair in the primitives sign-off, as it should
 be. The output capacitance is Cl with the 100 fF testbench load, 1.10 pF at
@@ -107,6 +108,7 @@ Mp2's drain current integrated over the falling half period.
 
 Each step is fed with the simulated result of the step before it, so its
 error is its own. The chain rows run the whole model from the kit values,
+with only V_TL and Mp2's rest level taken from the block's operating point,
 and the rows "gain from step 3" and "gain from step 4" enter the chain at
 those steps with the simulated fall times or dips. The table below is printed
 by ``tclsh model/study.tcl``, which also prints the model and simulated value
@@ -171,8 +173,9 @@ paper's own transition-time formula keeps that term).
 Mp1, R1 and the load of sout. In the block n1 carries 24.6 fF at tt (Cc into
 Mp2's gate and Mp1's own n-well), so R1 and that capacitance filter the dip
 with about 0.23 ns, against a dip some 1.6 ns wide. The peak is lower and the
-dip wider than the model gives. Mn1 is still on while inv falls through its
-middle, so R1 carries 16 to 34% more charge than CL·VDD. A slower edge keeps
+dip wider than the model gives. R1 carries 19 to 52% more charge than CL·VDD,
+and since n1 has recovered by the end of the window, the rest passes through
+Mn1, which is still on while inv falls through its middle. A slower edge keeps
 Mn1 on for longer, which is a likely reason that the dip height changes by
 only 0.24 to 0.33 of Δτ/τ in the block, not the half of equation 6. The
 crowbar charge was not simulated on its own.

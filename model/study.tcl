@@ -36,8 +36,9 @@ proc study::error_pct {model simulated} {
 
 # Model against simulation for one corner: a list of
 # {step quantity unit model simulated}. A step is fed with the simulated
-# output of the step before it, so its error is its own; the chain row
-# runs every step from the kit values alone.
+# output of the step before it, so its error is its own. The chain rows
+# run every step from the kit values, with only V_TL and Mp2's rest level
+# taken from the block.
 proc study::compare {kit block} {
     variable dvth
     set values [model_values $kit $block]
