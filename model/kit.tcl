@@ -40,6 +40,16 @@ proc kit::bad {message} {
     return -code error -errorcode {KIT BAD_INPUT} $message
 }
 
+# Exit status 2 for the bad input that any of the sourced scripts raises;
+# any other error goes on
+proc kit::bad_input {options message script} {
+    if {[lindex [dict get $options -errorcode] 1] ne "BAD_INPUT"} {
+        return -options $options $message
+    }
+    puts stderr "$script: error: $message"
+    return -level 2 2
+}
+
 # Model name and parameters of each device, from a netlist's lines
 proc kit::device_cards {text names} {
     set text [string map [list "\n+" " "] $text]
@@ -350,23 +360,24 @@ proc kit::table_text {title rows columns} {
 
 # A table that table_text wrote, as a dict corner -> figure -> value
 proc kit::read_table {path} {
-    set lines [split [string trim [variant::read_text $path]] \n]
-    if {[llength $lines] < 3 || ![string match "# generated*" [lindex $lines 0]]} {
+    set lines [split [variant::read_text $path] \n]
+    if {![string match "# generated*" [lindex $lines 0]]} {
         bad "$path is not a generated table"
     }
-    set columns [lrange [lindex $lines 1] 1 end]
-    if {[lindex $lines 1 0] ne "corner" || ![llength $columns]} {
+    set heading [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {[lindex $heading 0] ne "corner" || [llength $heading] < 2} {
         bad "$path: no heading"
     }
     set rows {}
-    foreach line [lrange $lines 2 end] {
-        if {[llength $line] != [llength $columns] + 1} {
-            bad "$path: row '$line' has [llength $line] fields, not [expr {[llength $columns] + 1}]"
-        }
-        set corner [lindex $line 0]
-        foreach column $columns value [lrange $line 1 end] {
+    foreach row [lrange [figures::read_rows $path [llength $heading]] 1 end] {
+        set fields [lindex $row 1]
+        set corner [lindex $fields 0]
+        foreach column [lrange $heading 1 end] value [lrange $fields 1 end] {
             dict set rows $corner $column [figures::number $value "$path $corner $column"]
         }
+    }
+    if {![dict size $rows]} {
+        bad "$path has no corners"
     }
     return $rows
 }
@@ -399,15 +410,8 @@ proc kit::main {arguments} {
             table { table }
             default { bad "usage: tclsh model/kit.tcl measure|pair|table" }
         }
-    } trap {KIT BAD_INPUT} {message} {
-        puts stderr "kit: error: $message"
-        return 2
-    } trap {FIGURES BAD_INPUT} {message} {
-        puts stderr "kit: error: $message"
-        return 2
-    } trap {VARIANT BAD_INPUT} {message} {
-        puts stderr "kit: error: $message"
-        return 2
+    } on error {message options} {
+        bad_input $options $message kit
     }
     return 0
 }

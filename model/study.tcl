@@ -227,18 +227,8 @@ proc study::main {arguments} {
     }
     try {
         puts [tables [kit::read_table $kit_path] [kit::read_table $block_path]]
-    } trap {KIT BAD_INPUT} {message} {
-        puts stderr "study: error: $message"
-        return 2
-    } trap {FIGURES BAD_INPUT} {message} {
-        puts stderr "study: error: $message"
-        return 2
-    } trap {VARIANT BAD_INPUT} {message} {
-        puts stderr "study: error: $message"
-        return 2
-    } trap {SLEW BAD_INPUT} {message} {
-        puts stderr "study: error: $message"
-        return 2
+    } on error {message options} {
+        kit::bad_input $options $message study
     }
     return 0
 }
