@@ -7,6 +7,7 @@ TCLSH ?= tclsh
 
 CELLS := $(patsubst schematic/%.sch,%,$(wildcard schematic/pw_*.sch))
 BLOCKS := hci_sensor
+HCI_PARTS := hci_front hci_integrator hci_drivers hci_bias
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 BENCHES := $(patsubst bench/%.sch,build/bench/%.spice,$(wildcard bench/tb_*.sch))
@@ -18,9 +19,17 @@ all: layouts netlists
 PRIM := $(wildcard prim/*.tcl)
 
 layouts: $(GDS)
-netlists: $(SPICE) $(BLOCKS:%=build/spice/%.spice) $(BENCHES)
+netlists: $(SPICE) $(BLOCKS:%=build/spice/%.spice) $(HCI_PARTS:%=build/spice/%.spice) $(BENCHES)
 
 include schematic/netlist.mk
+
+# The HCI sensor's schematic and symbol, and those of its parts, are written
+# from the device table in one run. They are committed, and rewritten
+# whenever the table is newer, so a patch to the table reaches every netlist.
+HCI_VIEWS := $(foreach cell,hci_sensor $(HCI_PARTS),schematic/$(cell).sch schematic/$(cell).sym)
+
+$(HCI_VIEWS) &: schematic/hci_sensor.tcl
+	$(TCLSH) schematic/hci_sensor.tcl schematic
 
 build/gds/%.gds: $(PRIM)
 	@mkdir -p build/gds build/mag

@@ -13,9 +13,12 @@ packet, so after 24 pulses OUT_S stays higher than OUT_R. The reading is
 OUT_S − OUT_R.
 
 The schematic is ``schematic/hci_sensor.sch``. It is written, with its
-symbol, by ``schematic/hci_sensor.tcl`` from a device list in which every
-group of devices names the primitive that will place it. The cell contains
-only nfet_01v8, pfet_01v8, res_high_po_0p35 and cap_mim_m3_1 devices.
+symbol, by ``schematic/hci_sensor.tcl`` from a device table in which every
+group of devices names the primitive that will place it and the part of the
+layout that will hold it. The same run writes a schematic and a symbol for
+each part (hci_front, hci_integrator, hci_drivers and hci_bias), so a size
+is changed in the table and nowhere else. The cell contains only nfet_01v8,
+pfet_01v8, res_high_po_0p35 and cap_mim_m3_1 devices.
 
 How it works
 ------------

@@ -1,54 +1,55 @@
-# Writes schematic/hci_sensor.sch and its symbol from the device list below
-# tclsh schematic/hci_sensor.tcl ?FOLDER?  (also writes the symbol)
+# Schematics and symbols of the HCI sensor and its four parts, from the device table below
+# tclsh schematic/hci_sensor.tcl ?FOLDER?
 
 namespace eval hci {
     variable here [file dirname [file normalize [info script]]]
 
-    # Each device is {name kind nets sizes}. A FET's nets are drain, gate,
-    # source and body, and its sizes W L nf with W over all fingers. A
-    # resistor's nets are its two ends, its body is on VSS, and its size is
-    # the strip length. A MiM's nets are top and bottom plate and its sizes
-    # W L of one unit.
-    # Devices of one group are placed by one primitive generator.
+    # Each group is {part title devices}, and each device {name kind nets
+    # sizes}. A FET's nets are drain, gate, source and body, and its sizes
+    # W L nf with W over all fingers. A resistor's nets are its two ends, its
+    # body is on VSS, and its size is the strip length. A MiM's nets are top
+    # and bottom plate and its sizes W L of one unit.
+    # Devices of one group are placed by one primitive generator, in the
+    # layout of the part that the group names.
     variable shared {
-        "control inverter (inverter pair)" {
+        hci_bias "control inverter (inverter pair)" {
             Men_p pfet {en SENSE_B VDD VDD} {1 0.5 1}
             Men_n nfet {en SENSE_B VSS VSS} {0.5 0.15 1}
         }
-        "mirror clamp gate, high outside measurement and in precharge (current mirror, switch rows)" {
+        hci_bias "mirror clamp gate, high outside measurement and in precharge (current mirror, switch rows)" {
             Mmc_p1 pfet {clamp en VDD VDD} {0.42 0.15 1}
             Mmc_p2 pfet {clamp PRE_B VDD VDD} {0.42 0.15 1}
             Mmc_n1 nfet {clamp en mc VSS} {0.42 0.15 1}
             Mmc_n2 nfet {mc PRE_B VSS VSS} {0.42 0.15 1}
         }
-        "header and VDDS clamp (current mirror, switch rows)" {
+        hci_bias "header and VDDS clamp (current mirror, switch rows)" {
             Mhdr pfet {vdds SENSE_B VDD VDD} {400 0.5 80}
             Mvcl nfet {vdds SENSE_B VSS VSS} {0.5 0.15 1}
         }
-        "bias reference and mirror (resistor array, current mirror)" {
+        hci_bias "bias reference and mirror (resistor array, current mirror)" {
             Rbias res {vdds nb} {180}
             Mb0 nfet {nb nb VSS VSS} {2 2 1}
             Mbr nfet {gr nb VSS VSS} {0.5 2 1}
             Mbt nfet {tail nb VSS VSS} {4 2 1}
         }
-        "replica of Mp2 and its clamp (current mirror)" {
+        hci_bias "replica of Mp2 and its clamp (current mirror)" {
             Mrep pfet {gr gr vdds vdds} {400 0.25 100}
             Mgcl nfet {gr SENSE_B VSS VSS} {0.5 0.15 1}
         }
-        "drive level divider (resistor array)" {
+        hci_bias "drive level divider (resistor array)" {
             Rd1 res {VDD vref} {100}
             Rd2 res {vref vd1} {100}
             Rd3 res {vd1 vdb} {100}
             Mdsw nfet {vdb en VSS VSS} {1 0.15 1}
         }
-        "drive level buffer and tie (current mirror)" {
+        hci_bias "drive level buffer and tie (current mirror)" {
             Mo1 nfet {oa vref tail VSS} {4 1 1}
             Mo2 nfet {vtl vtl tail VSS} {4 1 1}
             Mo3 pfet {oa oa VDD VDD} {4 1 1}
             Mo4 pfet {vtl oa VDD VDD} {4 1 1}
             Mtie pfet {vtl en VDD VDD} {2 0.15 1}
         }
-        "drive level decoupling (MiM array)" {
+        hci_bias "drive level decoupling (MiM array)" {
             Cd1 mim {vtl VSS} {22.21 22.21}
             Cd2 mim {vtl VSS} {22.21 22.21}
         }
@@ -57,21 +58,21 @@ namespace eval hci {
     # One branch; @ is replaced by the branch letter, and IN_N, IN_P, DRV,
     # G and OUT by the branch's ports.
     variable branch {
-        "measurement driver, first stage on VDDS (inverter pair)" {
+        hci_drivers "measurement driver, first stage on VDDS (inverter pair)" {
             Mma_p_@ pfet {xa_@ IN_N vdds vdds} {1 0.15 1}
             Mma_n_@ nfet {xa_@ IN_N VSS VSS} {0.5 0.15 1}
         }
-        "measurement driver, gate transfer and holds (current mirror, switch rows)" {
+        hci_drivers "measurement driver, gate transfer and holds (current mirror, switch rows)" {
             Mmt_p_@ pfet {pg_@ SENSE_B xa_@ VDD} {1 0.5 1}
             Mmt_n_@ nfet {pg_@ en xa_@ VSS} {0.5 0.15 1}
             Mmh_p_@ pfet {pg_@ en VDD VDD} {0.42 0.15 1}
             Mmh_n_@ nfet {xa_@ SENSE_B VSS VSS} {0.42 0.15 1}
         }
-        "measurement driver, last stage on the drive level (inverter pair)" {
+        hci_drivers "measurement driver, last stage on the drive level (inverter pair)" {
             Mmo_p_@ pfet {DRV pg_@ vtl VDD} {1 0.15 2}
             Mmo_n_@ nfet {DRV xa_@ VSS VSS} {1 0.15 1}
         }
-        "stress driver gates (current mirror, switch rows)" {
+        hci_drivers "stress driver gates (current mirror, switch rows)" {
             Msa_p1_@ pfet {ps_@ IN_N VDD VDD} {0.42 0.15 1}
             Msa_p2_@ pfet {ps_@ SENSE_B VDD VDD} {0.42 0.15 1}
             Msa_n1_@ nfet {ps_@ IN_N sa_@ VSS} {0.42 0.15 1}
@@ -81,28 +82,28 @@ namespace eval hci {
             Msb_n1_@ nfet {ns_@ IN_N VSS VSS} {0.42 0.15 1}
             Msb_n2_@ nfet {ns_@ en VSS VSS} {0.42 0.15 1}
         }
-        "stress driver output (inverter pair)" {
+        hci_drivers "stress driver output (inverter pair)" {
             Mso_p_@ pfet {DRV ps_@ VDD VDD} {1 0.5 1}
             Mso_n_@ nfet {DRV ns_@ VSS VSS} {0.5 0.15 1}
         }
-        "inverter under test, stress pull-up and load (inverter pair, MiM array)" {
+        hci_front "inverter under test, stress pull-up and load (inverter pair, MiM array)" {
             Mn0_@ nfet {inv_@ G VSS VSS} {4 0.15 2}
             Mp0_@ pfet {inv_@ IN_P VDD VDD} {4 0.15 2}
             Mpu_@ pfet {inv_@ PU_B VDD VDD} {0.42 0.15 1}
             Cinv_@ mim {inv_@ VSS} {10.64 10.64}
         }
-        "semi-inverter with R1 (inverter pair, resistor array, MiM array)" {
+        hci_front "semi-inverter with R1 (inverter pair, resistor array, MiM array)" {
             Mn1_@ nfet {sout_@ inv_@ VSS VSS} {1 0.15 1}
             Mp1_@ pfet {sout_@ inv_@ n1_@ n1_@} {8 0.15 2}
             R1_@ res {vdds n1_@} {8.32}
             Csemi_@ mim {sout_@ VSS} {3.01 3.01}
         }
-        "Mp2 with its coupling and bias feed (current mirror, MiM array, resistor array)" {
+        hci_integrator "Mp2 with its coupling and bias feed (current mirror, MiM array, resistor array)" {
             Cc_@ mim {g2_@ n1_@} {5 5}
             Rb_@ res {g2_@ gr} {180}
             Mp2_@ pfet {d2_@ g2_@ vdds vdds} {4 0.25 1}
         }
-        "integrator mirror, clamp, precharge and Cl (current mirror, MiM array)" {
+        hci_integrator "integrator mirror, clamp, precharge and Cl (current mirror, MiM array)" {
             Mn2_@ nfet {d2_@ d2_@ VSS VSS} {2 1 1}
             Mn3_@ nfet {OUT d2_@ VSS VSS} {4 1 2}
             Mcl_@ nfet {d2_@ clamp VSS VSS} {0.5 0.15 1}
@@ -133,6 +134,8 @@ namespace eval hci {
     variable net_order {
         nfet {D G S B} pfet {D G S B} res {P M B} mim {c0 c1}
     }
+
+    variable parts {hci_front hci_integrator hci_drivers hci_bias}
 }
 
 # Junction areas and perimeters of a FET of nf fingers, from the kit's
@@ -184,17 +187,17 @@ proc hci::symbol {kind} {
     error "unknown device kind '$kind'"
 }
 
-# Every device, with the branch letters and ports filled in
+# Every group as {part title devices}, with the branch letters and ports filled in
 proc hci::devices {} {
     variable shared
     variable branch
     variable branches
     set groups {}
-    foreach {title list} $shared {
-        lappend groups $title $list
+    foreach {part title list} $shared {
+        lappend groups $part $title $list
     }
     foreach {letter map} $branches {
-        foreach {title list} $branch {
+        foreach {part title list} $branch {
             set devices {}
             foreach {name kind nets sizes} $list {
                 set name [string map [list @ $letter] $name]
@@ -203,19 +206,78 @@ proc hci::devices {} {
                 }]
                 lappend devices $name $kind $nets $sizes
             }
-            lappend groups "$title, branch [string toupper $letter]" $devices
+            lappend groups $part "$title, branch [string toupper $letter]" $devices
         }
     }
     return $groups
 }
 
-proc hci::schematic {} {
-    variable pins
+# Pin and net of every terminal, with a resistor's body on VSS
+proc hci::terminals {kind nets} {
     variable net_order
+    if {$kind eq "res"} {
+        lappend nets VSS
+    }
+    set result {}
+    foreach pin [dict get $net_order $kind] net $nets {
+        lappend result $pin $net
+    }
+    return $result
+}
+
+# Ports of a part as {net type}. VDD, VSS and the block ports that the part
+# uses come first, in the block's order, and then every net that the part
+# shares with another part, in the order of its first use in the table.
+# A shared net is an ipin where the part reaches only FET gates, an opin
+# where it drives the net and every other part reaches only gates, and an
+# iopin otherwise.
+proc hci::part_ports {part} {
     variable ports
+    set reach {}
+    set order {}
+    foreach {owner title devices} [devices] {
+        foreach {name kind nets sizes} $devices {
+            foreach {pin net} [terminals $kind $nets] {
+                if {$net ni $order} {
+                    lappend order $net
+                }
+                set how [expr {$kind in {nfet pfet} && $pin eq "G" ? "gate" : "other"}]
+                if {![dict exists $reach $net $owner] || $how eq "other"} {
+                    dict set reach $net $owner $how
+                }
+            }
+        }
+    }
+
+    set result {}
+    foreach {port type} $ports {
+        if {$port in {VDD VSS} || [dict exists $reach $port $part]} {
+            lappend result $port $type
+        }
+    }
+    foreach net $order {
+        if {[dict exists $ports $net] || ![dict exists $reach $net $part]
+                || [dict size [dict get $reach $net]] < 2} {
+            continue
+        }
+        set others [dict remove [dict get $reach $net] $part]
+        if {[dict get $reach $net $part] eq "gate"} {
+            set type ipin
+        } elseif {[lsearch -exact [dict values $others] other] < 0} {
+            set type opin
+        } else {
+            set type iopin
+        }
+        lappend result $net $type
+    }
+    return $result
+}
+
+proc hci::schematic {cell ports groups} {
+    variable pins
     set lines [list "v \{xschem version=3.4.7 file_version=1.2" "\}" \
         "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"]
-    lappend lines "T \{hci_sensor: generated by schematic/hci_sensor.tcl, edit the device list there\} 0 -200 0 0 0.4 0.4 \{\}"
+    lappend lines "T \{$cell: generated by schematic/hci_sensor.tcl, edit the device list there\} 0 -200 0 0 0.4 0.4 \{\}"
 
     # ports
     set y 0
@@ -227,16 +289,13 @@ proc hci::schematic {} {
     # one column a group, one row a device
     set x 0
     set label 0
-    foreach {title devices} [devices] {
+    foreach {title devices} $groups {
         lappend lines "T \{$title\} $x -80 0 0 0.25 0.25 \{\}"
         set y 0
         foreach {name kind nets sizes} $devices {
             lappend lines "C \{[symbol $kind]\} $x $y 0 0 \{[attributes $name $kind $sizes]\n\}"
             set offsets [dict get $pins $kind]
-            if {$kind eq "res"} {
-                lappend nets VSS
-            }
-            foreach pin [dict get $net_order $kind] net $nets {
+            foreach {pin net} [terminals $kind $nets] {
                 set index [lsearch -exact $offsets $pin]
                 lassign [lrange $offsets $index+1 $index+3] dx dy side
                 set flip [expr {$side eq "r"}]
@@ -250,40 +309,36 @@ proc hci::schematic {} {
     return [join $lines \n]\n
 }
 
-# Symbol with the inputs on the left, outputs on the right and the
-# supplies at top and bottom; the pin order is the port order.
-proc hci::symbol_file {} {
-    variable ports
+# Symbol with the inputs on the left, outputs and other shared nets on the
+# right and the supplies at top and bottom; the pin order is the port order.
+proc hci::symbol_file {cell ports} {
     set lines [list "v \{xschem version=3.4.7 file_version=1.2" "\}" "G \{\}" \
         "K \{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\}" \
         "V \{\}" "S \{\}" "E \{\}"]
-    lappend lines "T \{hci_sensor symbol: generated by schematic/hci_sensor.tcl\} -120 -330 0 0 0.2 0.2 \{\}"
+    lappend lines "T \{$cell symbol: generated by schematic/hci_sensor.tcl\} -120 -330 0 0 0.2 0.2 \{\}"
     set left 0
     set right 0
     foreach {port type} $ports {
-        switch $type {
-            iopin {
-                set x 0
-                set y [expr {$port eq "VDD" ? -290 : 290}]
-                set end [expr {$port eq "VDD" ? -270 : 270}]
-                lappend lines "L 4 $x $y $x $end \{\}"
-                lappend lines "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] \{name=$port dir=inout\}"
-                lappend lines "T \{$port\} [expr {$x - 12}] [expr {$end + ($port eq "VDD" ? 4 : -16)}] 0 0 0.2 0.2 \{\}"
-            }
-            ipin {
-                set y [expr {-240 + 40 * $left}]
-                incr left
-                lappend lines "L 4 -140 $y -120 $y \{\}"
-                lappend lines "B 5 -142.5 [expr {$y - 2.5}] -137.5 [expr {$y + 2.5}] \{name=$port dir=in\}"
-                lappend lines "T \{$port\} -115 [expr {$y - 6}] 0 0 0.2 0.2 \{\}"
-            }
-            opin {
-                set y [expr {-240 + 40 * $right}]
-                incr right
-                lappend lines "L 4 120 $y 140 $y \{\}"
-                lappend lines "B 5 137.5 [expr {$y - 2.5}] 142.5 [expr {$y + 2.5}] \{name=$port dir=out\}"
-                lappend lines "T \{$port\} 115 [expr {$y - 6}] 0 1 0.2 0.2 \{\}"
-            }
+        if {$type eq "iopin" && $port in {VDD VSS}} {
+            set x 0
+            set y [expr {$port eq "VDD" ? -290 : 290}]
+            set end [expr {$port eq "VDD" ? -270 : 270}]
+            lappend lines "L 4 $x $y $x $end \{\}"
+            lappend lines "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] \{name=$port dir=inout\}"
+            lappend lines "T \{$port\} [expr {$x - 12}] [expr {$end + ($port eq "VDD" ? 4 : -16)}] 0 0 0.2 0.2 \{\}"
+        } elseif {$type eq "ipin"} {
+            set y [expr {-240 + 40 * $left}]
+            incr left
+            lappend lines "L 4 -140 $y -120 $y \{\}"
+            lappend lines "B 5 -142.5 [expr {$y - 2.5}] -137.5 [expr {$y + 2.5}] \{name=$port dir=in\}"
+            lappend lines "T \{$port\} -115 [expr {$y - 6}] 0 0 0.2 0.2 \{\}"
+        } else {
+            set y [expr {-240 + 40 * $right}]
+            incr right
+            set direction [expr {$type eq "opin" ? "out" : "inout"}]
+            lappend lines "L 4 120 $y 140 $y \{\}"
+            lappend lines "B 5 137.5 [expr {$y - 2.5}] 142.5 [expr {$y + 2.5}] \{name=$port dir=$direction\}"
+            lappend lines "T \{$port\} 115 [expr {$y - 6}] 0 1 0.2 0.2 \{\}"
         }
     }
     lappend lines "P 4 5 -120 -270 120 -270 120 270 -120 270 -120 -270 \{\}"
@@ -299,12 +354,33 @@ proc hci::write {path text} {
 
 proc hci::main {arguments} {
     variable here
+    variable ports
+    variable parts
     set folder $here
     if {[llength $arguments]} {
         set folder [lindex $arguments 0]
     }
-    write [file join $folder hci_sensor.sch] [schematic]
-    write [file join $folder hci_sensor.sym] [symbol_file]
+
+    # the flat block
+    set groups {}
+    foreach {part title devices} [devices] {
+        lappend groups $title $devices
+    }
+    write [file join $folder hci_sensor.sch] [schematic hci_sensor $ports $groups]
+    write [file join $folder hci_sensor.sym] [symbol_file hci_sensor $ports]
+
+    # one schematic a part
+    foreach part $parts {
+        set groups {}
+        foreach {owner title devices} [devices] {
+            if {$owner eq $part} {
+                lappend groups $title $devices
+            }
+        }
+        set part_ports [part_ports $part]
+        write [file join $folder $part.sch] [schematic $part $part_ports $groups]
+        write [file join $folder $part.sym] [symbol_file $part $part_ports]
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "hci_sensor.tcl"} {

@@ -27,18 +27,49 @@ proc devices {path} {
     return $found
 }
 
-# The schematic and symbol are written by schematic/hci_sensor.tcl, so the
-# committed files must be exactly what it writes now.
-test generated-views {the committed schematic and symbol match the device list} -setup {
+# The schematics and symbols of the block and its parts are written by
+# schematic/hci_sensor.tcl, so the committed files must be exactly what it
+# writes now.
+set views {}
+foreach cell {hci_sensor hci_front hci_integrator hci_drivers hci_bias} {
+    lappend views $cell.sch $cell.sym
+}
+
+test generated-views {the committed schematics and symbols match the device table} -setup {
     set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] pw_hci_[pid]]
     file mkdir $folder
 } -body {
     exec [info nameofexecutable] [file join $root schematic hci_sensor.tcl] $folder
-    list [expr {[read_text [file join $folder hci_sensor.sch]] eq [read_text [file join $root schematic hci_sensor.sch]]}] \
-        [expr {[read_text [file join $folder hci_sensor.sym]] eq [read_text [file join $root schematic hci_sensor.sym]]}]
+    set differ {}
+    foreach view $views {
+        if {[read_text [file join $folder $view]] ne [read_text [file join $root schematic $view]]} {
+            lappend differ $view
+        }
+    }
+    list [lsort [glob -tails -directory $folder *]] $differ
 } -cleanup {
     file delete -force $folder
-} -result {1 1}
+} -result [list [lsort $views] {}]
+
+# ports of each part, derived from the table
+source [file join $root schematic hci_sensor.tcl]
+
+test part-ports {every part has VDD, VSS, its block ports and the nets it shares} -body {
+    lmap part $hci::parts {
+        list $part [hci::part_ports $part]
+    }
+} -result {{hci_front {VDD iopin VSS iopin IN_SP ipin IN_RP ipin PU_B ipin G_S ipin G_R ipin vdds iopin n1_s iopin n1_r iopin}} {hci_integrator {VDD iopin VSS iopin PRE_B ipin OUT_S opin OUT_R opin clamp ipin vdds iopin gr iopin n1_s iopin n1_r iopin}} {hci_drivers {VDD iopin VSS iopin IN_SN ipin IN_RN ipin SENSE_B ipin DRV_S opin DRV_R opin en ipin vdds iopin vtl iopin}} {hci_bias {VDD iopin VSS iopin SENSE_B ipin PRE_B ipin en opin clamp opin vdds iopin gr iopin vtl iopin}}}
+
+test part-devices {every device of the table is in exactly one part} -body {
+    set owners {}
+    foreach {part title devices} [hci::devices] {
+        foreach {name kind nets sizes} $devices {
+            dict lappend owners $name $part
+        }
+    }
+    list [dict size $owners] [dict size [dict filter $owners script {name list} {expr {[llength $list] != 1}}]] \
+        [lsort -unique [concat {*}[dict values $owners]]]
+} -result {93 0 {hci_bias hci_drivers hci_front hci_integrator}}
 
 test device-kinds {the netlist holds only the four kit devices of the primitives} -body {
     set kinds {}

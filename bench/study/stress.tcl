@@ -87,7 +87,7 @@ proc stress::netlist {text} {
 # Group title and kind of every FET in the schematic's device table
 proc stress::device_table {} {
     set table {}
-    foreach {title devices} [::hci::devices] {
+    foreach {part title devices} [::hci::devices] {
         regsub { \([^)]*\)} $title {} title
         foreach {name kind nets sizes} $devices {
             if {$kind in {nfet pfet}} {

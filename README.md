@@ -87,7 +87,18 @@ The test cell `pw_current_mirror` holds an NMOS 1:8 mirror (MREF diode-connected
 
 `hci_sensor` compares the falling edge of an aged NMOS inverter with that of a fresh twin, through a semi-inverter with R1 in its pull-up, a coupled PMOS and a mirror that discharges a MiM capacitor once per edge. The NMOS gates are driven from a drive level V_TL of two thirds of VDD, made inside the block by a resistor divider and an OTA, because a lower gate drive makes the fall more sensitive to the threshold. `doc/hci_sensor.rst` describes the design, its ports, the output load for which its figures hold (100 fF, 1 nA, 1 µs), its modes and the measurement sequence.
 
-The schematic `schematic/hci_sensor.sch` and its symbol are written by `schematic/hci_sensor.tcl` from a device list grouped by the primitive that places each device, so the list is edited and not the schematic. The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 0.818 mV/mV at sf_cold and at most 1.239 mV/mV (ss_cold), the nonlinearity at most 4.52%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.2% of its mean, and the zero-stress reading by 55.8 mV σ, so a sensor is read against its own first reading. The block draws 79.4 µA during the pulses at tt and at most 86.9 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
+The schematic `schematic/hci_sensor.sch` and its symbol are written by `schematic/hci_sensor.tcl` from a device table, so the table is edited and not the schematic. Every group of the table names the primitive that places its devices and the part of the layout that will hold them, and the same run writes a schematic and a symbol for each of the four parts. `make` rewrites all ten files whenever the table is newer than them, and `tests/hci_sensor.test` fails when a committed one differs from what the generator writes.
+
+| part | devices, both branches | ports |
+|---|---|---|
+| `hci_front` | Mn0, Mp0, Mpu, Cinv, Mn1, Mp1, R1, Csemi | VDD VSS IN_SP IN_RP PU_B G_S G_R vdds n1_s n1_r |
+| `hci_integrator` | Cc, Rb, Mp2, Mn2, Mn3, Mcl, Mpcharg, Cl | VDD VSS PRE_B OUT_S OUT_R clamp vdds gr n1_s n1_r |
+| `hci_drivers` | measurement drivers (first stage, gate transfer and holds, last stage) and stress drivers | VDD VSS IN_SN IN_RN SENSE_B DRV_S DRV_R en vdds vtl |
+| `hci_bias` | control inverter, mirror clamp gate, header and VDDS clamp, bias reference and mirror, replica and its clamp, drive level divider, buffer and tie, decoupling | VDD VSS SENSE_B PRE_B en clamp vdds gr vtl |
+
+The ports are derived from the table. A part gets VDD, VSS and the block ports that its devices use, in the block's order, and then every net that it shares with another part, in the order in which the table first uses it (shared groups, then branch S, then branch R). A block port keeps the block's direction. A shared net is an input of a part that reaches only FET gates on it, an output of a part that drives it while every other part reaches only gates, and bidirectional otherwise. So `en` and `clamp` are outputs of `hci_bias` and inputs of the parts they gate, and `vdds` is bidirectional everywhere.
+
+The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 0.818 mV/mV at sf_cold and at most 1.239 mV/mV (ss_cold), the nonlinearity at most 4.52%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.2% of its mean, and the zero-stress reading by 55.8 mV σ, so a sensor is read against its own first reading. The block draws 79.4 µA during the pulses at tt and at most 86.9 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
 
 | study | command |
 |---|---|
@@ -112,7 +123,7 @@ On a fresh machine, with `PDK_ROOT` set:
     make
     make check
 
-`make` draws every test cell into `build/gds/`, netlists every schematic into `build/spice/` and every testbench of `bench/tb_*.sch` into `build/bench/`. `make check` runs `signoff run signoff/primitives.toml` and `signoff run signoff/hci_sensor.toml` whole, the net-capacitance match of every matched pair of nets in the test cells and the ring enclosure check, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
+`make` draws every test cell into `build/gds/`, netlists every schematic into `build/spice/` and every testbench of `bench/tb_*.sch` into `build/bench/`. The HCI sensor and its parts are netlisted from the schematics that the generator has written, the block in its simulation form with junction areas and the parts in LVS form. `make check` runs `signoff run signoff/primitives.toml` and `signoff run signoff/hci_sensor.toml` whole, the net-capacitance match of every matched pair of nets in the test cells and the ring enclosure check, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
 
 ## Checks and tests
 
@@ -135,7 +146,7 @@ The sign-off configuration lists two planted faults, each a patch that says in i
 | folder | contents |
 |---|---|
 | `prim/` | the generators, the shared drawing helpers and the test-cell definitions |
-| `schematic/` | xschem schematics and symbols of the test cells and of the HCI sensor, with the sensor's schematic generator |
+| `schematic/` | xschem schematics and symbols of the test cells and of the HCI sensor and its parts, with the sensor's schematic generator |
 | `bench/` | characterisation benches, the HCI sensor's xschem testbenches and their figure code, and the studies (`bench/study/`, run outside CI) |
 | `model/` | the fall-slew model of the HCI sensor, its kit-value decks and the generated tables of kit and block values |
 | `checks/` | the project's own netlist checks |
