@@ -56,15 +56,18 @@ check-rings: layouts
 	done; \
 	exit $$status
 
-# The whole primitives and HCI sensor sign-offs, the capacitance match of the matched nets,
-# the open items, and last the tests, some of which read the sign-off's
-# figures. Every step runs, and any failure fails the target.
+# The whole primitives and HCI sensor sign-offs, the capacitance match of the
+# matched nets, the HCI parts against the flat block, the open items, and last
+# the tests, some of which read the sign-off's figures. Every step runs, and
+# any failure fails the target.
 check: all
 	@status=0; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/hci_sensor.toml || status=1; \
 	signoff extract signoff/primitives.toml $(MATCHED) || status=1; \
 	$(foreach cell,$(MATCHED),echo "net match $(cell)"; $(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice $(MATCH_$(cell)) || status=1;) \
+	echo "parts hci_sensor"; \
+	$(TCLSH) checks/parts.tcl build/spice/hci_sensor.spice $(HCI_PARTS:%=build/spice/%.spice) || status=1; \
 	$(MAKE) -s check-rings || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	$(TCLSH) tests/all.tcl || status=1; \

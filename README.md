@@ -123,7 +123,7 @@ On a fresh machine, with `PDK_ROOT` set:
     make
     make check
 
-`make` draws every test cell into `build/gds/`, netlists every schematic into `build/spice/` and every testbench of `bench/tb_*.sch` into `build/bench/`. The HCI sensor and its parts are netlisted from the schematics that the generator has written, the block in its simulation form with junction areas and the parts in LVS form. `make check` runs `signoff run signoff/primitives.toml` and `signoff run signoff/hci_sensor.toml` whole, the net-capacitance match of every matched pair of nets in the test cells and the ring enclosure check, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
+`make` draws every test cell into `build/gds/`, netlists every schematic into `build/spice/` and every testbench of `bench/tb_*.sch` into `build/bench/`. The HCI sensor and its parts are netlisted from the schematics that the generator has written, the block in its simulation form with junction areas and the parts in LVS form. `make check` runs `signoff run signoff/primitives.toml` and `signoff run signoff/hci_sensor.toml` whole, the net-capacitance match of every matched pair of nets in the test cells, the parts check and the ring enclosure check, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
 
 ## Checks and tests
 
@@ -134,6 +134,14 @@ On a fresh machine, with `PDK_ROOT` set:
 | 0 | every pair within the limit |
 | 1 | some pair over the limit |
 | 2 | bad input: an unreadable file, a net with no capacitor, or a line that is not understood |
+
+`checks/parts.tcl` confirms that the part netlists make up the flat block netlist, and `make check` runs it on `build/spice/hci_sensor.spice` and the four parts (`tclsh checks/parts.tcl BLOCK.spice PART.spice ...`). The parts are joined by connecting each part's ports to the nets of the same name, and every other net stays inside its part. Each device of the block must be in exactly one part, with the same model and sizes (W, L and nf of a FET, L of a resistor, W and L of a MiM, and m). The nets must map one to one onto the block's nets, each port onto the block net of its own name, so a terminal on the wrong net or an inner net that two parts use without a port fails. The last line names the first difference.
+
+| exit status | meaning |
+|---|---|
+| 0 | the parts match the block |
+| 1 | a device is missing, in two parts or not in the block, or a size or a net differs |
+| 2 | bad input: an unreadable file, a card that is not a kit device or not understood, a netlist without exactly one `.subckt` |
 
 `checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the cells with transistors, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
 
