@@ -145,7 +145,7 @@ On a fresh machine, with `PDK_ROOT` set:
 
 `checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the cells with transistors, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
 
-The sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists four more, planted in its schematic for now. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` makes Mpcharg four times longer in both branches, and both must fail the zero-stress row. `tests/faults/divider_on.patch` leaves the drive level divider switched on and must fail the park current row.
+The sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists four more, each a patch to the device table in `schematic/hci_sensor.tcl`, so it reaches every view written from the table. Their build step `make netlists` rewrites the schematics from the patched table. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` makes Mpcharg four times longer in both branches, and both must fail the zero-stress row. The table holds one Mn3 for both branches, so `mn3_wide.patch` adds a line where the branches are expanded, and the junction areas of Mn3_s follow its new width. `tests/faults/divider_on.patch` ties the gate of the divider switch Mdsw to VDD and must fail the park current row.
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed`. A test that is known to fail is listed with its reason in `tests/known_misses.txt`. It is still run and printed, and does not fail the suite. Any other failure, a file that crashes or a file with no tests fails it.
 
