@@ -123,6 +123,17 @@ test variant-missing {a device that is not in the netlist fails} -body {
 test variant-resistor {only FETs can be changed} -body {
     variant::netlist $sample {R1_s {L 2}}
 } -returnCodes error -match glob -result {*not a FET*}
+test variant-strips {a resistor cut into strips keeps its ends, body and total length} -body {
+    variant::netlist $sample {R1_s {strips 3}}
+} -match glob -result {*
+XR1_s_1 A R1_s_1 VSS sky130_fd_pr__res_high_po_0p35 L=2.77333 mult=1 m=1
+XR1_s_2 R1_s_1 R1_s_2 VSS sky130_fd_pr__res_high_po_0p35 L=2.77333 mult=1 m=1
+XR1_s_3 R1_s_2 B VSS sky130_fd_pr__res_high_po_0p35 L=2.77333 mult=1 m=1
+.ends}
+test variant-strips-count {a strip count below 2 or not a count fails} -body {
+    list [catch {variant::netlist $sample {R1_s {strips 1}}} one] $one \
+        [catch {variant::netlist $sample {R1_s {strips 2.5}}} two] $two
+} -result {1 {XR1_s: strips must be a count of 2 or more, not '1'} 1 {XR1_s: strips must be a count of 2 or more, not '2.5'}}
 test variant-key {an unknown key fails} -body {
     variant::netlist $sample {Mn3 {X 4}}
 } -returnCodes error -match glob -result {*unknown key 'X'*}

@@ -4,7 +4,9 @@
 # CHANGES is a dict from device to a dict of new values, for example
 # "Mmo_p {W 3 L 0.2} Mcl {G SENSE_B}". A device name without its branch
 # suffix changes both Mmo_p_s and Mmo_p_r. The keys are W, L and nf, and
-# D, G, S and B for the nets of a FET. BENCH is sweep (the default) or
+# D, G, S and B for the nets of a FET. A resistor takes only strips, which
+# cuts it into that many equal strips in series, for example "Rb {strips 6}".
+# BENCH is sweep (the default) or
 # mismatch, which runs the 40 samples of its rows at tt and prints the rows.
 # Run `make netlists` first.
 
@@ -60,10 +62,50 @@ proc variant::write_text {path text} {
     close $chan
 }
 
+# A resistor line cut into equal strips in series, joined by new nets
+# named after the device
+proc variant::strips {fields values} {
+    lassign $fields name end1 end2 body model
+    if {[dict keys $values] ne "strips"} {
+        bad "$name is not a FET; a resistor takes only strips"
+    }
+    set strips [dict get $values strips]
+    if {![string is integer -strict $strips] || $strips < 2} {
+        bad "$name: strips must be a count of 2 or more, not '$strips'"
+    }
+    set params {}
+    set length ""
+    foreach field [lrange $fields 5 end] {
+        if {![regexp {^(\w+)=(.*)$} $field -> key value]} {
+            bad "cannot read parameter '$field' of $name"
+        }
+        if {[string tolower $key] eq "l"} {
+            set length $value
+        } else {
+            lappend params $field
+        }
+    }
+    if {![string is double -strict $length] || $length <= 0} {
+        bad "$name: no positive length to cut"
+    }
+    set piece [format %.6g [expr {double($length) / $strips}]]
+    set lines {}
+    set from $end1
+    for {set index 1} {$index <= $strips} {incr index} {
+        set to [expr {$index == $strips ? $end2 : "[string range $name 1 end]_$index"}]
+        lappend lines [join [list ${name}_$index $from $to $body $model L=$piece {*}$params]]
+        set from $to
+    }
+    return [join $lines \n]
+}
+
 # One device line with its changes applied
 proc variant::change {fields values} {
     variable pins
     variable sizes
+    if {[lindex $fields 4] eq "sky130_fd_pr__res_high_po_0p35"} {
+        return [strips $fields $values]
+    }
     if {![string match sky130_fd_pr__?fet_01v8 [lindex $fields 5]]} {
         bad "[lindex $fields 0] is not a FET; only FETs can be changed"
     }
@@ -105,7 +147,7 @@ proc variant::netlist {text changes} {
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         set name [string range [lindex $fields 0] 1 end]
-        if {[string index $line 0] eq "X" && [llength $fields] >= 6} {
+        if {[string index $line 0] eq "X" && [llength $fields] >= 5} {
             dict for {device values} $changes {
                 if {$name eq $device || $name in [list ${device}_s ${device}_r]} {
                     set line [change $fields $values]
