@@ -108,7 +108,7 @@ namespace eval hci {
             Mn3_@ nfet {OUT d2_@ VSS VSS} {4 1 2}
             Mcl_@ nfet {d2_@ clamp VSS VSS} {0.5 0.15 1}
             Mpcharg_@ pfet {OUT PRE_B VDD VDD} {6 0.5 2}
-            Cl_@ mim {OUT VSS} {22.21 22.21}
+            Cl_@ mim {OUT VSS} {19 19}
         }
     }
 
