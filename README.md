@@ -98,6 +98,7 @@ The schematic `schematic/hci_sensor.sch` and its symbol are written by `schemati
 | sleep current by device | `signoff sim bench/study/leakage.toml leakage --schematic --corner ff_hot` |
 | kit values of the slew model, and the block's step values | `tclsh model/kit.tcl table` |
 | the slew model against the block, step by step | `tclsh model/study.tcl` |
+| extracted capacitance that each inner net can take, written to `checks/capacitance_budget.txt` | `tclsh bench/study/capacitance.tcl run` |
 
 ## Tools
 
@@ -123,6 +124,8 @@ On a fresh machine, with `PDK_ROOT` set:
 | 0 | every pair within the limit |
 | 1 | some pair over the limit |
 | 2 | bad input: an unreadable file, a net with no capacitor, or a line that is not understood |
+
+`checks/capacitance_budget.txt` is written by `tclsh bench/study/capacitance.tcl run` and holds, for each inner net of the HCI sensor, the gain change and the zero-stress reading per fF of added capacitance at tt, sf_cold and ff_hot, the capacitance that the net may take and the matching limit of its pair (`doc/capacitance_budget.rst`). Lines starting with `#` are comments, and every other line is one net in whitespace columns.
 
 `checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the cells with transistors, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
 
