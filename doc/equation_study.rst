@@ -10,14 +10,14 @@ equations get right and which physical effect each one leaves out.
 The model
 ---------
 
-====  =====================  ==============================================================
-step  proc                   equation
-====  =====================  ==============================================================
-1     ``slew::fall_time``    τ = C·VDD / (K·W·(V_TL − Vth)^α)
-2     ``slew::fall_change``  Δτ/τ = α·ΔVth / (V_TL − Vth − ΔVth)
-3     ``slew::peak_current`` I = √(Kp·Wp·VDD²·CL / ((1 + R1·Kp·Wp)·τ)), dip R1·I, width 2·CL·VDD/I
-4     ``slew::edge_charge``  q = β/2 · w/(3H) · (H − V_off)³ for a triangular dip H high, w wide
-====  =====================  ==============================================================
+====  ======================  =====================================================================
+step  proc                    equation
+====  ======================  =====================================================================
+1     ``slew::fall_time``     τ = C·VDD / (K·W·(V_TL − Vth)^α)
+2     ``slew::fall_change``   Δτ/τ = α·ΔVth / (V_TL − Vth − ΔVth)
+3     ``slew::peak_current``  I = √(Kp·Wp·VDD²·CL / ((1 + R1·Kp·Wp)·τ)), dip R1·I, width 2·CL·VDD/I
+4     ``slew::edge_charge``   q = β/2 · w/(3H) · (H − V_off)³ for a triangular dip H high, w wide
+====  ======================  =====================================================================
 
 Steps 1 and 2 are equations 1 to 3 of "New HCI and TDDB sensors based on
 transition time monitoring" (section 3) with the drive level V_TL in place of
@@ -91,13 +91,14 @@ on it, divided by VDD. CL is the same for a ramp of sout from 0 to VDD with
 Mn1 and Mp1 off. κ is the step that 1 V on n1 gives at Mp2's
 gate through Cc with Rb on a fixed bias. R1 at tt is a quarter of the
 36.965 kΩ of the four-strip R1 pair in the primitives sign-off, as it should
-be. The output capacitance is Cl with the 100 fF testbench load, 1.10 pF at
+be. The output capacitance is Cl with the 100 fF testbench load, 0.83 pF at
 tt.
 
 Model against simulation
 ------------------------
 
-``model/steps.spice`` runs the block with 50 mV on the stressed NMOS and
+The figures are of the design of attempt 4 in the corner study, with Cl at
+19 µm a side. ``model/steps.spice`` runs the block with 50 mV on the stressed NMOS and
 measures each step at the 12th edge (``signoff sim model/equation.toml steps
 --schematic``, written to ``model/block_values.txt`` by the same script). The
 reference branch gives the 0 mV values and the stressed branch the 50 mV
@@ -118,18 +119,18 @@ behind each cell.
 step   quantity                  tt        ss_cold   ff_hot    sf_cold   fs_hot
 =====  ========================  ========  ========  ========  ========  ========
 1      fall time                 -26.8     -31.1     -25.4     -48.1     -24.0
-2      fall time change          -4.9      +4.4      -6.1      +65.2     -8.3
-3      peak current in R1        +34.4     +27.7     +29.0     +28.4     +22.9
-3      dip width at n1           -41.6     -34.4     -48.9     -34.7     -44.3
+2      fall time change          -4.9      +4.4      -6.2      +65.3     -8.4
+3      peak current in R1        +34.4     +27.7     +29.0     +28.4     +22.8
+3      dip width at n1           -41.6     -34.4     -48.9     -34.7     -44.2
 3      charge through R1         -21.5     -16.3     -34.1     -16.2     -31.5
-3      dip height change         +59.2     +50.3     +89.4     +44.1     +61.6
+3      dip height change         +59.2     +50.3     +89.7     +43.9     +59.1
 3      coupling to Mp2's gate    -1.3      +0.3      -1.7      +0.4      -2.5
-4      charge per edge           +0.3      -5.8      +4.6      -6.2      -0.8
-4      charge change             +6.9      +6.8      +14.5     -0.6      +23.0
-chain  discharge                 +145.8    +151.7    +72.1     +233.0    +62.1
-chain  gain                      +168.4    +165.4    +174.5    +327.5    +116.5
-3-4    gain from step 3          +119.4    +87.9     +133.1    +66.7     +82.1
-4      gain from step 4          +3.1      -4.6      +17.9     -7.0      +12.6
+4      charge per edge           +0.3      -5.8      +4.6      -6.3      -0.8
+4      charge change             +6.9      +6.8      +14.5     -0.2      +23.2
+chain  discharge                 +147.6    +153.6    +73.6     +235.7    +63.2
+chain  gain                      +171.5    +168.3    +178.3    +332.6    +118.8
+3-4    gain from step 3          +121.9    +90.0     +136.6    +68.7     +84.2
+4      gain from step 4          +4.3      -3.5      +19.7     -5.6      +14.1
 =====  ========================  ========  ========  ========  ========  ========
 
 Errors are in percent of the simulated value, positive where the model is
@@ -138,14 +139,14 @@ higher. The gains themselves, in mV/mV:
 =======  ===========  ==========  ===============  ======================
 corner   simulation   model       from step 3      from step 4
 =======  ===========  ==========  ===============  ======================
-tt       1.074        2.882       2.356            1.107
-ss_cold  1.220        3.237       2.292            1.164
-ff_hot   0.853        2.342       1.989            1.006
-sf_cold  0.810        3.465       1.351            0.753
-fs_hot   0.993        2.150       1.808            1.118
+tt       1.401        3.804       3.110            1.461
+ss_cold  1.596        4.281       3.031            1.539
+ff_hot   1.108        3.083       2.622            1.326
+sf_cold  1.059        4.582       1.787            1.000
+fs_hot   1.294        2.830       2.383            1.475
 =======  ===========  ==========  ===============  ======================
 
-Step 4 holds within 7% in the charge and 18% in the gain at every corner,
+Step 4 holds within 7% in the charge and 20% in the gain at every corner,
 which is the paper's order of agreement. Step 2 holds within 9% except at
 sf_cold. Steps 1 and 3 are off by more, and because the charge goes as the
 cube of the dip above V_off, their errors grow by two to three times on the
@@ -196,12 +197,12 @@ checked in ``tests/spread.test``). ``signoff sim model/equation.toml pair
 --schematic --samples 40`` runs such a pair, at Mn0's model and length, over
 the 40 fixed-seed samples at tt.
 
-=========  ==============================  ================================
+=========  ===============================  ================================
 samples    σ of the model's Vth difference  σ of the gate voltage at 1 µA
-=========  ==============================  ================================
-40         35.1 mV                         35.3 mV
-300        29.8 mV                         30.0 mV
-=========  ==============================  ================================
+=========  ===============================  ================================
+40         35.1 mV                          35.3 mV
+300        29.8 mV                          30.0 mV
+=========  ===============================  ================================
 
 The 40 samples read 21% above the hand value. The 95% band of a σ taken from
 40 samples is about ±22%, so the run is at the edge of it, and a 300-sample
