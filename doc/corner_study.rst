@@ -1,13 +1,217 @@
 Schematic corner study of the HCI sensor
 ========================================
 
-The gain row has been attempted three times. Attempts 1 and 2 used a study
+The gain row has been attempted four times. Attempts 1 and 2 used a study
 deck of the sensing chain alone, with an ideal 1.2 V drive on the NMOS gates
 and, in attempt 1, an ideal bias. Attempt 3 is the block schematic
 ``schematic/hci_sensor.sch`` with its own gate drivers, drive level, header
 and bias, run by ``signoff`` on the sweep, mismatch and supply testbenches,
-with the stress, selectivity and spread studies beside them. The design
-itself is described in ``doc/hci_sensor.rst``.
+with the stress, selectivity and spread studies beside them. Attempt 4 makes
+room in the gain for the layout and runs the sweep at the crossings of the
+specification's ranges. The design itself is described in
+``doc/hci_sensor.rst``. Each section gives the figures of its own attempt.
+
+Attempt 4: room for the layout
+------------------------------
+
+The layout will add wiring capacitance, and the capacitance budget
+(``doc/capacitance_budget.rst``) shares half of the gain margin among the
+inner nets. Before any part is drawn, we want the schematic to keep at least
+0.6 mV/mV at every sign-off corner and at least 0.55 mV/mV at every crossing
+at 1.8 V, with every other row met. Attempt 3 held the first (least
+0.818 mV/mV at sf_cold) but not the second. At 125 °C with the resistors and
+capacitors both low it gave 0.495 mV/mV at ss and 0.477 mV/mV at sf, below
+the gain row itself (table below).
+
+The relative change of the charge at 50 mV is largest exactly where these
+cases are weak, about 15% at ss, 125 °C, passives low, against 8% at ff,
+−40 °C, passives high. What they lack is common discharge (0.17 to 0.25 V).
+The most discharge of any case at 1.8 V is 0.98 V (ff, −40 °C, passives
+high), which leaves OUT_R at 0.82 V, well above the 0.3 V clip level. So the
+whole discharge can be scaled up by about 1.3 without clipping, and the
+gain scales with it.
+
+Cl was therefore cut from 22.21 to 19 µm a side, from 1.00 to 0.73 pF at
+tt. With the 100 fF load and the drains on each output, the output
+capacitance falls from 1.100 to 0.833 pF at tt (``c_out_ff`` of
+``model/kit_values.txt`` before and after), so we expected the gain and the
+discharge to rise by a factor of 1.32. The sign-off run gives 1.30 at tt and
+1.31 at sf_cold, and the crossing run 1.28 at ff, −40 °C, passives high,
+the case with the most discharge. We take the shortfall there to be Mn3's
+current falling at the lowest output voltages, which was not run
+separately. A
+smaller Cl also shortens the precharge (R_on·Cl) and the area of the Cl
+array. It raises the offset spread in mV by the same factor, but not in
+threshold shift, since the gain rises alike.
+
+===============  =========================  ======================  ========================  ======
+run              change                     least gain, sign-off    least gain, 1.8 V         taken
+                                            corners (mV/mV)         crossings (mV/mV)
+===============  =========================  ======================  ========================  ======
+attempt 3        none                       0.818 (sf_cold)         0.477 (sf, 125 °C, low)
+a4 Cl 19 µm      ``Cl_@`` 19 × 19 µm        1.069 (sf_cold)         0.624 (sf, 125 °C, low)   yes
+a4 Mmo_p 2 µm    Cl 19 µm and ``Mmo_p_@``   1.198 (sf_cold)         not run                   no
+                 2/0.15 µm (2)
+===============  =========================  ======================  ========================  ======
+
+The first trial was run in a copy of the project with the device table
+changed, by ``tclsh bench/study/crossing.tcl run 4 "ss_125_low sf_125_low
+ff_m40_high ff_125_low_lv ss_m40_low_lv sf_m40_low_lv"`` and ``signoff sim
+signoff/hci_sensor.toml sweep --schematic``, and then taken into the table
+and run whole (below). The second trial widened the last-stage PMOS of the
+measurement drivers, to see whether it mends the cold cases at 1.62 V
+(section Crossings). At sf_cold it raised the gain by 12%, but it left the
+block dead at sf, −40 °C, 1.62 V (0.0014 and 0.152 mV/mV with the passives
+low and high) and raised the sleep current at ff_hot from 86.9 to 559.6 nA
+(``signoff sim signoff/hci_sensor.toml supply --schematic --corner ff_hot``
+in the same copy), so it was not taken.
+
+Results at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures come from ``signoff run signoff/hci_sensor.toml`` on the
+attempt 4 schematic, which ``make check`` runs.
+
+=======  ======  ===========  =============  ==========  ==============  ========  ==========
+corner   V_TL V  discharge V  VDDS droop mV  gain mV/mV  nonlinearity %  range mV  attempt 3
+                                                                                   gain
+=======  ======  ===========  =============  ==========  ==============  ========  ==========
+tt       1.187   0.528        5.3            1.399       1.99            100       1.073
+ss_cold  1.185   0.467        5.1            1.621       2.75            100       1.239
+ff_hot   1.187   0.732        5.7            1.108       1.66            100       0.853
+sf_cold  1.163   0.521        5.3            1.069       4.54            100       0.818
+fs_hot   1.188   0.514        4.8            1.294       1.03            100       0.994
+=======  ======  ===========  =============  ==========  ==============  ========  ==========
+
+The zero-stress reading is 0.00 mV from all four start states at every
+corner, and the order change, start change and read droop are 0.00, 0.00
+and 0.01 mV. Over the 40 mismatch samples at tt the gain is 1.387 mV/mV
+with a spread of 5.2% of its mean, the zero-stress reading spreads by
+72.7 mV σ (55.8 mV in attempt 3, 52 mV of threshold shift in both), V_TL
+by 4.05 mV σ, and OUT_R moves between the two steps of a sample by at most
+0.85 mV. The supply currents are those of attempt 3 except in wake, where
+the smaller Cl draws 33.3 µA at tt instead of 35.5 µA. All four faults of
+the configuration are still caught. The weak-precharge fault now gives at
+most ±7.58 mV at sf_cold, against ±63.3 mV with the larger Cl, because the
+residual of the precharge falls with R_on·Cl.
+
+Run time
+~~~~~~~~
+
+Each corner's sweep was timed on the attempt 4 schematic with ``taskset -c
+N signoff sim signoff/hci_sensor.toml sweep --schematic --corner CORNER -j
+1``, the five corners at once, each pinned to its own core of an otherwise
+idle 8-core machine.
+
+=======  ==========
+corner   one core s
+=======  ==========
+tt       111.6
+ss_cold  113.1
+ff_hot   105.1
+sf_cold  114.2
+fs_hot   108.0
+sum      552.0
+=======  ==========
+
+That is about 110 s a corner against the 121 s timed for tt in attempt 3,
+so the change of Cl costs no time. With the mismatch (640 s) and supply
+(160 s) figures of attempt 3, the hci_sensor sign-off with its four faults
+needs 25 sweep runs, about 2760 s, and about 3560 s of one core in all, or
+30 minutes on two cores. The part netlists that ``make`` now writes take
+under a second. On this 8-core machine ``signoff run
+signoff/hci_sensor.toml`` took 8 minutes 58 s, with 330 s for the faults.
+
+Crossings
+~~~~~~~~~
+
+``tclsh bench/study/crossing.tcl run`` runs the sweep testbench through
+``signoff sim --schematic`` at the crossings of the specification's ranges:
+tt, ss, ff, sf and fs at −40, 27 and 125 °C with the resistors and
+capacitors both low and both high, the five sign-off corners with 40 ps
+input edges in place of 300 ps, and ff at 125 °C and ss and sf at −40 °C at
+1.62 V, each with the passives low and high. The typical corner with nominal
+passives runs with them, as the reference. The script writes the table to
+``build/study/crossing/crossing.md`` and marks every row missed, and every
+case at 1.8 V below the room that the layout needs. The table below
+puts attempt 3 (run before the change of Cl) beside attempt 4. The
+zero-stress reading, order change, start change and read droop stay within
+0.01 mV in every case of both attempts, and the range is 100 mV, the end of
+the sweep, in every case that works.
+
+==============  =======  =======  =====  =======  =======  =======  =========  ========  ===========  =========================
+case            process  temp °C  VDD V  R and C  gain a3  gain a4  nonlin. %  range mV  discharge V  rows missed (a4)         
+==============  =======  =======  =====  =======  =======  =======  =========  ========  ===========  =========================
+tt              tt       27       1.8    nominal  1.0734   1.399    1.9871     100       0.5284       none
+tt_m40_low      tt       -40      1.8    low      1.2594   1.636    2.7873     100       0.56096      none
+tt_m40_high     tt       -40      1.8    high     1.6504   2.1423   3.189      100       0.96974      none
+tt_27_low       tt       27       1.8    low      0.8804   1.1468   1.7021     100       0.38113      none
+tt_27_high      tt       27       1.8    high     1.2394   1.6178   2.3686     100       0.68321      none
+tt_125_low      tt       125      1.8    low      0.59     0.7706   0.8098     100       0.33388      none
+tt_125_high     tt       125      1.8    high     0.875    1.1448   1.5479     100       0.58428      none
+ss_m40_low      ss       -40      1.8    low      1.125    1.464    2.6093     100       0.38871      none
+ss_m40_high     ss       -40      1.8    high     1.554    2.0258   3.6391     100       0.71532      none
+ss_27_low       ss       27       1.8    low      0.7574   0.989    1.0313     100       0.25359      none
+ss_27_high      ss       27       1.8    high     1.149    1.5038   2.0162     100       0.48753      none
+ss_125_low      ss       125      1.8    low      0.4946   0.6466   0.6557     100       0.21947      none
+ss_125_high     ss       125      1.8    high     0.7934   1.0408   1.3182     100       0.41009      none
+ff_m40_low      ff       -40      1.8    low      1.327    1.719    2.7691     100       0.77594      none
+ff_m40_high     ff       -40      1.8    high     1.6566   2.1287   2.9505     100       1.2804       none
+ff_27_low       ff       27       1.8    low      0.957    1.2444   1.9576     100       0.55298      none
+ff_27_high      ff       27       1.8    high     1.2708   1.6518   2.5904     100       0.93866      none
+ff_125_low      ff       125      1.8    low      0.6522   0.8498   1.2144     100       0.48134      none
+ff_125_high     ff       125      1.8    high     0.9014   1.1756   1.8918     100       0.79619      none
+sf_m40_low      sf       -40      1.8    low      0.6294   0.819    5.3236     100       0.40613      none
+sf_m40_high     sf       -40      1.8    high     0.9936   1.293    4.4561     100       0.81102      none
+sf_27_low       sf       27       1.8    low      0.6446   0.8404   2.1371     100       0.35         none
+sf_27_high      sf       27       1.8    high     0.9052   1.1826   2.4725     100       0.64029      none
+sf_125_low      sf       125      1.8    low      0.4772   0.6236   1.3214     100       0.32994      none
+sf_125_high     sf       125      1.8    high     0.694    0.9078   1.996      100       0.57703      none
+fs_m40_low      fs       -40      1.8    low      1.7002   2.2082   2.123      100       0.57539      none
+fs_m40_high     fs       -40      1.8    high     2.2924   2.9746   2.8932     100       0.98924      none
+fs_27_low       fs       27       1.8    low      1.0852   1.4148   0.8991     100       0.37414      none
+fs_27_high      fs       27       1.8    high     1.5894   2.0754   1.935      100       0.67619      none
+fs_125_low      fs       125      1.8    low      0.679    0.8868   0.3699     100       0.32058      none
+fs_125_high     fs       125      1.8    high     1.0448   1.3678   1.3248     100       0.56434      none
+ff_125_low_lv   ff       125      1.62   low      0.4674   0.6118   0.3465     100       0.17975      none
+ff_125_high_lv  ff       125      1.62   high     0.7982   1.0474   0.8631     100       0.3253       none
+ss_m40_low_lv   ss       -40      1.62   low      0.2596   0.3406   0.8925     100       0.032339     gain
+ss_m40_high_lv  ss       -40      1.62   high     0.8272   1.0878   0.5295     100       0.12805      none
+sf_m40_low_lv   sf       -40      1.62   low      0        0.0002   60         0         -0.007089    gain, nonlinearity, range
+sf_m40_high_lv  sf       -40      1.62   high     0        0.0002   80         10        -0.006933    gain, nonlinearity, range
+==============  =======  =======  =====  =======  =======  =======  =========  ========  ===========  =========================
+
+With 40 ps edges at the sign-off corners:
+
+=======  =======  =======  =========  ========  ===========  ================
+corner   gain a3  gain a4  nonlin. %  range mV  discharge V  rows missed (a4)
+=======  =======  =======  =========  ========  ===========  ================
+tt       1.0748   1.4026   1.9849     100       0.52806      none
+ss_cold  1.2398   1.6216   2.8515     100       0.46659      none
+ff_hot   0.8574   1.1134   1.9005     100       0.73123      none
+sf_cold  0.8182   1.0696   4.6597     100       0.51992      none
+fs_hot   0.9936   1.2942   1.0416     100       0.51356      none
+=======  =======  =======  =========  ========  ===========  ================
+
+Every case at 1.8 V meets every row and the room of the layout, and the
+least gain is 0.624 mV/mV at sf, 125 °C, passives low. The fast edges move
+the gain by less than 0.5%, so the inverter under test stays drive-limited
+at 300 ps.
+
+Three cases at 1.62 V miss rows:
+
+- ss at −40 °C, passives low: the gain is 0.341 mV/mV, with only 32 mV of
+  common discharge.
+- sf at −40 °C, passives low and high: the block stops working, with a gain
+  of 0.0002 mV/mV and no discharge. A probe run of the zero step showed the
+  gate of Mn0 reaching only 0.77 V of the 1.0 V drive level within a pulse,
+  because the slow PMOS of the last driver stage has little overdrive on
+  V_TL. A last stage of twice the width (trial a4 Mmo_p 2 µm) gave 0.0014
+  and 0.152 mV/mV, so the driver is not the only limit there.
+
+The specification holds at 1.8 V, and mending these would take a change of
+the sensing chain rather than of its sizes. They are listed in
+``signoff/pending`` with these figures.
 
 Attempt 3: the block schematic
 ------------------------------
@@ -355,14 +559,14 @@ outputs 0.12 to 0.35 V below VSS, which touches only Mpcharg and Mn3.
 The operating points miss the edges, so the study also runs 10 stress-clock
 periods of 20 ns from sleep at tt, which is printed and not judged.
 
-=======  =============  =====================  =====================
+=======  =============  ======================  =========================
 device   worst Vgs V    below 0 V, ns a period  below −0.1 V, ns a period
-=======  =============  =====================  =====================
-Mp2_s    −0.283         2.84                   0.42
-Mmo_p_s  −0.084         0.55                   0
-Mp2_r    −0.023         12.3                   0
-others   −0.007 or up   up to 10.2             0
-=======  =============  =====================  =====================
+=======  =============  ======================  =========================
+Mp2_s    −0.283         2.84                    0.42
+Mmo_p_s  −0.084         0.55                    0
+Mp2_r    −0.023         12.3                    0
+others   −0.007 or up   up to 10.2              0
+=======  =============  ======================  =========================
 
 On each rising clock edge inv_s falls, and the gate capacitance of Mp1_s
 pulls n1_s down to −0.32 V while VDDS is clamped. Cc carries the dip onto

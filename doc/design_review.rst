@@ -27,8 +27,9 @@ covers it. A row stays open until that test or run exists and passes.
      - The schematic corner study (dip at Mp2's gate, rest current and VDDS
        droop at ss_cold and sf_cold), and ``signoff run
        signoff/hci_sensor.toml`` row gain at ss_cold and sf_cold.
-     - open: on the schematic the gain is 1.239 mV/mV at ss_cold and
-       0.818 mV/mV at sf_cold (``signoff run signoff/hci_sensor.toml``).
+     - open: on the attempt 4 schematic the gain is 1.621 mV/mV at
+       ss_cold and 1.069 mV/mV at sf_cold (``signoff run
+       signoff/hci_sensor.toml``).
        The layout and the extracted run are not built yet
    * - R2
      - With Mp2 as a switch under a fixed bias, the charge follows the width
@@ -40,7 +41,7 @@ covers it. A row stays open until that test or run exists and passes.
      - A tcltest of step 4 of ``model/slew.tcl`` at a switching level of 0.4
        of the dip height, and the gain row at ff_hot and fs_hot.
      - open: on the schematic the reading rises with the shift at every
-       corner, with 0.853 mV/mV at ff_hot and 0.994 mV/mV at fs_hot
+       corner, with 1.108 mV/mV at ff_hot and 1.294 mV/mV at fs_hot
        (``signoff run signoff/hci_sensor.toml``). The tcltest slew-4.2
        passes, and in the equation study, with the block's own fall times
        at each corner, a width-following charge rises by 1.3 to 2.3% for
@@ -55,10 +56,12 @@ covers it. A row stays open until that test or run exists and passes.
        the bench between the test signal and IN_SN, and no netlist is edited.
      - The r1_quarter and mn3_wide faults reported as caught by ``signoff
        run signoff/hci_sensor.toml``.
-     - open: on the schematic both spec faults are caught by ``signoff
-       run signoff/hci_sensor.toml``, r1_quarter with a gain of 0.094 to
-       0.142 mV/mV and mn3_wide with a zero-stress reading of −1158 to
-       −1398 mV. The layout part of both patches is not written yet
+     - open: on the attempt 4 schematic both spec faults are caught by
+       ``signoff run signoff/hci_sensor.toml``, r1_quarter with a gain of
+       0.111 to 0.172 mV/mV and mn3_wide with a zero-stress reading of
+       −1085 to −1286 mV. Both patches now change the device table, so they
+       will reach the layout of hci_front and hci_integrator, which are not
+       drawn yet
    * - R4
      - In one ABBA row the B drains share a strip while the A drains sit at
        the row ends. That puts 0.3 to 1 fF more on one 60 fF load, or 3 to
@@ -81,10 +84,10 @@ covers it. A row stays open until that test or run exists and passes.
      - The mismatch bench (gain_spread and offset_sigma), and the 40-sample
        nfet_01v8 pair run against the 28.9 mV hand value in the equation
        study.
-     - open: over 40 samples on the schematic the gain spreads by 5.2% of
-       its mean and the zero-stress reading by 55.8 mV σ (``signoff run
-       signoff/hci_sensor.toml``), after Mn2 and Mn3 were lengthened to
-       1 µm. Mn0 takes 6.9 mV of one branch's share, and Mp2, the mirror and
+     - open: over 40 samples on the attempt 4 schematic the gain spreads
+       by 5.2% of its mean and the zero-stress reading by 72.7 mV σ, or
+       52 mV of threshold shift (``signoff run signoff/hci_sensor.toml``),
+       after Mn2 and Mn3 were lengthened to 1 µm. Mn0 takes 6.9 mV of one branch's share, and Mp2, the mirror and
        R1 most of the rest, so the stretch row of 10 mV is missed (corner
        study, Mismatch). The nfet_01v8 pair at 1 × 0.15 µm spreads by
        35.1 mV σ over the 40 samples and 29.8 mV over 300, against the
@@ -116,8 +119,8 @@ covers it. A row stays open until that test or run exists and passes.
        of the sweep bench agreeing within 0.2 mV.
      - open: the sweep bench starts the zero step with the outputs 1.8 V
        apart in both orders, and ``order_change_mv`` is 0.00 mV at every
-       corner. The weak_precharge fault is caught on the schematic with
-       zero-stress readings up to ±63.3 mV at sf_cold (``signoff run
+       corner. The weak_precharge fault is caught on the attempt 4 schematic
+       with zero-stress readings up to ±7.58 mV at sf_cold (``signoff run
        signoff/hci_sensor.toml``). The extracted run is not built yet
    * - R8
      - With R1 at a quarter, ΔVout is zero at every step and the nonlinearity
@@ -284,7 +287,7 @@ below.
      - The gain row at every corner, and the current of each mode in the
        supply bench.
      - open: the schematic has the two-stage driver, and the gain is met on
-       the schematic at every corner, 0.818 to 1.239 mV/mV. The supply bench
+       the attempt 4 schematic at every corner, 1.069 to 1.621 mV/mV. The supply bench
        gives 79.4 µA at tt during the pulses, 20 to 22 µA in stress at
        50 MHz and at most 87.4 nA in park and read (``signoff run
        signoff/hci_sensor.toml``). The layout is not drawn yet
@@ -332,11 +335,12 @@ below.
        halving run. Each bench is timed on one core before it enters CI.
      - The timing table of the corner study (attempt 3) and the CI run time
        in each closing note.
-     - open: at schematic stage the sweep takes about 120 s of one core a
-       corner, a mismatch sample 16 s and the supply bench 10.5 s a corner.
-       The sign-off run with its four faults needs about 3830 s of one core,
-       or about 32 minutes on two cores (corner study, attempt 3). The
-       extracted decks are not timed yet
+     - open: at schematic stage the sweep takes about 110 s of one core a
+       corner (attempt 4), a mismatch sample 16 s and the supply bench
+       10.5 s a corner (attempt 3). The sign-off run with its four faults
+       needs about 3560 s of one core, or about 30 minutes on two cores
+       (corner study, attempt 4, Run time). The extracted decks are not
+       timed yet
    * - D5
      - One sentence of the plan put the ageing source at IN_SN, where 50 mV
        only shifts the switching time of a logic driver (−0.02 mV/mV at tt).
@@ -345,3 +349,138 @@ below.
      - The hand-written gain bench agreeing with the sweep bench within 5%.
      - open: ``bench/tb_sweep.sch`` has ``Vage`` between DRV_S and G_S. The
        hand-written bench is not written yet
+
+Review of the layout plan
+-------------------------
+
+The plan gained a section on the block's layout: four parts and a top cell
+built from one device table, probe labels, wells, a capacitance budget and
+matching after extraction. A further review of that section found the five
+cases below. Each row stays open until the part that it names is drawn and
+its check passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - Drawn with the MiM primitive as first planned, with every bottom
+       plate on VSS, Cc becomes a capacitor from g2 to VSS. LVS fails and no
+       dip reaches Mp2. The bottom plate also carries about 3.9 fF to the
+       met2 plane for a 5 × 5 µm unit, which on g2 would cost about 11% of
+       the gain.
+     - blocking as written
+     - Each Cc is its own floating-bottom MiM array, with the bottom plate
+       on n1 and the top plate on g2, as the schematic has it.
+     - LVS of hci_integrator in ``signoff run signoff/hci_sensor.toml``,
+       and g2's extracted capacitance against its budget.
+     - open: the floating-bottom test cell pw_mim_floating passes DRC and
+       LVS in ``signoff run signoff/primitives.toml``, and the part
+       schematic of hci_integrator has Cc_s and Cc_r with the top plate on
+       g2 and the bottom plate on n1 (``checks/parts.tcl`` in ``make
+       check``). g2 has its budget (block document, Capacitance budget).
+       hci_integrator is not drawn yet
+   * - L2
+     - The plan added the body capacitance of Rb a second time, although
+       the kit's res_high_po_0p35 subcircuit already carries it at the two
+       ends, and Magic extracts the same subcircuit.
+     - serious
+     - No capacitance is added to either netlist. Rb cut into six strips in
+       series, which spreads the same capacitance along its length, gives
+       more gain than the lumped model, so the lumped model is the
+       pessimistic one.
+     - The block document's statement, with the six-strip comparison.
+     - closed: the block document says so (section Resistor body
+       capacitance). With Rb cut into six strips the gain is 6.6 to 7.5%
+       higher at the five sign-off corners, 1.503 against 1.399 mV/mV at tt
+       and 1.140 against 1.069 mV/mV at sf_cold (``tclsh
+       bench/study/variant.tcl a4_rb_six "Rb {strips 6}"`` against
+       ``signoff run signoff/hci_sensor.toml``, attempt 4)
+   * - L3
+     - With 0.1 fF more on g2_s than on g2_r, which a flat 0.1 fF matching
+       limit passes, the zero-stress reading moves by about 3 mV against the
+       2 mV row. Matched totals can also hide coupling to a switching net
+       (1.1 fF from vdds to OUT_R against 1.1 fF more from OUT_S to VSS moves
+       the reading by about 2 mV).
+     - serious
+     - A capacitance budget study sets each net's capacitance budget and
+       each matched pair's own limit, never looser than 0.1 fF, and the
+       coupling of each matched net to each switching net is compared pair
+       by pair.
+     - The capacitance budget study, and ``checks/net_match.tcl`` on every
+       part and on the top cell.
+     - open: the budget study (``tclsh bench/study/capacitance.tcl
+       run``) gives every inner net its capacitance budget and every
+       matched pair its own limit, in ``checks/capacitance_budget.txt`` and
+       the block document. g2 moves the zero-stress reading by up to
+       61.4 mV per fF on one branch (ff_hot) and gets 0.0021 fF, sout
+       0.0028 fF and n1 0.0073 fF. The hand estimate for g2 at tt is
+       +35.4 mV/fF against +40.8 simulated. ``checks/net_match.tcl`` does
+       not read these limits yet, and the coupling to switching nets is not
+       compared yet
+   * - L4
+     - Two twin nets that both cross the axis cannot be mirror images. In an
+       ABBA row of Cl units the outer A units need a met4 bridge of about
+       34 µm that B lacks, which is 3.4 to 5.6 fF on OUT_S, or 2.8 to 8.2 mV
+       of reading.
+     - serious
+     - Every group that straddles the axis has a crossing scheme of its own
+       (a dummy bridge on the twin net, or each net crossing at a different
+       point with the same layers and lengths), and its matched nets are
+       checked after extraction.
+     - ``checks/net_match.tcl`` on pw_mim_array, pw_inverter_pair and
+       pw_current_mirror, and on every part and the top cell.
+     - open: in ``make check`` the test cells match within the 0.1 fF limit
+       (OUTA and OUTB of pw_inverter_pair 0.0027 fF apart, CA and CB of
+       pw_mim_array 0.0000 fF, PA and PB of pw_current_mirror 0.0298 fF).
+       The parts are not drawn yet
+   * - L5
+     - With a 50 ns precharge the residual of a full-swing start is about
+       6.5 V·e^(−50 ns/τ), so the fourfold weak-precharge fault is caught
+       only while four times Mpcharg's R_on·Cl passes about 6.2 ns at some
+       sign-off corner. A faster Mpcharg would let the fault pass.
+     - minor
+     - The fault stays as it is while it is caught. Should a resized
+       Mpcharg let it pass, the patch is resized until R_on·Cl exceeds
+       10 ns at every sign-off corner, and the design is never weakened for
+       it.
+     - The weak_precharge fault in every CI run.
+     - open: the patch now changes the device table, so it will also
+       reach the layout. On the attempt 4 schematic, whose Cl is 0.73 pF,
+       the fault is still caught, with zero-stress readings up to
+       ±7.58 mV at sf_cold (``signoff run signoff/hci_sensor.toml``),
+       against ±63.3 mV with the 1 pF Cl of attempt 3. The extracted run
+       is not built yet
+
+Random faults
+-------------
+
+At the last review one device of the stressed branch was drawn at random
+(seed 20261224) and doubled in width on the schematic at tt, to see which
+single-device faults the specification's rows would catch. This is a score,
+not a gate. The review's figures are below, beside a run of the same
+four changes on the attempt 4 schematic (``tclsh bench/study/variant.tcl
+a4_rf_DEVICE "DEVICE {W WIDTH}" tt``), whose smaller Cl scales every
+reading by about 1.3.
+
+========  ============  ======================  ======================  ========
+device    width µm      zero stress, review mV  zero stress, attempt 4  result
+========  ============  ======================  ======================  ========
+Mn3_s     4 to 8        −393                    −504                    caught
+Mmh_n_s   0.42 to 0.84  −0.07                   −0.09                   survived
+Mso_p_s   1 to 2        −0.12                   −0.16                   survived
+Msb_p1_s  0.42 to 0.84  0.00                    0.00                    survived
+========  ============  ======================  ======================  ========
+
+Three of the four survived, each below a tenth of the 2 mV row. Mmh_n_s
+holds xa low outside measurement, Mso_p_s is the stress driver's pull-up,
+which is off in measurement, and Msb_p1_s is the stress driver's NOR pull-up.
+None of them is in the path of the measured edge, so no row of the
+specification sees a change of their width, and the gain moved by at most
+0.5% in these runs.

@@ -93,7 +93,7 @@ OUT_S       output     integrator output of the stressed branch, high impedance,
 OUT_R       output     integrator output of the reference branch, high impedance, see below
 ==========  =========  ==============================================================================
 
-OUT_S and OUT_R are the top plates of the two 1 pF integrating capacitors. A
+OUT_S and OUT_R are the top plates of the two 0.73 pF integrating capacitors. A
 load on them shares the charge and lowers the gain, and a leaky load drains
 the reading. The figures of this block hold for the load below, and every
 testbench puts exactly that load on both outputs. Larger loads need the
@@ -109,8 +109,8 @@ hold time after SENSE_B rises   1 µs     second reading, 1 µs after the first
 
 Within the hold time the reading OUT_S − OUT_R moves by at most 0.01 mV at
 every corner (``read_droop_mv`` of the sweep bench). Both outputs droop
-together by about 0.9 mV in that time, which is the 1 nA of load leakage on
-1.1 pF.
+together by about 1.2 mV in that time, which is the 1 nA of load leakage on
+0.84 pF.
 
 Modes
 -----
@@ -164,7 +164,7 @@ R1                               one 8.32 µm strip, 9.2 kΩ at tt              
 semi-inverter load, Cc           Csemi 3.01 × 3.01 µm, Cc 5 × 5 µm                   MiM array
 Mp2 and its bias feed            Mp2 4/0.25, Rb one 180 µm strip                     current mirror, resistor array
 integrator                       Mn2 2/1, Mn3 4/1 (2), Mcl 0.5/0.15                  current mirror
-precharge and Cl                 Mpcharg 6/0.5 (2), Cl 22.21 × 22.21 µm, 1 pF        current mirror, MiM array
+precharge and Cl                 Mpcharg 6/0.5 (2), Cl 19 × 19 µm, 0.73 pF           current mirror, MiM array
 measurement driver, first stage  Mma_p 1/0.15 on VDDS, Mma_n 0.5/0.15                inverter pair
 transfer gate and holds          Mmt_p 1/0.5, Mmt_n 0.5/0.15, Mmh 0.42/0.15          current mirror (switch rows)
 measurement driver, last stage   Mmo_p 1/0.15 (2) on V_TL, Mmo_n 1/0.15              inverter pair
@@ -198,11 +198,11 @@ the four start states of the zero step.
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 corner   gain mV/mV  nonlinearity %  range mV  zero stress mV  V_TL V  discharge V  VDDS droop mV  IDD µA
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
-tt       1.073       2.05            100       0.00            1.187   0.403        5.3            79.4
-ss_cold  1.239       2.80            100       0.00            1.185   0.356        5.1            90.1
-ff_hot   0.853       1.63            100       0.00            1.187   0.561        5.7            72.6
-sf_cold  0.818       4.52            100       0.00            1.163   0.397        5.3            90.2
-fs_hot   0.994       1.07            100       0.00            1.188   0.393        4.8            71.1
+tt       1.399       1.99            100       0.00            1.187   0.528        5.3            79.4
+ss_cold  1.621       2.75            100       0.00            1.185   0.467        5.1            90.1
+ff_hot   1.108       1.66            100       0.00            1.187   0.732        5.7            72.6
+sf_cold  1.069       4.54            100       0.00            1.163   0.521        5.3            90.2
+fs_hot   1.294       1.03            100       0.00            1.188   0.514        4.8            71.1
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 
 V_TL is read at 960 ns, during the pulses. The discharge is VDD − OUT_R at the
@@ -212,11 +212,12 @@ testbench. The range column is the end of the sweep, so it means at least
 100 mV.
 
 Over 40 mismatch samples at tt (``bench/tb_mismatch.sch``) the gain is
-1.062 mV/mV with a spread of 5.2% of its mean, V_TL spreads by 4.05 mV σ and
-the zero-stress reading by 55.8 mV σ. The last figure misses the stretch row
-of 10 mV σ. Most of it comes from Mp2, the integrator mirror and R1, which
-scale the discharge of one branch against the other, and Mn0's own mismatch
-gives only 6.9 mV for one σ (corner study, Mismatch). A sensor must therefore
+1.387 mV/mV with a spread of 5.2% of its mean, V_TL spreads by 4.05 mV σ and
+the zero-stress reading by 72.7 mV σ, which is 52 mV of threshold shift at
+that gain. The last figure misses the stretch row of 10 mV σ. Most of it
+comes from Mp2, the integrator mirror and R1, which scale the discharge of
+one branch against the other, and Mn0's own mismatch gave only 6.9 mV for
+one σ before Cl was made smaller (corner study, Mismatch of attempt 3). A sensor must therefore
 be read once before stress, and each later reading taken against that first
 one. The gain spread then sets how well a shift is known, to about 5% σ.
 
@@ -226,7 +227,7 @@ mode       tt          largest   window (``bench/tb_supply.sch``)
 stress     22.3 µA     22.3 µA   stress clock at 50 MHz, last 5 periods
 sleep      0.26 nA     86.9 nA   operating point, largest at ff_hot
 park       0.26 nA     86.9 nA   last 100 ns
-wake       35.5 µA     41.6 µA   SENSE_B low to the first edge
+wake       33.3 µA     39.0 µA   SENSE_B low to the first edge
 measure    79.4 µA     90.2 µA   the 24 pulses, largest at sf_cold
 read       0.72 nA     87.4 nA   second half of the hold time
 =========  ==========  ========  ===========================================
@@ -243,7 +244,91 @@ two output orders (``order_change``), between the sleep and measure starts
 ``mismatch_droop`` in every mismatch sample) must each stay within 0.2 mV,
 and they are 0.00, 0.00 and at most 0.01 mV. OUT_R must not move between the
 two steps of a mismatch sample by more than 2 mV (``same_devices``), and it
-moves by at most 0.64 mV. Park and read must each draw at most 1 µA
+moves by at most 0.85 mV. Park and read must each draw at most 1 µA
 (``idd_park``, ``idd_read``), so that a bias, the level generator or a
 driver left on outside measurement fails. The stretch row ``vtl_sigma`` holds
 the spread of V_TL to 5 mV σ.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Beyond the five sign-off corners, the sweep testbench was run on the
+schematic at every process corner at −40, 27 and 125 °C with the resistors
+and capacitors both low and both high, with 40 ps input edges at the
+sign-off corners, and at 1.62 V for ff at 125 °C and for ss and sf at
+−40 °C (``tclsh bench/study/crossing.tcl run``, corner study, Crossings).
+At 1.8 V every row is met at every crossing, and the least gain is
+0.624 mV/mV at sf, 125 °C with the passives low. The hot cases with low
+passives are the weakest because the smaller R1 and Cc give a lower dip on
+Mp2's gate. At 1.62 V the block misses the gain row at ss, −40 °C with the
+passives low (0.341 mV/mV) and stops working at sf, −40 °C. There the
+gate of Mn0 reaches only 0.77 V of the 1.0 V drive level within a pulse,
+and a last driver stage of twice the width does not bring the gain back, so
+the driver is not the only limit. The
+specification holds at 1.8 V only, and these cases stay listed in
+``signoff/pending``.
+
+Capacitance budget
+------------------
+
+The layout adds wiring capacitance to every inner net. A load on both
+branches alike changes the gain, and a load on one branch only moves the
+zero-stress reading. The table gives, per net, the extracted capacitance
+that the layout may add to each branch (all nets together cost at most half
+of the gain margin at sf_cold) and the difference that each matched pair may
+carry (the pairs together take at most 1 mV of the 2 mV zero-stress row,
+and no pair more than 0.1 fF). The sensitivities behind it, their linearity
+and a hand estimate for g2 are in ``doc/capacitance_budget.rst``, and the
+same figures are in ``checks/capacitance_budget.txt``, which the layout
+checks read. Both were made by ``tclsh bench/study/capacitance.tcl run`` on
+the attempt 4 schematic.
+
+=======  ===========================  ============================  ==========  ===========
+net      gain change, worst corner    zero-stress reading, worst    budget fF   matching fF
+         (10⁻³ mV/mV per fF)          corner (mV per fF)
+=======  ===========================  ============================  ==========  ===========
+inv      −0.83 (tt)                   +1.92 (ff_hot)                28.8        0.067
+sout     rises at every corner        −46.9 (ff_hot)                2           0.0028
+n1       −47.2 (ff_hot)               +17.8 (ff_hot)                0.503       0.0073
+g2       −92.6 (tt)                   +61.4 (ff_hot)                0.256       0.0021
+d2       rises at every corner        +0.57 (tt)                    20          0.1
+OUT      −1.56 (tt)                   +0.94 (ff_hot)                15.2        0.1
+DRV      −70.6 (sf_cold)              +8.06 (sf_cold)               0.336       0.016
+G        −70.6 (sf_cold)              +8.08 (sf_cold)               0.336       0.016
+xa       −0.21 (tt)                   −0.27 (tt)                    40          0.1
+pg       −0.21 (tt)                   −0.48 (tt)                    40          0.1
+vtl      −0.014 (tt)                  shared                        500
+vdds     −0.011 (tt)                  shared                        300
+=======  ===========================  ============================  ==========  ===========
+
+A net whose gain rises with its load, or falls only slowly, has the largest
+capacitance simulated on it as its budget, since the figures are not
+extrapolated. The matching limits of g2, sout and n1 are a few aF, so these
+nets can only be routed as exact mirror images. DRV and G are one node in
+every testbench (the ageing source joins them) and two routes in the layout,
+so the node takes the sum of both budgets. The bottom plate of Cc is about
+3.9 fF on n1 for a 5 × 5 µm unit, far above n1's budget, so n1's extracted
+load is the first figure to check once hci_integrator is drawn.
+
+Resistor body capacitance
+-------------------------
+
+The kit's res_high_po_0p35 subcircuit lumps the body capacitance of a strip
+at its two ends (c1 and c2 to the body pin), about 12.7 fF at each end of Rb
+at tt, and Magic extracts resistors as the same subcircuit. Both the
+schematic and the extracted netlist therefore carry it, and no capacitance
+is added to either. The lumped model is the pessimistic one. With Rb cut
+into six strips in series, which spreads the same capacitance along its
+length, the gain rises by 6.6 to 7.5% at the five corners (run a4_rb_six of
+``tclsh bench/study/variant.tcl a4_rb_six "Rb {strips 6}"``, against the
+sign-off run of attempt 4).
+
+=======  ==================  ====================
+corner   Rb as one strip     Rb as six strips
+=======  ==================  ====================
+tt       1.399 mV/mV         1.503 mV/mV
+ss_cold  1.621 mV/mV         1.731 mV/mV
+ff_hot   1.108 mV/mV         1.188 mV/mV
+sf_cold  1.069 mV/mV         1.140 mV/mV
+fs_hot   1.294 mV/mV         1.391 mV/mV
+=======  ==================  ====================

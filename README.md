@@ -98,7 +98,7 @@ The schematic `schematic/hci_sensor.sch` and its symbol are written by `schemati
 
 The ports are derived from the table. A part gets VDD, VSS and the block ports that its devices use, in the block's order, and then every net that it shares with another part, in the order in which the table first uses it (shared groups, then branch S, then branch R). A block port keeps the block's direction. A shared net is an input of a part that reaches only FET gates on it, an output of a part that drives it while every other part reaches only gates, and bidirectional otherwise. So `en` and `clamp` are outputs of `hci_bias` and inputs of the parts they gate, and `vdds` is bidirectional everywhere.
 
-The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 0.818 mV/mV at sf_cold and at most 1.239 mV/mV (ss_cold), the nonlinearity at most 4.52%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.2% of its mean, and the zero-stress reading by 55.8 mV σ, so a sensor is read against its own first reading. The block draws 79.4 µA during the pulses at tt and at most 86.9 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
+The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 1.069 mV/mV at sf_cold and at most 1.621 mV/mV (ss_cold), the nonlinearity at most 4.54%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.2% of its mean, and the zero-stress reading by 72.7 mV σ, so a sensor is read against its own first reading. At the crossings of the specification's ranges at 1.8 V the least gain is 0.624 mV/mV (sf, 125 °C, resistors and capacitors low), and at 1.62 V the block misses the gain row at ss and sf at −40 °C (`signoff/pending`). The block draws 79.4 µA during the pulses at tt and at most 86.9 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
 
 | study | command |
 |---|---|
@@ -110,6 +110,7 @@ The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMO
 | kit values of the slew model, and the block's step values | `tclsh model/kit.tcl table` |
 | the slew model against the block, step by step | `tclsh model/study.tcl` |
 | extracted capacitance that each inner net can take, written to `checks/capacitance_budget.txt` | `tclsh bench/study/capacitance.tcl run` |
+| the sweep at the crossings of the specification's ranges, with 40 ps edges and at 1.62 V | `tclsh bench/study/crossing.tcl run ?JOBS? ?PATTERNS?` |
 
 ## Tools
 
@@ -163,4 +164,4 @@ The sign-off configuration lists two planted faults, each a patch that says in i
 | `checks/` | the project's own netlist checks |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest files, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere |
-| `doc/` | the HCI sensor's description, the design review table, the schematic corner study and the equation study |
+| `doc/` | the HCI sensor's description, the design review table, the schematic corner study, the capacitance budget study and the equation study |
