@@ -23,9 +23,9 @@ at 1.8 V, with every other row met. Attempt 3 held the first (least
 capacitors both low it gave 0.495 mV/mV at ss and 0.477 mV/mV at sf, below
 the gain row itself (table below).
 
-The relative change of the charge at 50 mV is largest exactly where these
-cases are weak, about 15% at ss, 125 °C, passives low, against 8% at ff,
-−40 °C, passives high. What they lack is common discharge (0.17 to 0.25 V).
+The reading at 50 mV, taken as a share of the common discharge, is largest
+exactly where these cases are weak, about 15% at ss, 125 °C, passives low,
+against 8% at ff, −40 °C, passives high. What they lack is common discharge (0.17 to 0.25 V).
 The most discharge of any case at 1.8 V is 0.98 V (ff, −40 °C, passives
 high), which leaves OUT_R at 0.82 V, well above the 0.3 V clip level. So the
 whole discharge can be scaled up by about 1.3 without clipping, and the
@@ -39,9 +39,8 @@ discharge to rise by a factor of 1.32. The sign-off run gives 1.30 at tt and
 1.31 at sf_cold, and the crossing run 1.28 at ff, −40 °C, passives high,
 the case with the most discharge. We take the shortfall there to be Mn3's
 current falling at the lowest output voltages, which was not run
-separately. A
-smaller Cl also shortens the precharge (R_on·Cl) and the area of the Cl
-array. It raises the offset spread in mV by the same factor, but not in
+separately. A smaller Cl also shortens the precharge (R_on·Cl) and the area
+of the Cl array. It raises the offset spread in mV by the same factor, but not in
 threshold shift, since the gain rises alike.
 
 ===============  =========================  ======================  ========================  ======
@@ -134,7 +133,8 @@ input edges in place of 300 ps, and ff at 125 °C and ss and sf at −40 °C at
 passives runs with them, as the reference. The script writes the table to
 ``build/study/crossing/crossing.md`` and marks every row missed, and every
 case at 1.8 V below the room that the layout needs. The table below
-puts attempt 3 (run before the change of Cl) beside attempt 4. The
+puts attempt 3 (the same command, run before the change of Cl) beside
+attempt 4. The
 zero-stress reading, order change, start change and read droop stay within
 0.01 mV in every case of both attempts, and the range is 100 mV, the end of
 the sweep, in every case that works.
