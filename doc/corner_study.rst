@@ -61,7 +61,9 @@ and run whole (below). The second trial widened the last-stage PMOS of the
 measurement drivers, to see whether it mends the cold cases at 1.62 V
 (section Crossings). At sf_cold it raised the gain by 12%, but it left the
 block dead at sf, −40 °C, 1.62 V (0.0014 and 0.152 mV/mV with the passives
-low and high) and raised the sleep current at ff_hot from 86.9 to 559.6 nA
+low and high) and 0.384 mV/mV at ss, −40 °C, 1.62 V, passives low
+(``tclsh bench/study/crossing.tcl run 4 "ss_m40_low_lv sf_m40_low_lv
+sf_m40_high_lv"`` in the same copy), and raised the sleep current at ff_hot from 86.9 to 559.6 nA
 (``signoff sim signoff/hci_sensor.toml supply --schematic --corner ff_hot``
 in the same copy), so it was not taken.
 
@@ -209,9 +211,10 @@ Three cases at 1.62 V miss rows:
   V_TL. A last stage of twice the width (trial a4 Mmo_p 2 µm) gave 0.0014
   and 0.152 mV/mV, so the driver is not the only limit there.
 
-The specification holds at 1.8 V, and mending these would take a change of
-the sensing chain rather than of its sizes. They are listed in
-``signoff/pending`` with these figures.
+Every corner of the specification is at 1.8 V, so no sign-off row fails,
+but these cases are unmet. One sizing trial was run on them (a4 Mmo_p 2 µm,
+0.384 mV/mV at ss, −40 °C, passives low) and did not mend them, and no
+other was tried. They are listed in ``signoff/pending`` with these figures.
 
 Attempt 3: the block schematic
 ------------------------------
@@ -411,7 +414,8 @@ them scales the common discharge of about 0.4 V, and a 1% mismatch of one
 branch's discharge moves the reading by 4 mV. Two trials enlarged those
 devices at the same W/L. Each was run with ``tclsh bench/study/variant.tcl
 NAME CHANGES`` for the sweep and again with ``tt mismatch`` appended for the
-40 samples, on the design before the mirror change.
+40 samples, on the design before the mirror change. These runs were named
+before attempt 4 existed, and their prefix a4 does not refer to it.
 
 =================  =========================================  ==================  ===========  ==========
 run                change                                     least gain mV/mV    gain σ/μ     offset σ mV

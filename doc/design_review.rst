@@ -87,7 +87,8 @@ covers it. A row stays open until that test or run exists and passes.
      - open: over 40 samples on the attempt 4 schematic the gain spreads
        by 5.2% of its mean and the zero-stress reading by 72.7 mV σ, or
        52 mV of threshold shift (``signoff run signoff/hci_sensor.toml``),
-       after Mn2 and Mn3 were lengthened to 1 µm. Mn0 takes 6.9 mV of one branch's share, and Mp2, the mirror and
+       after Mn2 and Mn3 were lengthened to 1 µm. In attempt 3, Mn0 took
+       6.9 mV of one branch's share, and Mp2, the mirror and
        R1 most of the rest, so the stretch row of 10 mV is missed (corner
        study, Mismatch). The nfet_01v8 pair at 1 × 0.15 µm spreads by
        35.1 mV σ over the 40 samples and 29.8 mV over 300, against the

@@ -109,8 +109,8 @@ hold time after SENSE_B rises   1 µs     second reading, 1 µs after the first
 
 Within the hold time the reading OUT_S − OUT_R moves by at most 0.01 mV at
 every corner (``read_droop_mv`` of the sweep bench). Both outputs droop
-together by about 1.2 mV in that time, which is the 1 nA of load leakage on
-0.84 pF.
+together by the 1 nA of load leakage on 0.83 pF, about 1.2 mV in that time
+by hand.
 
 Modes
 -----
@@ -258,15 +258,16 @@ and capacitors both low and both high, with 40 ps input edges at the
 sign-off corners, and at 1.62 V for ff at 125 °C and for ss and sf at
 −40 °C (``tclsh bench/study/crossing.tcl run``, corner study, Crossings).
 At 1.8 V every row is met at every crossing, and the least gain is
-0.624 mV/mV at sf, 125 °C with the passives low. The hot cases with low
-passives are the weakest because the smaller R1 and Cc give a lower dip on
-Mp2's gate. At 1.62 V the block misses the gain row at ss, −40 °C with the
+0.624 mV/mV at sf, 125 °C with the passives low. The three weakest cases
+at 1.8 V, sf, ss and tt at 125 °C with the passives low (0.62 to
+0.77 mV/mV), have 0.22 to 0.33 V of common discharge, against 0.53 V at tt
+with nominal passives. At 1.62 V the block misses the gain row at ss, −40 °C with the
 passives low (0.341 mV/mV) and stops working at sf, −40 °C. There the
 gate of Mn0 reaches only 0.77 V of the 1.0 V drive level within a pulse,
 and a last driver stage of twice the width does not bring the gain back, so
-the driver is not the only limit. The
-specification holds at 1.8 V only, and these cases stay listed in
-``signoff/pending``.
+the driver is not the only limit. Every corner of the specification is at
+1.8 V, so no sign-off row fails, but these cases are unmet and stay listed
+in ``signoff/pending``.
 
 Capacitance budget
 ------------------
