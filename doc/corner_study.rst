@@ -23,11 +23,12 @@ at 1.8 V, with every other row met. Attempt 3 held the first (least
 capacitors both low it gave 0.495 mV/mV at ss and 0.477 mV/mV at sf, below
 the gain row itself (table below).
 
-The reading at 50 mV, taken as a share of the common discharge, is largest
-exactly where these cases are weak, about 15% at ss, 125 °C, passives low,
-against 8% at ff, −40 °C, passives high. What they lack is common discharge (0.17 to 0.25 V).
-The most discharge of any case at 1.8 V is 0.98 V (ff, −40 °C, passives
-high), which leaves OUT_R at 0.82 V, well above the 0.3 V clip level. So the
+In the crossing run of attempt 3 (section Crossings), the reading at 50 mV,
+taken as a share of the common discharge, is largest exactly where these
+cases are weak, about 15% at ss, 125 °C, passives low, against 8% at ff,
+−40 °C, passives high. What these cases lack is common discharge (0.17 to
+0.25 V). The most discharge of any case at 1.8 V in that run is 0.98 V (ff,
+−40 °C, passives high), which leaves OUT_R at 0.82 V, well above the 0.3 V clip level. So the
 whole discharge can be scaled up by about 1.3 without clipping, and the
 gain scales with it.
 
