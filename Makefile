@@ -8,11 +8,13 @@ TCLSH ?= tclsh
 CELLS := $(patsubst schematic/%.sch,%,$(wildcard schematic/pw_*.sch))
 BLOCKS := hci_sensor
 HCI_PARTS := hci_front hci_integrator hci_drivers hci_bias
-GDS := $(CELLS:%=build/gds/%.gds)
+# parts that have a layout generator in blocks/
+DRAWN := hci_front
+GDS := $(CELLS:%=build/gds/%.gds) $(DRAWN:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 BENCHES := $(patsubst bench/%.sch,build/bench/%.spice,$(wildcard bench/tb_*.sch))
 
-.PHONY: all layouts netlists check check-rings clean
+.PHONY: all layouts netlists check check-rings pictures clean
 all: layouts netlists
 
 # every test cell is drawn from all the generators
@@ -37,15 +39,27 @@ build/gds/%.gds: $(PRIM)
 	@grep -E '^$*: bbox' build/mag/$*.log
 	@test -s $@
 
+# each drawn part from its generator, the primitives and the device table
+build/gds/hci_front.gds: blocks/build.tcl blocks/hci_front.tcl $(PRIM) schematic/hci_sensor.tcl
+	@mkdir -p build/gds build/mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) blocks/build.tcl hci_front > build/mag/hci_front.log 2>&1 || { cat build/mag/hci_front.log; exit 1; }
+	@grep -E '^hci_front: ' build/mag/hci_front.log
+	@test -s $@
+
 # matched nets of each test cell, for checks/net_match.tcl
-MATCH_pw_inverter_pair := OUTA OUTB
+MATCH_pw_inverter_pair := GAN GBN GAP GBP OUTA OUTB
 MATCH_pw_resistor_array := A1 B2 A2 B1
 MATCH_pw_mim_array := CA CB
 MATCH_pw_current_mirror := PA PB
 MATCHED := $(filter $(CELLS),pw_inverter_pair pw_resistor_array pw_mim_array pw_current_mirror)
 
+# matched pairs of each drawn part, each held to its own limit from the
+# capacitance budget, and the switching nets that they must couple to alike
+PART_MATCH_hci_front := -pair inv inv_s inv_r -pair sout sout_s sout_r -pair n1 n1_s n1_r -pair G G_S G_R \
+	-switch vdds -switch G_S/G_R -switch IN_SP/IN_RP -switch PU_B
+
 # cells whose transistors must each sit inside a closed guard ring of their tap type
-RINGED := $(filter $(CELLS),pw_guard_ring pw_inverter_pair pw_current_mirror)
+RINGED := $(filter $(CELLS),pw_guard_ring pw_inverter_pair pw_current_mirror) $(DRAWN)
 
 check-rings: layouts
 	@status=0; \
@@ -66,12 +80,22 @@ check: all
 	signoff run signoff/hci_sensor.toml || status=1; \
 	signoff extract signoff/primitives.toml $(MATCHED) || status=1; \
 	$(foreach cell,$(MATCHED),echo "net match $(cell)"; $(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice $(MATCH_$(cell)) || status=1;) \
+	signoff extract signoff/hci_sensor.toml $(DRAWN) || status=1; \
+	$(foreach cell,$(DRAWN),echo "net match $(cell)"; $(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice \
+		-budget checks/capacitance_budget.txt $(PART_MATCH_$(cell)) || status=1;) \
 	echo "parts hci_sensor"; \
 	$(TCLSH) checks/parts.tcl build/spice/hci_sensor.spice $(HCI_PARTS:%=build/spice/%.spice) || status=1; \
 	$(MAKE) -s check-rings || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	exit $$status
+
+# pictures of the drawn parts for the block document, committed with their generator
+PYTHON_EXE ?= python3
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/gds/%.gds doc/render_layout.py
+	$(PYTHON_EXE) doc/render_layout.py $< $* $@
 
 clean:
 	rm -rf build

@@ -422,9 +422,13 @@ its check passes.
        the block document. g2 moves the zero-stress reading by up to
        61.4 mV per fF on one branch (ff_hot) and gets 0.0021 fF, sout
        0.0028 fF and n1 0.0073 fF. The hand estimate for g2 at tt is
-       +35.4 mV/fF against +40.8 simulated. ``checks/net_match.tcl`` does
-       not read these limits yet, and the coupling to switching nets is not
-       compared yet
+       +35.4 mV/fF against +40.8 simulated. ``checks/net_match.tcl`` now
+       takes each pair's limit from the budget and compares the coupling of
+       each matched net to each switching net pair by pair. On the extracted
+       hci_front in ``make check`` (inv, sout, n1 and G against vdds, G,
+       IN_P and PU_B) the largest difference is 0.0005 fF, on the coupling
+       of G to the PMOS gates, against G's 0.016 fF. The other parts and the
+       top cell are not drawn yet
    * - L4
      - Two twin nets that both cross the axis cannot be mirror images. In an
        ABBA row of Cl units the outer A units need a met4 bridge of about
@@ -437,10 +441,17 @@ its check passes.
        checked after extraction.
      - ``checks/net_match.tcl`` on pw_mim_array, pw_inverter_pair and
        pw_current_mirror, and on every part and the top cell.
-     - open: in ``make check`` the test cells match within the 0.1 fF limit
-       (OUTA and OUTB of pw_inverter_pair 0.0027 fF apart, CA and CB of
-       pw_mim_array 0.0000 fF, PA and PB of pw_current_mirror 0.0298 fF).
-       The parts are not drawn yet
+     - open: drawing hci_front showed that the quad's first crossing
+       scheme matched only its outputs. Its NMOS gates were 0.681 fF apart
+       in pw_inverter_pair, and each output coupled 0.73 fF more to the
+       other branch's gate than its twin did. The quad now crosses each pair
+       in a band of met2 tracks between VSS shields, with full-height
+       columns, and in ``make check`` its three pairs match within 0.0014
+       fF (CA and CB of pw_mim_array 0.0000 fF, PA and PB of
+       pw_current_mirror 0.0298 fF). In hci_front the R1 array is an exact
+       mirror image, the MiM arrays are taken off symmetrically under a
+       half turn, and inv, sout, n1 and G match within 0.0005 fF. The
+       other parts and the top cell are not drawn yet
    * - L5
      - With a 50 ns precharge the residual of a full-swing start is about
        6.5 V·e^(−50 ns/τ), so the fourfold weak-precharge fault is caught

@@ -157,9 +157,9 @@ suffix ``_s`` or ``_r``.
 ===============================  ==================================================  ============================
 group                            devices (W/L, fingers)                              primitive
 ===============================  ==================================================  ============================
-inverter under test              Mn0 4/0.15 (2), Mp0 4/0.15 (2), Mpu 0.42/0.15       inverter pair
+inverter under test              Mn0 4/0.15 (4), Mp0 4/0.15 (4), Mpu 0.84/0.15 (2)   inverter pair, current mirror
 inverter load                    Cinv 10.64 × 10.64 µm, 233 fF                       MiM array
-semi-inverter                    Mn1 1/0.15, Mp1 8/0.15 (2) with its well on n1      inverter pair
+semi-inverter                    Mn1 1/0.15 (2), Mp1 8/0.15 (2) with its well on n1  current mirror (single rows)
 R1                               one 8.32 µm strip, 9.2 kΩ at tt                     resistor array
 semi-inverter load, Cc           Csemi 3.01 × 3.01 µm, Cc 5 × 5 µm                   MiM array
 Mp2 and its bias feed            Mp2 4/0.25, Rb one 180 µm strip                     current mirror, resistor array
@@ -177,6 +177,13 @@ V_TL tie and decoupling          Mtie 2/0.15, Cd1 and Cd2 1 pF each             
 control                          Men 1/0.5 and 0.5/0.15, mirror clamp NAND           inverter pair, current mirror
 ===============================  ==================================================  ============================
 
+Every slot of a primitive row holds an even number of fingers with a source
+strip at each end, so the devices of hci_front were given even finger counts
+when the part was drawn. Mn0 and Mp0 have four fingers of 1 µm (two per slot
+of the quad), Mn1 two of 0.5 µm, and Mpu two of the minimum 0.42 µm, which
+doubles its width. Mpu only pulls inv up during stress, and its drain adds
+well under a femtofarad to inv.
+
 Mmo_p is drawn at the minimum length because the gain at sf_cold falls
 steeply with a weaker last stage (corner study, attempt 3). At that length it
 leaks in sleep, with its source on V_TL at VDD and its drain at VSS, and the
@@ -192,17 +199,18 @@ Results at schematic stage
 --------------------------
 
 The figures below come from ``signoff run signoff/hci_sensor.toml``, which
-``make check`` runs, on the schematic netlist. The zero-stress column spans
-the four start states of the zero step.
+``make check`` runs, on the schematic netlist with the finger counts of the
+hci_front layout (attempt 5 of the corner study). The zero-stress column
+spans the four start states of the zero step.
 
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 corner   gain mV/mV  nonlinearity %  range mV  zero stress mV  V_TL V  discharge V  VDDS droop mV  IDD µA
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
-tt       1.399       1.99            100       0.00            1.187   0.528        5.3            79.4
-ss_cold  1.621       2.75            100       0.00            1.185   0.467        5.1            90.1
-ff_hot   1.108       1.66            100       0.00            1.187   0.732        5.7            72.6
-sf_cold  1.069       4.54            100       0.00            1.163   0.521        5.3            90.2
-fs_hot   1.294       1.03            100       0.00            1.188   0.514        4.8            71.1
+tt       1.498       1.79            100       0.00            1.187   0.474        5.0            79.2
+ss_cold  1.742       2.13            100       0.00            1.185   0.413        4.8            89.9
+ff_hot   1.215       1.47            100       0.00            1.187   0.678        5.5            72.5
+sf_cold  1.257       4.00            100       0.00            1.163   0.485        5.1            90.0
+fs_hot   1.298       0.44            100       0.00            1.188   0.457        4.5            71.0
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 
 V_TL is read at 960 ns, during the pulses. The discharge is VDD − OUT_R at the
@@ -212,27 +220,28 @@ testbench. The range column is the end of the sweep, so it means at least
 100 mV.
 
 Over 40 mismatch samples at tt (``bench/tb_mismatch.sch``) the gain is
-1.387 mV/mV with a spread of 5.2% of its mean, V_TL spreads by 4.05 mV σ and
-the zero-stress reading by 72.7 mV σ, which is 52 mV of threshold shift at
+1.483 mV/mV with a spread of 5.5% of its mean, V_TL spreads by 4.05 mV σ and
+the zero-stress reading by 69.5 mV σ, which is 47 mV of threshold shift at
 that gain. The last figure misses the stretch row of 10 mV σ. Most of it
 comes from Mp2, the integrator mirror and R1, which scale the discharge of
 one branch against the other, and Mn0's own mismatch gave only 6.9 mV for
 one σ before Cl was made smaller (corner study, Mismatch of attempt 3). A sensor must therefore
 be read once before stress, and each later reading taken against that first
-one. The gain spread then sets how well a shift is known, to about 5% σ.
+one. The gain spread then sets how well a shift is known, to about 5.5% σ.
 
 =========  ==========  ========  ===========================================
 mode       tt          largest   window (``bench/tb_supply.sch``)
 =========  ==========  ========  ===========================================
-stress     22.3 µA     22.3 µA   stress clock at 50 MHz, last 5 periods
-sleep      0.26 nA     86.9 nA   operating point, largest at ff_hot
-park       0.26 nA     86.9 nA   last 100 ns
+stress     24.0 µA     26.6 µA   stress clock at 50 MHz, last 5 periods
+sleep      0.25 nA     86.3 nA   operating point, largest at ff_hot
+park       0.25 nA     86.3 nA   last 100 ns
 wake       33.3 µA     39.0 µA   SENSE_B low to the first edge
-measure    79.4 µA     90.2 µA   the 24 pulses, largest at sf_cold
-read       0.72 nA     87.4 nA   second half of the hold time
+measure    79.2 µA     90.0 µA   the 24 pulses, largest at sf_cold
+read       0.71 nA     86.8 nA   second half of the hold time
 =========  ==========  ========  ===========================================
 
-The stress current scales with the stress clock. In sleep, park and read the
+The stress current scales with the stress clock, and it is largest at
+ss_cold. In sleep, park and read the
 two last-stage driver PMOS Mmo_p carry almost all of the current at the hot
 corners (83.8 nA at ff_hot in the leakage study of the corner study's
 section "Supply current").
@@ -244,7 +253,7 @@ two output orders (``order_change``), between the sleep and measure starts
 ``mismatch_droop`` in every mismatch sample) must each stay within 0.2 mV,
 and they are 0.00, 0.00 and at most 0.01 mV. OUT_R must not move between the
 two steps of a mismatch sample by more than 2 mV (``same_devices``), and it
-moves by at most 0.85 mV. Park and read must each draw at most 1 µA
+moves by at most 0.71 mV. Park and read must each draw at most 1 µA
 (``idd_park``, ``idd_read``), so that a bias, the level generator or a
 driver left on outside measurement fails. The stretch row ``vtl_sigma`` holds
 the spread of V_TL to 5 mV σ.
@@ -333,3 +342,73 @@ ff_hot   1.108 mV/mV         1.188 mV/mV
 sf_cold  1.069 mV/mV         1.140 mV/mV
 fs_hot   1.294 mV/mV         1.391 mV/mV
 =======  ==================  ====================
+
+Layout of hci_front
+-------------------
+
+hci_front holds the inverters under test of both branches with their stress
+pull-ups and loads, and the two semi-inverters with R1 and Csemi. Its cell
+is drawn by ``blocks/hci_front.tcl``, which ``make`` runs in Magic through
+``blocks/build.tcl hci_front``. It places primitive cells only and takes
+every size and net from the device table. The part is mirror-symmetric about
+x = 0, with branch s on the left, and the sign-off (``signoff run
+signoff/hci_sensor.toml``) judges it alone against its part schematic.
+
+.. image:: hci_front.png
+   :width: 50%
+
+The picture is rendered from the built GDS by ``$PYTHON_EXE
+doc/render_layout.py build/gds/hci_front.gds hci_front doc/hci_front.png``
+(``make pictures``).
+
+=============  ==============================================  ===============================
+row, from top  cells                                           primitive
+=============  ==============================================  ===============================
+1              Cinv_s and Cinv_r, A B in a ring of dummies     MiM array, 10.64 µm units
+2              Mpu_s, the Mn0/Mp0 quad, Mpu_r                  current mirror, inverter pair
+3              Mn1 over Mp1 for each branch, R1 between        current mirror, resistor array
+4              Csemi_s and Csemi_r, A B in a ring of dummies   MiM array, 3.01 µm units
+=============  ==============================================  ===============================
+
+inv leaves the quad on met2 at the height of its drain pieces and runs out
+to a met2 trunk beside the part on each side. The trunk takes the drain of
+Mpu, the gates of Mn1 and Mp1 and, through a met4 stub, the top plate of
+Cinv. sout joins the drains of Mn1 and Mp1 on met1 and runs to the top plate
+of Csemi on a column of its own. n1 runs on met2 from the lower end of R1 to
+the ring of Mp1's well, and the upper ends of R1 are joined into vdds. VSS is
+a met3 spine on the axis that joins the bottom plates of both arrays and
+drops onto the rings of the quad, R1 and Mn1.
+
+**Crossing the axis.** Four groups straddle the axis, and each has its own
+scheme.
+
+- The quad. Each pair of twin nets (NMOS gates, outputs, PMOS gates) crosses
+  in a band over the NMOS source rail, the A net one met2 track below the B
+  net, with VSS shield tracks between the pairs. A bridge thus sees its twin
+  on one side and a shield on the other, and the two bridges of a pair see
+  the same neighbours. Each net has an inner column on one side and an outer
+  column on the other, A inner on the left and B inner on the right, and
+  every column runs the full height of its net, so both nets carry the same
+  wire whatever their crossing height. The NMOS source rail is li only, so
+  every bridge crosses the same layer.
+- R1. One strip each, in the order D A B D. With one strip there is no
+  series strap, so both resistors take the inner contact band at their
+  heads and the array is an exact mirror image.
+- Cinv and Csemi. The MiM array is symmetric under a half turn, not under
+  the mirror, because A's wire runs above the row and leaves on the left and
+  B's runs below and leaves on the right. The columns beside each array
+  therefore run the same length above and below its middle, and each plate
+  is taken off with its vias turned towards the middle.
+- Mpu, Mn1 and Mp1 do not straddle the axis. Each has a cell per branch,
+  the one of branch r drawn as the mirror image of the one of branch s.
+
+**Wells on n1.** Each Mp1 sits in its own ring of n-tap on n1, and its
+n-well is 4.61 × 8.86 µm, or 40.8 µm² (printed by the build). At the 120
+aF/µm² of the kit's Magic rules that is about 4.9 fF on n1. The well is
+larger than its rules alone would need, because the current-mirror
+primitive keeps the drain and gate tracks of a row inside its ring, and a
+row with its tracks outside the ring would save about a fifth of it.
+
+**Area.** The part is 59.60 × 107.27 µm, 6393 µm² (sign-off figure
+hci_front.area_um2). Cinv's array takes two fifths of it, mostly in its ring
+of dummy units.

@@ -122,7 +122,7 @@ proc pw::inverter_pair {params} {
     set separate [expr {[dict get $nets pullup] ne [dict get $nets well]}]
 
     # vertical plan, axis at the middle of the NMOS source rail
-    set half 1.2
+    set half 2.0
     set ny [expr {$half + 0.67}]
     set nring [expr {$ny + $fn + 0.52}]
     set pring0 [expr {$nring + $ring + 0.31}]
@@ -168,10 +168,9 @@ proc pw::inverter_pair {params} {
         }
     }
 
-    # NMOS source rail across the middle, joined to the ring
+    # NMOS source rail across the middle, joined to the ring. It is li only,
+    # so every bridge of the crossing band above it sees the same layer.
     pw::rect li [expr {-$xr}] [expr {-$half}] $xr $half
-    pw::rect m1 [expr {-$xr}] [expr {-$half}] $xr $half
-    pw::rect mcon [expr {-$xr + 0.3}] -0.085 [expr {$xr - 0.3}] 0.085
 
     # drain links between N and P rows
     foreach {nrow prow sign} {n_top p_top 1 n_bot p_bot -1} {
@@ -183,67 +182,92 @@ proc pw::inverter_pair {params} {
         }
     }
 
-    # columns outside the rings
+    # Columns outside the rings. Each pair of twin nets has an inner and an
+    # outer column on each side, A inner on the left and B inner on the right,
+    # so the right side is the mirror of the left with A and B swapped. Every
+    # column runs the full height of its net, so both nets of a pair carry
+    # the same length of column whatever their crossing.
     set outer [expr {$xr + $ring}]
     set pitch 0.5
-    set left {}
-    set right {}
-    set cx [expr {$outer + 0.3 + 0.16}]
-    foreach key {link gate_an gate_ap out_a gate_bn gate_bp out_b} {
-        dict set left $key [expr {-$cx}]
-        set cx [expr {$cx + $pitch}]
+    set link [expr {$outer + 0.46}]
+    set columns {}
+    set cx [expr {$link + $pitch}]
+    foreach pair {gate_n out gate_p} {
+        dict set columns $pair [list $cx [expr {$cx + $pitch}]]
+        set cx [expr {$cx + 2 * $pitch}]
     }
-    dict set left pullup [expr {$separate ? -$cx : {}}]
-    set cx [expr {$outer + 0.3 + 0.16}]
-    foreach key {link gate_bn gate_bp out_b gate_an gate_ap out_a} {
-        dict set right $key $cx
-        set cx [expr {$cx + $pitch}]
-    }
+    set left_pullup [expr {$separate ? -$cx : {}}]
 
-    # pieces of each net: top-half piece on one side, bottom-half piece on the other
+    # pairs: nets, rows and the height of their pieces
     set gate_n [expr {$ny - 0.335}]
     set gate_p [expr {$py + 0.335}]
     set out_y [expr {$ny + $fn + 0.185}]
-    set cross {gate_ap 2.5 gate_bp 1.5 out_a 0.5 out_b -0.5 gate_an -1.5 gate_bn -2.5}
-    set track 0.42
-    set pieces [list \
-        gate_an n_top A $gate_n gate_bn n_top B $gate_n \
-        gate_ap p_top A $gate_p gate_bp p_top B $gate_p \
-        out_a n_top A $out_y out_b n_top B $out_y]
-    set ytop [expr {$ptop + $ring + 0.18}]
-    foreach {key row slot y} $pieces {
-        set xc [dict get $slotx $row $slot]
+    set pairs [list \
+        gate_n [list gate_an gate_bn n_top $gate_n] \
+        out [list out_a out_b n_top $out_y] \
+        gate_p [list gate_ap gate_bp p_top $gate_p]]
+
+    # Crossing band over the NMOS rail: shield, A, B, shield, A, B ... on
+    # met2. A bridge sees its twin on one side and a shield on the other, so
+    # the A and B bridges of a pair have the same neighbours, mirrored in y.
+    set track 0.4
+    set tracks [expr {3 * [dict size $pairs] + 1}]
+    set y0 [expr {-($tracks - 1) * $track / 2.0}]
+    set reach [expr {$cx + $pitch}]
+    set index 0
+    foreach {pair spec} $pairs {
+        lassign $spec key_a key_b row y
+        lassign [dict get $columns $pair] inner far
         set bottom [string map {top bot} $row]
-        set xb [dict get $slotx $bottom $slot]
-        set yc [expr {[dict get $cross $key] * $track}]
-        set xl [dict get $left $key]
-        set xrgt [dict get $right $key]
-        # A's top piece leaves left and its bottom piece right, B's the other way
-        if {$slot eq "A"} {
-            lassign [list $xl $xrgt] near far
-        } else {
-            lassign [list $xrgt $xl] near far
-        }
-        pw::hwire m2 $y $xc $near 0.32
-        pw::via1 $near $y
-        pw::vwire m1 $near $y $yc 0.32
-        pw::via1 $near $yc
-        pw::hwire m2 $yc $near $far 0.2
-        pw::via1 $far $yc
-        pw::vwire m1 $far $yc [expr {-$y}] 0.32
-        pw::via1 $far [expr {-$y}]
+        set ya [expr {$y0 + (3 * $index + 1) * $track}]
+        set yb [expr {$ya + $track}]
+
+        # A: top-left slot to the inner left column, bottom-right slot to the outer right one
+        set xt [dict get $slotx $row A]
+        set xb [dict get $slotx $bottom A]
+        pw::hwire m2 $y $xt [expr {-$inner}] 0.32
+        pw::via1 [expr {-$inner}] $y
         pw::hwire m2 [expr {-$y}] $xb $far 0.32
-        set pinx $near
-        set net [dict get $nets $key]
-        set ym [expr {($y + $yc) / 2.0}]
-        pw::pin $net m1 [expr {$pinx - 0.16}] [expr {$ym - 0.1}] [expr {$pinx + 0.16}] [expr {$ym + 0.1}]
+        pw::via1 $far [expr {-$y}]
+        pw::vwire m1 [expr {-$inner}] [expr {-$y}] $y 0.32
+        pw::vwire m1 $far [expr {-$y}] $y 0.32
+        pw::hwire m2 $ya [expr {-$inner}] $far 0.2
+        pw::via1 [expr {-$inner}] $ya
+        pw::via1 $far $ya
+
+        # B: the mirror, crossing one track higher
+        set xt [dict get $slotx $row B]
+        set xb [dict get $slotx $bottom B]
+        pw::hwire m2 $y $xt $inner 0.32
+        pw::via1 $inner $y
+        pw::hwire m2 [expr {-$y}] $xb [expr {-$far}] 0.32
+        pw::via1 [expr {-$far}] [expr {-$y}]
+        pw::vwire m1 $inner [expr {-$y}] $y 0.32
+        pw::vwire m1 [expr {-$far}] [expr {-$y}] $y 0.32
+        pw::hwire m2 $yb [expr {-$far}] $inner 0.2
+        pw::via1 [expr {-$far}] $yb
+        pw::via1 $inner $yb
+
+        # pins on the inner columns
+        pw::pin [dict get $nets $key_a] m1 [expr {-$inner - 0.16}] [expr {-$y - 0.16}] [expr {-$inner + 0.16}] [expr {$y + 0.16}]
+        pw::pin [dict get $nets $key_b] m1 [expr {$inner - 0.16}] [expr {-$y - 0.16}] [expr {$inner + 0.16}] [expr {$y + 0.16}]
+        incr index
+    }
+
+    # shield tracks, tied to the NMOS ring on both sides
+    for {set k 0} {$k < $tracks} {incr k 3} {
+        set ys [expr {$y0 + $k * $track}]
+        pw::hwire m2 $ys [expr {-$reach}] $reach 0.2
+        foreach xs [list [expr {-$xr - $ring / 2.0}] [expr {$xr + $ring / 2.0}]] {
+            pw::via1 $xs $ys
+        }
     }
 
     # well link between the two n-tap rings, on both sides
     set pin0 [expr {$pring0}]
     set pin1 [expr {$ptop + $ring}]
-    foreach side {left right} sign {-1 1} {
-        set xk [dict get [set $side] link]
+    foreach sign {-1 1} {
+        set xk [expr {$sign * $link}]
         pw::vwire m1 $xk [expr {-$pin1 + 0.16}] [expr {$pin1 - 0.16}] 0.32
         foreach ys {1 -1} {
             set ya [expr {$ys * ($pin0 + $pin1) / 2.0}]
@@ -251,13 +275,13 @@ proc pw::inverter_pair {params} {
                 [expr {$sign > 0 ? $xk : -$outer + 0.1}] [expr {$ya + 0.3}]
         }
     }
-    set xk [dict get $left link]
+    set xk [expr {-$link}]
     pw::pin [dict get $nets well] m1 [expr {$xk - 0.16}] -0.3 [expr {$xk + 0.16}] 0.3
     pw::pin [dict get $nets vss] m1 [expr {-$outer}] -0.3 [expr {-$xr}] 0.3
 
     # separate pull-up rail, taken to its own column
     if {$separate} {
-        set xk [dict get $left pullup]
+        set xk $left_pullup
         set yr [expr {$py + 0.795}]
         foreach ys {1 -1} {
             set xv [expr {-$length / 2.0 + 0.2}]

@@ -86,7 +86,9 @@ proc pw::resistor_array {params} {
                 pw::rect xpc $xa $ytop [expr {$xa + $strip_width}] [expr {$ytop + $head}]
             }
         }
-        if {$entry eq {}} {
+        # With one strip a resistor has no series strap, so both take the
+        # inner band and the array stays an exact mirror image.
+        if {$entry eq {} || $strips == 1} {
             set which inner
         } elseif {[lindex $entry 0] eq $first} {
             set which outer

@@ -87,13 +87,13 @@ namespace eval hci {
             Mso_n_@ nfet {DRV ns_@ VSS VSS} {0.5 0.15 1}
         }
         hci_front "inverter under test, stress pull-up and load (inverter pair, MiM array)" {
-            Mn0_@ nfet {inv_@ G VSS VSS} {4 0.15 2}
-            Mp0_@ pfet {inv_@ IN_P VDD VDD} {4 0.15 2}
-            Mpu_@ pfet {inv_@ PU_B VDD VDD} {0.42 0.15 1}
+            Mn0_@ nfet {inv_@ G VSS VSS} {4 0.15 4}
+            Mp0_@ pfet {inv_@ IN_P VDD VDD} {4 0.15 4}
+            Mpu_@ pfet {inv_@ PU_B VDD VDD} {0.84 0.15 2}
             Cinv_@ mim {inv_@ VSS} {10.64 10.64}
         }
         hci_front "semi-inverter with R1 (inverter pair, resistor array, MiM array)" {
-            Mn1_@ nfet {sout_@ inv_@ VSS VSS} {1 0.15 1}
+            Mn1_@ nfet {sout_@ inv_@ VSS VSS} {1 0.15 2}
             Mp1_@ pfet {sout_@ inv_@ n1_@ n1_@} {8 0.15 2}
             R1_@ res {vdds n1_@} {8.32}
             Csemi_@ mim {sout_@ VSS} {3.01 3.01}

@@ -94,4 +94,79 @@ test pair-number {a non-number width is refused} -body {
     pair wn wide
 } -match glob -result {error: parameter 'wn' is not a number*}
 
+# resistor array, read back from its saved cell
+proc strip_array {args} {
+    set params [dict merge {
+        cell r length 8.32 strips 1 dummies 1 vss VSS ring 0.29
+        resistors {{RA A1 A2} {RB B1 B2}}
+    } $args]
+    return [generate_cell resistor_array.tcl [list pw::resistor_array $params] r]
+}
+
+# rectangles of one layer in a .mag, in internal units
+proc mag_rects {text layer} {
+    set rects {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend rects [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $rects
+}
+
+# rectangles grouped by strip, left to right, the end dummies left out
+proc strip_columns {rects} {
+    set columns {}
+    foreach rect $rects {
+        lassign $rect x1 - x2
+        dict lappend columns [expr {$x1 + $x2}] $rect
+    }
+    set keys [lrange [lsort -integer [dict keys $columns]] 1 end-1]
+    return [lmap key $keys {dict get $columns $key}]
+}
+
+proc mirrored {rects} {
+    lsort [lmap rect $rects {
+        lassign $rect x1 y1 x2 y2
+        list [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    }]
+}
+
+# band of the top contact of each strip: inner when nearer the body
+proc head_bands {text} {
+    set heads [mag_rects $text xpolycontact]
+    set bands {}
+    foreach column [strip_columns [mag_rects $text viali]] {
+        foreach contact $column {
+            lassign $contact cx1 cy1 cx2 cy2
+            if {$cy1 < 0} continue
+            foreach head $heads {
+                lassign $head hx1 hy1 hx2 hy2
+                if {$hy1 > 0 && $hx1 <= $cx1 && $cx2 <= $hx2} {
+                    lappend bands [expr {$cy1 - $hy1 < $hy2 - $cy2 ? "inner" : "outer"}]
+                }
+            }
+        }
+    }
+    return $bands
+}
+
+proc mirror_check {mag} {
+    set contacts [concat {*}[strip_columns [mag_rects $mag viali]]]
+    list [llength $contacts] [head_bands $mag] [expr {[mirrored $contacts] eq [lsort $contacts]}]
+}
+
+# resistor array
+test resistor-one-strip-mirror {with one strip the two resistors are mirror images, contacts and all} -body {
+    lassign [strip_array strips 1] result mag
+    list $result {*}[mirror_check $mag]
+} -result {ok 4 {inner inner} 1}
+test resistor-two-strip-bands {with two strips the first resistor keeps the outer band for its strap} -body {
+    lassign [strip_array strips 2] result mag
+    list $result {*}[mirror_check $mag]
+} -result {ok 8 {outer inner outer inner} 0}
+
 cleanupTests

@@ -6,6 +6,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 
 # run one generator call in a fresh Magic; return "ok" or the error text
 proc generate {file call} {
+    return [lindex [generate_cell $file $call {}] 0]
+}
+
+# As generate, but also return the text of the saved CELL.mag ("" if none).
+proc generate_cell {file call cell} {
     global root
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : [file join / tmp]}]
     set dir [file join $base pw_generate_[pid]_[clock clicks]]
@@ -21,13 +26,20 @@ proc generate {file call} {
         set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
         # a hung Magic must fail the case, not stall the suite
         set log [exec timeout 300 magic -dnull -noconsole -rcfile $rc $script 2>@1]
+        set mag {}
+        set path [file join $dir $cell.mag]
+        if {$cell ne {} && [file exists $path]} {
+            set chan [open $path r]
+            set mag [read $chan]
+            close $chan
+        }
     } finally {
         file delete -force $dir
     }
     if {![regexp -line {^RESULT (.*)$} $log -> result]} {
         error "no result line from Magic:\n$log"
     }
-    return $result
+    return [list $result $mag]
 }
 
 # value of a spec row at one corner, from the primitives sign-off run

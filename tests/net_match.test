@@ -32,6 +32,15 @@ proc case {name} {
     return [file join $cases $name.spice]
 }
 
+proc budget {name} {
+    global cases
+    return [file join $cases $name.txt]
+}
+
+proc lines {output} {
+    return [split [string trimright $output \n] \n]
+}
+
 proc last_line {output} {
     return [lindex [split [string trimright $output \n] \n] end]
 }
@@ -316,5 +325,270 @@ test net_match-5.12 {the rc and c netlists of one layout agree} -body {
     }
     set result
 } -result {1 {S 0.2200 fF  D 0.2000 fF  diff +0.0200 fF  over} {A 20.5700 fF  S 0.2200 fF  diff +20.3500 fF  over} 1 {S 0.2200 fF  D 0.2000 fF  diff +0.0200 fF  over} {A 20.5700 fF  S 0.2200 fF  diff +20.3500 fF  over}}
+
+# --- pairs against the budget ----------------------------------------------
+
+test net_match-6.1 {a pair 0.0022 fF apart fails on the 0.0021 fF of its row} -body {
+    lassign [run [case pair_budget] -budget [budget budget] -pair g2 P_S P_R] status output
+    list $status [lindex [lines $output] 0] [last_line $output]
+} -result {1 {P_S 0.2500 fF  P_R 0.2478 fF  diff +0.0022 fF  limit 0.0021 fF  over} {worst P_S/P_R diff 0.0022 fF limit 0.0021 fF FAIL}}
+
+test net_match-6.2 {a pair 0.0020 fF apart passes on the 0.0021 fF of its row} -body {
+    lassign [run [case pair_budget] -budget [budget budget] -pair g2 Q_S Q_R] status output
+    list $status [lindex [lines $output] 0] [last_line $output]
+} -result {0 {Q_S 0.2500 fF  Q_R 0.2520 fF  diff -0.0020 fF  limit 0.0021 fF  ok} {worst Q_S/Q_R diff 0.0020 fF limit 0.0021 fF PASS}}
+
+test net_match-6.3 {a match_ff above 0.1 fF is capped at 0.1 fF} -body {
+    set result {}
+    foreach name {pair_011 pair_009} {
+        lassign [run [case $name] -budget [budget budget] -pair wide OUTA OUTB] status output
+        lappend result $status [last_line $output]
+    }
+    set result
+} -result {1 {worst OUTA/OUTB diff 0.1100 fF limit 0.1000 fF FAIL} 0 {worst OUTA/OUTB diff 0.0900 fF limit 0.1000 fF PASS}}
+
+test net_match-6.4 {without -budget a -pair takes -limit, or 0.1 fF} -body {
+    set result {}
+    foreach limit {{-limit 0.0021} {}} {
+        lassign [run [case pair_budget] -pair g2 P_S P_R {*}$limit] status output
+        lappend result $status [last_line $output]
+    }
+    set result
+} -result {1 {worst P_S/P_R diff 0.0022 fF limit 0.0021 fF FAIL} 0 {worst P_S/P_R diff 0.0022 fF limit 0.1000 fF PASS}}
+
+test net_match-6.5 {each net is printed against budget_ff, within or over} -body {
+    lassign [run [case pair_011] -budget [budget budget] -pair wide OUTA OUTB] status output
+    list $status [lines $output]
+} -result {1 {{OUTA 2.0600 fF  OUTB 1.9500 fF  diff +0.1100 fF  limit 0.1000 fF  over} {OUTA 2.0600 fF  budget 2.0000 fF  over} {OUTB 1.9500 fF  budget 2.0000 fF  within} {worst OUTA/OUTB diff 0.1100 fF limit 0.1000 fF FAIL}}}
+
+test net_match-6.6 {a net over its budget_ff does not fail the run} -body {
+    lassign [run [case pair_009] -budget [budget budget] -pair wide OUTA OUTB] status output
+    list $status [lines $output]
+} -result {0 {{OUTA 2.0400 fF  OUTB 1.9500 fF  diff +0.0900 fF  limit 0.1000 fF  ok} {OUTA 2.0400 fF  budget 2.0000 fF  over} {OUTB 1.9500 fF  budget 2.0000 fF  within} {worst OUTA/OUTB diff 0.0900 fF limit 0.1000 fF PASS}}}
+
+test net_match-6.7 {a row with - as budget_ff prints budget none} -body {
+    lassign [run [case pair_budget] -budget [budget budget] -pair loose L_S L_R] status output
+    list $status [lines $output]
+} -result {0 {{L_S 0.5400 fF  L_R 0.5000 fF  diff +0.0400 fF  limit 0.0500 fF  ok} {L_S 0.5400 fF  budget none} {L_R 0.5000 fF  budget none} {worst L_S/L_R diff 0.0400 fF limit 0.0500 fF PASS}}}
+
+test net_match-6.8 {read_budget keeps - as empty} -body {
+    set rows [net_match::read_budget [budget budget]]
+    list [dict keys $rows] [dict get $rows loose budget_ff] [dict get $rows vtl match_ff] \
+        [dict get $rows g2 match_ff] [dict get $rows loose gain_ff_hot]
+} -result {{g2 wide loose vtl} {} {} 0.0021 2.5e-6}
+
+# --- coupling to switching nets ------------------------------------------------
+
+test net_match-7.1 {a coupling to a shared net 0.0022 fF apart fails} -body {
+    lassign [run [case coupling_shared] -budget [budget budget] -pair g2 P_S P_R \
+        -switch CLK] status output
+    list $status [lrange [lines $output] 0 1] [last_line $output]
+} -result {1 {{P_S 0.2500 fF  P_R 0.2510 fF  diff -0.0010 fF  limit 0.0021 fF  ok} {P_S-CLK 0.0500 fF  P_R-CLK 0.0478 fF  diff +0.0022 fF  limit 0.0021 fF  over}} {worst P_S-CLK/P_R-CLK diff 0.0022 fF limit 0.0021 fF FAIL}}
+
+test net_match-7.2 {a coupling to a shared net 0.0020 fF apart passes, pieces included} -body {
+    lassign [run [case coupling_shared] -budget [budget budget] -pair g2 Q_S Q_R \
+        -switch CLK] status output
+    list $status [lindex [lines $output] 1] [last_line $output]
+} -result {0 {Q_S-CLK 0.0500 fF  Q_R-CLK 0.0480 fF  diff +0.0020 fF  limit 0.0021 fF  ok} {worst Q_S-CLK/Q_R-CLK diff 0.0020 fF limit 0.0021 fF PASS}}
+
+test net_match-7.3 {coupling counts pieces on both sides and nothing else} -body {
+    set caps [net_match::read_netlist [case coupling_shared]]
+    lmap {x s} {Q_S CLK Q_R CLK CLK Q_R Q_S CLKB Z_S CLK Q_SX CLK} {
+        format %.4f [net_match::coupling $caps $x $s]
+    }
+} -result {0.0500 0.0480 0.0480 0.5000 0.0000 1.0000}
+
+test net_match-7.4 {twin nets: the direct coupling 0.0022 fF apart fails} -body {
+    lassign [run [case coupling_twin] -budget [budget budget] -pair g2 D_S D_R \
+        -switch SW_S/SW_R] status output
+    list $status [lrange [lines $output] 1 2] [last_line $output]
+} -result {1 {{D_S-SW_S 0.0300 fF  D_R-SW_R 0.0278 fF  diff +0.0022 fF  limit 0.0021 fF  over} {D_S-SW_R 0.0100 fF  D_R-SW_S 0.0100 fF  diff +0.0000 fF  limit 0.0021 fF  ok}} {worst D_S-SW_S/D_R-SW_R diff 0.0022 fF limit 0.0021 fF FAIL}}
+
+test net_match-7.5 {twin nets: the direct coupling 0.0020 fF apart passes} -body {
+    lassign [run [case coupling_twin] -budget [budget budget] -pair g2 E_S E_R \
+        -switch SW_S/SW_R] status output
+    list $status [lrange [lines $output] 1 2] [last_line $output]
+} -result {0 {{E_S-SW_S 0.0300 fF  E_R-SW_R 0.0280 fF  diff +0.0020 fF  limit 0.0021 fF  ok} {E_S-SW_R 0.0100 fF  E_R-SW_S 0.0100 fF  diff +0.0000 fF  limit 0.0021 fF  ok}} {worst E_S-SW_S/E_R-SW_R diff 0.0020 fF limit 0.0021 fF PASS}}
+
+test net_match-7.6 {twin nets: the crossed coupling 0.0022 fF apart fails} -body {
+    lassign [run [case coupling_twin] -budget [budget budget] -pair g2 X_S X_R \
+        -switch SW_S/SW_R] status output
+    list $status [lrange [lines $output] 1 2] [last_line $output]
+} -result {1 {{X_S-SW_S 0.0300 fF  X_R-SW_R 0.0300 fF  diff +0.0000 fF  limit 0.0021 fF  ok} {X_S-SW_R 0.0100 fF  X_R-SW_S 0.0122 fF  diff -0.0022 fF  limit 0.0021 fF  over}} {worst X_S-SW_R/X_R-SW_S diff 0.0022 fF limit 0.0021 fF FAIL}}
+
+test net_match-7.7 {twin nets: the crossed coupling 0.0020 fF apart passes} -body {
+    lassign [run [case coupling_twin] -budget [budget budget] -pair g2 Y_S Y_R \
+        -switch SW_S/SW_R] status output
+    list $status [lrange [lines $output] 1 2] [last_line $output]
+} -result {0 {{Y_S-SW_S 0.0300 fF  Y_R-SW_R 0.0300 fF  diff +0.0000 fF  limit 0.0021 fF  ok} {Y_S-SW_R 0.0100 fF  Y_R-SW_S 0.0120 fF  diff -0.0020 fF  limit 0.0021 fF  ok}} {worst Y_S-SW_R/Y_R-SW_S diff 0.0020 fF limit 0.0021 fF PASS}}
+
+test net_match-7.8 {no coupling at all between two nets that exist is zero} -body {
+    lassign [run [case coupling_shared] -budget [budget budget] -pair g2 Z_S Z_R \
+        -switch CLK] status output
+    list $status [lindex [lines $output] 1]
+} -result {0 {Z_S-CLK 0.0000 fF  Z_R-CLK 0.0000 fF  diff +0.0000 fF  limit 0.0021 fF  ok}}
+
+test net_match-7.9 {a switching net that is one of the pair's own nets is skipped} -body {
+    set result {}
+    foreach arguments {{-pair g2 SW_S SW_R -switch SW_S/SW_R} {-pair g2 D_S D_R -switch D_R}} {
+        lassign [run [case coupling_twin] -budget [budget budget] {*}$arguments] status output
+        lappend result $status [lines $output]
+    }
+    set result
+} -result {0 {{SW_S 1.1642 fF  SW_R 1.1632 fF  diff +0.0010 fF  limit 0.0021 fF  ok} {SW_S 1.1642 fF  budget 0.2560 fF  over} {SW_R 1.1632 fF  budget 0.2560 fF  over} {worst SW_S/SW_R diff 0.0010 fF limit 0.0021 fF PASS}} 0 {{D_S 0.2400 fF  D_R 0.2410 fF  diff -0.0010 fF  limit 0.0021 fF  ok} {D_S 0.2400 fF  budget 0.2560 fF  within} {D_R 0.2410 fF  budget 0.2560 fF  within} {worst D_S/D_R diff 0.0010 fF limit 0.0021 fF PASS}}}
+
+test net_match-7.10 {couplings with pairs after the netlist take -limit} -body {
+    lassign [run [case coupling_shared] P_S P_R Q_S Q_R -switch CLK -limit 0.0021] status output
+    list $status [lines $output]
+} -result {1 {{P_S 0.2500 fF  P_R 0.2510 fF  diff -0.0010 fF  ok} {P_S-CLK 0.0500 fF  P_R-CLK 0.0478 fF  diff +0.0022 fF  limit 0.0021 fF  over} {Q_S 0.7500 fF  Q_R 0.7510 fF  diff -0.0010 fF  ok} {Q_S-CLK 0.0500 fF  Q_R-CLK 0.0480 fF  diff +0.0020 fF  limit 0.0021 fF  ok} {worst P_S-CLK/P_R-CLK diff 0.0022 fF limit 0.0021 fF FAIL}}}
+
+# --- the worst comparison --------------------------------------------------------
+
+test net_match-8.1 {the pair nearest its own limit is worst when it comes first} -body {
+    lassign [run [case pair_budget] -budget [budget budget] -pair g2 Q_S Q_R \
+        -pair loose L_S L_R] status output
+    list $status [last_line $output]
+} -result {0 {worst Q_S/Q_R diff 0.0020 fF limit 0.0021 fF PASS}}
+
+test net_match-8.2 {the pair nearest its own limit is worst when it comes last} -body {
+    lassign [run [case pair_budget] -budget [budget budget] -pair loose L_S L_R \
+        -pair g2 Q_S Q_R] status output
+    list $status [last_line $output]
+} -result {0 {worst Q_S/Q_R diff 0.0020 fF limit 0.0021 fF PASS}}
+
+test net_match-8.3 {the larger of two couplings is worst when it comes last} -body {
+    lassign [run [case coupling_worst] -budget [budget budget] -pair g2 W_S W_R \
+        -switch CLK -switch SW_S/SW_R] status output
+    list $status [lrange [lines $output] 1 2] [last_line $output]
+} -result {0 {{W_S-CLK 0.0400 fF  W_R-CLK 0.0390 fF  diff +0.0010 fF  limit 0.0021 fF  ok} {W_S-SW_S 0.0200 fF  W_R-SW_R 0.0185 fF  diff +0.0015 fF  limit 0.0021 fF  ok}} {worst W_S-SW_S/W_R-SW_R diff 0.0015 fF limit 0.0021 fF PASS}}
+
+test net_match-8.4 {the larger of two couplings is worst when it comes first} -body {
+    lassign [run [case coupling_worst] -budget [budget budget] -pair g2 W_S W_R \
+        -switch SW_S/SW_R -switch CLK] status output
+    list $status [lindex [lines $output] 1] [lindex [lines $output] 3] [last_line $output]
+} -result {0 {W_S-SW_S 0.0200 fF  W_R-SW_R 0.0185 fF  diff +0.0015 fF  limit 0.0021 fF  ok} {W_S-CLK 0.0400 fF  W_R-CLK 0.0390 fF  diff +0.0010 fF  limit 0.0021 fF  ok} {worst W_S-SW_S/W_R-SW_R diff 0.0015 fF limit 0.0021 fF PASS}}
+
+test net_match-8.5 {a coupling worse than every pair is worst} -body {
+    set result {}
+    foreach order {{W_S W_R V_S V_R} {V_S V_R W_S W_R}} {
+        lassign $order a b c d
+        lassign [run [case coupling_worst] -budget [budget budget] -pair g2 $a $b \
+            -pair g2 $c $d -switch CLK -switch SW_S/SW_R] status output
+        lappend result $status [last_line $output]
+    }
+    set result
+} -result {0 {worst W_S-SW_S/W_R-SW_R diff 0.0015 fF limit 0.0021 fF PASS} 0 {worst W_S-SW_S/W_R-SW_R diff 0.0015 fF limit 0.0021 fF PASS}}
+
+test net_match-8.6 {a coupling over its limit fails the run with every pair within} -body {
+    lassign [run [case coupling_shared] -budget [budget budget] -pair g2 Q_S Q_R \
+        -pair g2 P_S P_R -switch CLK] status output
+    list $status [lsearch -all -inline [lines $output] "*limit*over"] [last_line $output]
+} -result {1 {{P_S-CLK 0.0500 fF  P_R-CLK 0.0478 fF  diff +0.0022 fF  limit 0.0021 fF  over}} {worst P_S-CLK/P_R-CLK diff 0.0022 fF limit 0.0021 fF FAIL}}
+
+test net_match-8.7 {severity of a difference against its limit} -body {
+    lmap {diff limit} {0.002 0.004 -0.002 0.004 0.0 0.0 0.001 0.0} {
+        net_match::severity $diff $limit
+    }
+} -result {0.5 0.5 0.0 Inf}
+
+# --- bad input of -pair, -budget and -switch -----------------------------------
+
+test net_match-9.1 {a net of a -pair absent from the netlist is bad input} -body {
+    lassign [run [case pair_budget] -budget [budget budget] -pair g2 P_S P_Q] status output
+    list $status [string match "*net 'P_Q' has no capacitor*" $output]
+} -result {2 1}
+
+test net_match-9.2 {a shared switching net absent from the netlist is bad input} -body {
+    lassign [run [case coupling_shared] -budget [budget budget] -pair g2 P_S P_R \
+        -switch CLOCK] status output
+    list $status [string match "*net 'CLOCK' has no capacitor*" $output]
+} -result {2 1}
+
+test net_match-9.3 {one twin switching net absent from the netlist is bad input} -body {
+    lassign [run [case coupling_twin] -budget [budget budget] -pair g2 D_S D_R \
+        -switch SW_S/SW_Q] status output
+    list $status [string match "*net 'SW_Q' has no capacitor*" $output]
+} -result {2 1}
+
+test net_match-9.4 {a KEY with no row in the budget is bad input} -body {
+    lassign [run [case pair_budget] -budget [budget budget] -pair g3 P_S P_R] status output
+    list $status [string match "*no row 'g3' in budget*" $output]
+} -result {2 1}
+
+test net_match-9.5 {a KEY whose match_ff is - is bad input} -body {
+    lassign [run [case pair_budget] -budget [budget budget] -pair vtl P_S P_R] status output
+    list $status [string match "*row 'vtl' of budget*has no match_ff*" $output]
+} -result {2 1}
+
+test net_match-9.6 {a budget row with a column missing is bad input} -body {
+    lassign [run [case pair_budget] -budget [budget budget_columns] -pair g2 P_S P_R] status output
+    list $status [string match "*budget_columns.txt:4: 8 columns, want 9*" $output]
+} -result {2 1}
+
+test net_match-9.7 {a budget figure that is not a number is bad input} -body {
+    lassign [run [case pair_budget] -budget [budget budget_number] -pair g2 P_S P_R] status output
+    list $status [string match "*budget_number.txt:3: g2: match_ff is not a number: '0.0021f'*" $output]
+} -result {2 1}
+
+test net_match-9.8 {a net listed twice in the budget is bad input} -body {
+    lassign [run [case pair_budget] -budget [budget budget_twice] -pair g2 P_S P_R] status output
+    list $status [string match "*budget_twice.txt:5: net 'g2' listed twice (first on line 3)*" $output]
+} -result {2 1}
+
+test net_match-9.9 {a missing budget file, or a directory, is bad input} -body {
+    set result {}
+    foreach path [list [budget no_such_budget] $cases] {
+        lassign [run [case pair_budget] -budget $path -pair g2 P_S P_R] status output
+        lappend result $status [string match "*cannot read budget*" $output]
+    }
+    set result
+} -result {2 1 2 1}
+
+test net_match-9.10 {a negative budget_ff or match_ff is bad input} -setup {
+    set negative [file tempfile path .txt]
+    puts $negative "g2 -0.0926 -0.0532 -0.0862 40.8 32.4 61.4 0.256 -0.0021"
+    close $negative
+} -body {
+    lassign [run [case pair_budget] -budget $path -pair g2 P_S P_R] status output
+    list $status [string match "*match_ff is negative*" $output]
+} -cleanup {
+    file delete $path
+} -result {2 1}
+
+test net_match-9.11 {a garbled netlist is bad input with -pair and -budget} -body {
+    lassign [run [case garbled_value] -budget [budget budget] -pair wide OUTA OUTB \
+        -switch VSS] status output
+    list $status [string match "*garbled_value.spice:4: capacitor C1*1.5x*" $output]
+} -result {2 1}
+
+test net_match-9.12 {-pair mixed with nets after the netlist is bad input} -body {
+    lassign [run [case pair_budget] P_S P_R -pair g2 Q_S Q_R] status output
+    list $status [string match "*nets given both with -pair and after the netlist*" $output]
+} -result {2 1}
+
+test net_match-9.13 {-budget with no -pair, or with -limit, is bad input} -body {
+    list [lindex [run [case pair_budget] -budget [budget budget] P_S P_R] 0] \
+        [lindex [run [case pair_budget] -budget [budget budget] -limit 0.1 -pair g2 P_S P_R] 0] \
+        [lindex [run [case pair_budget] -pair g2 P_S P_R -budget] 0] \
+        [lindex [run [case pair_budget] -budget [budget budget] -budget [budget budget] \
+            -pair g2 P_S P_R] 0]
+} -result {2 2 2 2}
+
+test net_match-9.14 {a -pair short of words, or of one net twice, is bad input} -body {
+    lmap arguments {{-pair g2 P_S} {-pair g2 P_S -switch CLK} {-pair g2 P_S P_S} {-pair}} {
+        lindex [run [case pair_budget] {*}$arguments] 0
+    }
+} -result {2 2 2 2}
+
+test net_match-9.15 {a -switch that is not NET or NET_A/NET_B is bad input} -body {
+    lmap switch {SW_S/SW_R/D_S SW_S/ /SW_R SW_S/SW_S {SW_S/SW_R -switch SW_R} {}} {
+        lindex [run [case coupling_twin] -pair g2 D_S D_R -switch {*}$switch] 0
+    }
+} -result {2 2 2 2 2 2}
+
+test net_match-9.16 {an absent switching net is bad input even when a pair fails} -body {
+    lindex [run [case coupling_shared] -budget [budget budget] -pair g2 P_S P_R \
+        -switch CLK -switch CLOCK] 0
+} -result 2
 
 cleanupTests

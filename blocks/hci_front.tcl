@@ -1,0 +1,319 @@
+# hci_front layout: the inverters under test, their stress pull-ups and loads, and the semi-inverters
+
+namespace eval front {
+    variable part hci_front
+}
+
+# devices of the part from the device table, as name -> {kind nets sizes}
+proc front::table {} {
+    variable part
+    set result {}
+    foreach {owner title devices} [hci::devices] {
+        if {$owner ne $part} continue
+        foreach {name kind nets sizes} $devices {
+            dict set result $name [list $kind $nets $sizes]
+        }
+    }
+    return $result
+}
+
+# one device of a branch, checked against its twin
+proc front::device {table name} {
+    foreach letter {s r} {
+        if {![dict exists $table ${name}_$letter]} {
+            error "hci_front: the device table has no ${name}_$letter"
+        }
+    }
+    lassign [dict get $table ${name}_s] kind nets sizes
+    lassign [dict get $table ${name}_r] twin_kind twin_nets twin_sizes
+    if {$kind ne $twin_kind || $sizes ne $twin_sizes} {
+        error "hci_front: ${name}_s and ${name}_r differ in kind or size, so the part cannot be mirrored"
+    }
+    return [dict create kind $kind s $nets r $twin_nets sizes $sizes]
+}
+
+# fingers of a FET: width of one and count, from W and nf
+proc front::fingers {device} {
+    lassign [dict get $device sizes] w l nf
+    if {$nf % 2} {
+        error "hci_front: nf = $nf is odd; every slot needs a source strip at each end"
+    }
+    return [list [pw::snap [expr {double($w) / $nf}]] $l $nf]
+}
+
+# primitive cells of the part; the r side of a single row is drawn mirrored
+proc front::cells {} {
+    variable part
+    set table [table]
+    set ring 0.29
+    set cells {}
+
+    # Mn0 and Mp0 of both branches in one quad
+    set mn0 [device $table Mn0]
+    set mp0 [device $table Mp0]
+    lassign [fingers $mn0] fn ln nfn
+    lassign [fingers $mp0] fp lp nfp
+    if {$ln != $lp || $nfn != $nfp} {
+        error "hci_front: Mn0 and Mp0 need one length and one finger count to share a quad"
+    }
+    lassign [dict get $mn0 s] out gate_an
+    lassign [dict get $mn0 r] out_b gate_bn
+    lassign [dict get $mp0 s] - gate_ap pullup well
+    lassign [dict get $mp0 r] - gate_bp
+    dict set cells quad [pw::inverter_pair [dict create cell ${part}_quad \
+        wn [lindex [dict get $mn0 sizes] 0] wp [lindex [dict get $mp0 sizes] 0] l $ln \
+        fingers [expr {$nfn / 2}] dummies 1 ring $ring \
+        gate_an $gate_an gate_ap $gate_ap gate_bn $gate_bn gate_bp $gate_bp \
+        out_a $out out_b $out_b pullup $pullup well $well vss VSS]]
+
+    # single rows: Mpu, Mn1 and Mp1, each in its own ring
+    foreach name {Mpu Mn1 Mp1} type {p n p} {
+        set device [device $table $name]
+        lassign [fingers $device] w l nf
+        # Mn1 and Mp1 of branch s are drawn mirrored, so their drains face the axis
+        set signs [expr {$name eq "Mpu" ? {1 -1} : {-1 1}}]
+        foreach letter {s r} sign $signs {
+            lassign [dict get $device $letter] drain gate source body
+            set params [dict create cell ${part}_[string tolower $name]_$letter type $type \
+                w $w l $l fingers $nf dummies 1 bulk $body ring $ring \
+                devices [list [list ${name}_$letter $gate $drain $source 1]]]
+            pw::at 0 0 1 $sign {
+                dict set cells [string tolower $name]_$letter [pw::current_mirror $params]
+            }
+        }
+    }
+
+    # R1 of both branches in one strip array
+    set r1 [device $table R1]
+    lassign [dict get $r1 s] supply end_s
+    lassign [dict get $r1 r] - end_r
+    dict set cells r1 [pw::resistor_array [dict create cell ${part}_r1 \
+        length [lindex [dict get $r1 sizes] 0] strips 1 dummies 1 vss VSS ring $ring \
+        resistors [list [list R1_s $end_s ${supply}_s] [list R1_r $end_r ${supply}_r]]]]
+
+    # Cinv and Csemi, one array each, A on the left
+    foreach name {Cinv Csemi} {
+        set cap [device $table $name]
+        lassign [dict get $cap sizes] w l
+        lassign [dict get $cap s] top_s bottom
+        lassign [dict get $cap r] top_r
+        dict set cells [string tolower $name] [pw::mim_array [dict create \
+            cell ${part}_[string tolower $name] unit [list $w $l] \
+            pattern {{D D D D} {D A B D} {D D D D}} \
+            nets [list A $top_s B $top_r] bottom $bottom shield $bottom]]
+    }
+    return $cells
+}
+
+
+# vias of one cut each, with their pads
+proc front::via2 {x y} {
+    pw::rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    pw::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    pw::rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc front::via3 {x y} {
+    pw::rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    pw::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    pw::rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# a met1 pin of a placed cell, as its centre
+proc front::pin {cells name net origin} {
+    lassign [dict get $cells $name pins $net box] x1 y1 x2 y2
+    lassign $origin ox oy
+    return [list [expr {$ox + ($x1 + $x2) / 2.0}] [expr {$oy + ($y1 + $y2) / 2.0}]]
+}
+
+# places, as cell origins of branch s; branch r takes the mirror
+namespace eval front {
+    variable place {
+        quad {0 0} cinv {0 32.2} r1 {0 -19.23} csemi {0 -41.245}
+        mpu {-10.6 -4.5} mn1 {-6.455 -16.12} mp1 {-6.455 -26.5}
+    }
+    # inv trunk, sout column and the channel heights
+    variable trunk 29.5
+    variable sout_x 13.6
+    variable pu_y -8.8
+    variable vdd_y -4.6
+    variable sout_y -29.7
+}
+
+proc front::assemble {cells} {
+    variable part
+    variable place
+    variable trunk
+    variable sout_x
+    variable pu_y
+    variable vdd_y
+    variable sout_y
+
+    pw::newcell $part
+    foreach name {quad cinv r1 csemi} {
+        lassign [dict get $place $name] x y
+        magic::getcell ${part}_$name child 0 0 parent [pw::fmt $x] [pw::fmt $y]
+    }
+    foreach name {mpu mn1 mp1} {
+        lassign [dict get $place $name] x y
+        magic::getcell ${part}_${name}_s child 0 0 parent [pw::fmt $x] [pw::fmt $y]
+        magic::getcell ${part}_${name}_r child 0 0 parent [pw::fmt [expr {-$x}]] [pw::fmt $y]
+    }
+
+    # pins of branch s, in the part's frame
+    set quad [dict get $place quad]
+    set mpu [dict get $place mpu]
+    set mn1 [dict get $place mn1]
+    set mp1 [dict get $place mp1]
+    set r1 [dict get $place r1]
+    lassign [pin $cells quad inv_s $quad] quad_inv
+    lassign [dict get $cells quad pins inv_s box] - - - quad_top
+    set inv_y [expr {$quad_top - 0.16}]
+    lassign [pin $cells mpu_s inv_s $mpu] mpu_x mpu_y
+    lassign [pin $cells mpu_s PU_B $mpu] pu_x pu_pin
+    # Mpu's ring on the quad's side, clear of its own gate exit
+    set mpu_ring [expr {$pu_x - 0.605}]
+    lassign [pin $cells quad VDD $quad] link_x
+    lassign [pin $cells mn1_s inv_s $mn1] gate_x gate_n
+    lassign [pin $cells mp1_s inv_s $mp1] - gate_p
+    lassign [pin $cells mn1_s sout_s $mn1] drain_x drain_n
+    lassign [pin $cells mp1_s sout_s $mp1] - drain_p
+    lassign [dict get $cells mp1_s pins n1_s box] well_x1 - well_x2
+    set well_x [expr {[lindex $mp1 0] + ($well_x1 + $well_x2) / 2.0}]
+    lassign [dict get $cells r1 pins n1_s box] n1_x1 n1_y1 n1_x2 n1_y2
+    set n1_x [expr {($n1_x1 + $n1_x2) / 2.0}]
+    set n1_y [expr {[lindex $r1 1] + ($n1_y1 + $n1_y2) / 2.0}]
+
+    # heights of the capacitor pins, which differ between the branches
+    set cinv_y [lindex [dict get $place cinv] 1]
+    set csemi_y [lindex [dict get $place csemi] 1]
+    foreach net {inv_s inv_r} {
+        lassign [dict get $cells cinv pins $net box] - y1 - y2
+        dict set hook $net [expr {$cinv_y + ($y1 + $y2) / 2.0}]
+    }
+    foreach net {sout_s sout_r} {
+        lassign [dict get $cells csemi pins $net box] - y1 - y2
+        dict set hook $net [expr {$csemi_y + ($y1 + $y2) / 2.0}]
+    }
+    # The arrays are symmetric under a half turn, not under the mirror, so
+    # the columns beside them run the same length above and below the array's
+    # middle and each plate is taken off the same way up from it.
+    lassign [dict get $cells cinv bbox] cinv_x1 - - cinv_y2
+    lassign [dict get $cells csemi bbox] csemi_x1
+    set trunk_top [expr {$cinv_y + $cinv_y2}]
+    set sout_low [expr {2 * $csemi_y - $sout_y}]
+
+    foreach letter {s r} sign {1 -1} {
+        pw::at 0 0 1 $sign {
+            # inv: quad piece out to the trunk, Mpu's drain up to it, the
+            # semi-inverter gates across to it, and Cinv's plate at its top
+            pw::hwire m2 $inv_y $quad_inv [expr {-$trunk}] 0.32
+            pw::vwire m1 $mpu_x $mpu_y $inv_y 0.32
+            pw::via1 $mpu_x $inv_y
+            pw::vwire m2 [expr {-$trunk}] $gate_n $trunk_top 0.32
+            pw::via1 [expr {-$trunk}] $inv_y
+            pw::vwire m1 $gate_x $gate_p $gate_n 0.32
+            pw::via1 $gate_x $gate_n
+            pw::hwire m2 $gate_n $gate_x [expr {-$trunk}] 0.32
+            pw::via1 [expr {-$trunk}] $gate_n
+            set y [dict get $hook inv_$letter]
+            set turn [expr {$y > $cinv_y ? -0.6 : 0.6}]
+            pw::hwire m4 $y [expr {$cinv_x1 + 0.1}] [expr {-$trunk}] 0.6
+            via3 [expr {-$trunk}] $y
+            pw::vwire m3 [expr {-$trunk}] [expr {$y + $turn}] $y 0.4
+            via2 [expr {-$trunk}] [expr {$y + $turn}]
+
+            # sout: the two drains, down to the channel and out to Csemi's plate
+            pw::vwire m1 $drain_x $drain_p $drain_n 0.32
+            pw::vwire m1 $drain_x $sout_y $drain_p 0.32
+            pw::via1 $drain_x $sout_y
+            pw::hwire m2 $sout_y $drain_x [expr {-$sout_x}] 0.32
+            pw::vwire m2 [expr {-$sout_x}] $sout_low $sout_y 0.32
+            set y [dict get $hook sout_$letter]
+            set turn [expr {$y > $csemi_y ? 0.6 : -0.6}]
+            pw::hwire m4 $y [expr {$csemi_x1 + 0.1}] [expr {-$sout_x}] 0.6
+            via3 [expr {-$sout_x}] $y
+            pw::vwire m3 [expr {-$sout_x}] $y [expr {$y + $turn}] 0.4
+            via2 [expr {-$sout_x}] [expr {$y + $turn}]
+
+            # n1: R1's end to the ring of Mp1's well
+            pw::hwire m2 $n1_y $n1_x $well_x 0.32
+            pw::via1 $well_x $n1_y
+            pw::pin n1_$letter m2 [expr {$n1_x - 0.9}] [expr {$n1_y - 0.16}] [expr {$n1_x - 0.4}] [expr {$n1_y + 0.16}]
+
+            # VDD: Mpu's ring to the quad's well link; PU_B down to its bus
+            pw::hwire m2 $vdd_y $mpu_ring $link_x 0.32
+            pw::via1 $mpu_ring $vdd_y
+            pw::via1 $link_x $vdd_y
+            pw::vwire m1 $pu_x $pu_y $pu_pin 0.32
+            pw::via1 $pu_x $pu_y
+        }
+    }
+    # PU_B bus under the quad, and vdds joining the tops of R1
+    pw::hwire m2 $pu_y $pu_x [expr {-$pu_x}] 0.32
+    pw::pin PU_B m2 -0.5 [expr {$pu_y - 0.16}] 0.5 [expr {$pu_y + 0.16}]
+    lassign [pin $cells r1 vdds_s $r1] vdds_x vdds_y
+    pw::hwire m2 $vdds_y $vdds_x [expr {-$vdds_x}] 0.32
+    pw::pin vdds m2 -0.2 [expr {$vdds_y - 0.16}] 0.2 [expr {$vdds_y + 0.16}]
+
+    # VSS spine on met3 from Csemi's plate to Cinv's, with drops on the rings
+    lassign [dict get $cells cinv bbox] - cinv_y1
+    lassign [dict get $cells csemi bbox] - - - csemi_y2
+    set top [expr {$cinv_y + $cinv_y1 + 0.4}]
+    set bottom [expr {$csemi_y + $csemi_y2 - 0.4}]
+    pw::vwire m3 0 $bottom $top 0.8
+    pw::pin VSS m3 -0.4 [expr {$bottom + 1.0}] 0.4 [expr {$bottom + 2.0}]
+
+    # drops on the quad's NMOS ring, between its gate and drain pieces
+    lassign [dict get $cells quad pins VSS box] x1 - x2
+    set ring_x [expr {($x1 + $x2) / 2.0}]
+    lassign [dict get $cells quad pins G_S box] - - - gate_top
+    set y1 [expr {[lindex $quad 1] + $gate_top + 0.385}]
+    set y2 [expr {[lindex $quad 1] + $inv_y - 0.545}]
+    set drops [list $ring_x $y1 $y2]
+
+    # on R1's ring, and on the rings of Mn1 below their shields
+    lassign [dict get $cells r1 pins VSS box] x1 - x2
+    lappend drops [expr {($x1 + $x2) / 2.0}] [expr {[lindex $r1 1] + 0.3}] [expr {[lindex $r1 1] - 0.3}]
+    lassign [dict get $cells mn1_s pins VSS box] x1 - x2
+    lappend drops [expr {[lindex $mn1 0] + ($x1 + $x2) / 2.0}] [expr {[lindex $mn1 1] + 0.5}] [expr {[lindex $mn1 1] - 0.3}]
+    foreach sign {1 -1} {
+        foreach {x y1 y2} $drops {
+            set x [expr {$sign * $x}]
+            pw::via1 $x $y1
+            pw::vwire m2 $x $y1 $y2 0.32
+            via2 $x $y2
+            pw::hwire m3 $y2 0 $x 0.4
+        }
+    }
+
+    # ports on the quad's columns and the VDD strap
+    foreach net {G_S G_R IN_SP IN_RP} {
+        lassign [dict get $cells quad pins $net box] x1 y1 x2 y2
+        pw::pin $net m1 $x1 $y1 $x2 $y2
+    }
+    pw::pin VDD m2 [expr {$link_x - 1.0}] [expr {$vdd_y - 0.16}] [expr {$link_x - 0.5}] [expr {$vdd_y + 0.16}]
+
+    magic::select top cell
+    magic::save $part
+    return [pw::result]
+}
+
+# the part's cell, with its area and the size of the wells on n1
+proc front::build {} {
+    variable part
+    set result [assemble [cells]]
+    lassign [dict get $result bbox] x1 y1 x2 y2
+    puts [format "hci_front: bbox %s, %.2f x %.2f um, area %.0f um2" \
+        [dict get $result bbox] [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+
+    # the n-well of Mp1 of branch s, its twin being the mirror image
+    magic::load ${part}_mp1_s -silent
+    magic::select top cell
+    magic::select clear
+    magic::select area nwell
+    lassign [lmap v [magic::select bbox] {expr {$v * 0.005}}] x1 y1 x2 y2
+    puts [format "hci_front: n-well of each Mp1 on n1, %.2f x %.2f um, %.1f um2" \
+        [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    return $result
+}

@@ -1,6 +1,6 @@
 # ponder-wear
 
-ponder-wear is a library of Magic layout primitives for the SKY130 process, written in Tcl, and a set of on-chip wear-out monitors built only from those primitives. The first monitor is a hot-carrier (HCI) sensor that follows the transition-time scheme of "New HCI and TDDB sensors based on transition time monitoring" (Scientia Iranica D, 2015). Its schematic and its sweep, mismatch and supply testbenches exist and are held to the specification at schematic stage, and its layout is not drawn yet.
+ponder-wear is a library of Magic layout primitives for the SKY130 process, written in Tcl, and a set of on-chip wear-out monitors built only from those primitives. The first monitor is a hot-carrier (HCI) sensor that follows the transition-time scheme of "New HCI and TDDB sensors based on transition time monitoring" (Scientia Iranica D, 2015). Its schematic and its sweep, mismatch and supply testbenches exist and are held to the specification at schematic stage. The first of its four layout parts, `hci_front`, is drawn and signed off for DRC and LVS, and the other three and the top cell are not drawn yet.
 
 Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter dict, checks it, draws a new cell in Magic and returns the cell's bounding box and the location and layer of each pin. Every primitive has a test cell `pw_<primitive>` with an xschem schematic in `schematic/`.
 
@@ -14,7 +14,7 @@ Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter di
 
 ## The inverter pair
 
-The pair holds two CMOS inverters, A and B, drawn as a cross-coupled quad. The NMOS devices sit in two rows around a shared source rail, A B in the upper row and B A in the lower one, and the PMOS devices sit in two rows of their own above and below, in the same pattern. Every slot holds an even number of fingers with a source strip at each end, so both drains get the same number of shared strips. Each row ends in dummies tied to its source. The NMOS rows have a p-tap guard ring on VSS, and each PMOS row has an n-tap ring in its n-well, all drawn by the guard-ring generator. The pins leave on met1 columns outside the rings, and each net's routes are drawn to the same length as its partner's.
+The pair holds two CMOS inverters, A and B, drawn as a cross-coupled quad. The NMOS devices sit in two rows around a shared source rail, A B in the upper row and B A in the lower one, and the PMOS devices sit in two rows of their own above and below, in the same pattern. Every slot holds an even number of fingers with a source strip at each end, so both drains get the same number of shared strips. Each row ends in dummies tied to its source. The NMOS rows have a p-tap guard ring on VSS, and each PMOS row has an n-tap ring in its n-well, all drawn by the guard-ring generator. Each net leaves on met1 columns outside the rings, an inner column on one side and an outer one on the other, A inner on the left and B inner on the right. A net's top half and bottom half are joined by a met2 bridge across the NMOS source rail, where each pair of twin nets (NMOS gates, outputs, PMOS gates) takes two neighbouring tracks between VSS shield tracks. Every column runs the full height of its net, so the two nets of a pair carry the same wiring and see the same neighbours, and the rail under the bridges is li only.
 
 | parameter | meaning |
 |---|---|
@@ -32,11 +32,11 @@ The pair holds two CMOS inverters, A and B, drawn as a cross-coupled quad. The N
 
 When `pullup` differs from `well`, the PMOS sources get a rail of their own, taken out on a further column.
 
-The test cell `pw_inverter_pair` has Wn = 2.4 um and Wp = 4.8 um per inverter at L = 0.15 um, in two slots of two fingers each, one dummy at each row end and 0.29 um rings. Its ports are GAN GAP GBN GBP OUTA OUTB VDD VSS. In the pair bench of `signoff run signoff/primitives.toml`, with 60 fF on each output and 300 ps input edges, the fall time at tt is 143 ps and the rise time 200 ps, and the two inverters agree within 0.011% at tt, ss_cold and ff_hot. The extracted output nets carry 6.415 fF (OUTA) and 6.418 fF (OUTB) in `make check`.
+The test cell `pw_inverter_pair` has Wn = 2.4 um and Wp = 4.8 um per inverter at L = 0.15 um, in two slots of two fingers each, one dummy at each row end and 0.29 um rings. Its ports are GAN GAP GBN GBP OUTA OUTB VDD VSS. In the pair bench of `signoff run signoff/primitives.toml`, with 60 fF on each output and 300 ps input edges, the fall time at tt is 144.6 ps and the rise time 201.7 ps, and the two inverters agree exactly (0.000%) at tt, ss_cold and ff_hot. In `make check` the extracted gate and output nets match pair by pair, and so does their coupling to the other pairs.
 
 ## The resistor strip array
 
-The array holds one or two res_high_po_0p35 resistors, each of `strips` strips in series, interleaved A B A B so that the second resistor is the mirror image of the first. Every strip is 0.35 um wide with a 2.16 um contact head at each end, and the strips are 0.48 um apart. The series straps run on met1 across the heads. The first resistor contacts its heads in the outer half and the second in the inner half, so one resistor's strap can pass over the other's heads. Both ends of each resistor leave from the inner half of their head on met1 and cross the p-tap ring on met2, so the exits of the two resistors have the same length. The end dummies are shorted to the ring at both heads, and the ring is on the `vss` net.
+The array holds one or two res_high_po_0p35 resistors, each of `strips` strips in series, interleaved A B A B so that the second resistor is the mirror image of the first. Every strip is 0.35 um wide with a 2.16 um contact head at each end, and the strips are 0.48 um apart. The series straps run on met1 across the heads. The first resistor contacts its heads in the outer half and the second in the inner half, so one resistor's strap can pass over the other's heads. With one strip there is no strap, and both resistors contact the inner half, which keeps the array an exact mirror image. Both ends of each resistor leave from the inner half of their head on met1 and cross the p-tap ring on met2, so the exits of the two resistors have the same length. The end dummies are shorted to the ring at both heads, and the ring is on the `vss` net.
 
 | parameter | meaning |
 |---|---|
@@ -89,16 +89,18 @@ The test cell `pw_current_mirror` holds an NMOS 1:8 mirror (MREF diode-connected
 
 The schematic `schematic/hci_sensor.sch` and its symbol are written by `schematic/hci_sensor.tcl` from a device table, so the table is edited and not the schematic. Every group of the table names the primitive that places its devices and the part of the layout that will hold them, and the same run writes a schematic and a symbol for each of the four parts. `make` rewrites all ten files whenever the table is newer than them, and `tests/hci_sensor.test` fails when a committed one differs from what the generator writes.
 
-| part | devices, both branches | ports |
-|---|---|---|
-| `hci_front` | Mn0, Mp0, Mpu, Cinv, Mn1, Mp1, R1, Csemi | VDD VSS IN_SP IN_RP PU_B G_S G_R vdds n1_s n1_r |
-| `hci_integrator` | Cc, Rb, Mp2, Mn2, Mn3, Mcl, Mpcharg, Cl | VDD VSS PRE_B OUT_S OUT_R clamp vdds gr n1_s n1_r |
-| `hci_drivers` | measurement drivers (first stage, gate transfer and holds, last stage) and stress drivers | VDD VSS IN_SN IN_RN SENSE_B DRV_S DRV_R en vdds vtl |
-| `hci_bias` | control inverter, mirror clamp gate, header and VDDS clamp, bias reference and mirror, replica and its clamp, drive level divider, buffer and tie, decoupling | VDD VSS SENSE_B PRE_B en clamp vdds gr vtl |
+| part | devices, both branches | ports | layout |
+|---|---|---|---|
+| `hci_front` | Mn0, Mp0, Mpu, Cinv, Mn1, Mp1, R1, Csemi | VDD VSS IN_SP IN_RP PU_B G_S G_R vdds n1_s n1_r | `blocks/hci_front.tcl`, DRC and LVS clean |
+| `hci_integrator` | Cc, Rb, Mp2, Mn2, Mn3, Mcl, Mpcharg, Cl | VDD VSS PRE_B OUT_S OUT_R clamp vdds gr n1_s n1_r | not drawn |
+| `hci_drivers` | measurement drivers (first stage, gate transfer and holds, last stage) and stress drivers | VDD VSS IN_SN IN_RN SENSE_B DRV_S DRV_R en vdds vtl | not drawn |
+| `hci_bias` | control inverter, mirror clamp gate, header and VDDS clamp, bias reference and mirror, replica and its clamp, drive level divider, buffer and tie, decoupling | VDD VSS SENSE_B PRE_B en clamp vdds gr vtl | not drawn |
+
+A drawn part is built by `make` through `blocks/build.tcl PART`, which sources the primitives and the device table and writes `build/gds/PART.gds`. The generator of `hci_front` places the Mn0/Mp0 quad with a single-row cell of Mpu on each side, the semi-inverters (Mn1 over Mp1, each Mp1 in its own n-well on n1) on either side of the R1 array, and the Cinv and Csemi arrays above and below, mirror-symmetric about the axis. The HCI sensor document describes its floorplan and crossing schemes in its section "Layout of hci_front", with a picture that `make pictures` renders from the GDS with KLayout (`doc/render_layout.py`).
 
 The ports are derived from the table. A part gets VDD, VSS and the block ports that its devices use, in the block's order, and then every net that it shares with another part, in the order in which the table first uses it (shared groups, then branch S, then branch R). A block port keeps the block's direction. A shared net is an input of a part that reaches only FET gates on it, an output of a part that drives it while every other part reaches only gates, and bidirectional otherwise. So `en` and `clamp` are outputs of `hci_bias` and inputs of the parts they gate, and `vdds` is bidirectional everywhere.
 
-The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, the gain is 1.069 mV/mV at sf_cold and at most 1.621 mV/mV (ss_cold), the nonlinearity at most 4.54%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.2% of its mean, and the zero-stress reading by 72.7 mV σ, so a sensor is read against its own first reading. At the crossings of the specification's ranges at 1.8 V the least gain is 0.624 mV/mV (sf, 125 °C, resistors and capacitors low), and at 1.62 V the block misses the gain row at ss and sf at −40 °C (`signoff/pending`). The block draws 79.4 µA during the pulses at tt and at most 86.9 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
+The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, with the finger counts of the `hci_front` layout, the gain is 1.215 mV/mV at ff_hot and at most 1.742 mV/mV (ss_cold), the nonlinearity at most 4.00%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.5% of its mean, and the zero-stress reading by 69.5 mV σ, so a sensor is read against its own first reading. At the crossings of the specification's ranges at 1.8 V the least gain is 0.624 mV/mV (sf, 125 °C, resistors and capacitors low), and at 1.62 V the block misses the gain row at ss and sf at −40 °C (`signoff/pending`). The block draws 79.2 µA during the pulses at tt and at most 86.3 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
 
 | study | command |
 |---|---|
@@ -125,17 +127,19 @@ On a fresh machine, with `PDK_ROOT` set:
     make
     make check
 
-`make` draws every test cell into `build/gds/`, netlists every schematic into `build/spice/` and every testbench of `bench/tb_*.sch` into `build/bench/`. The HCI sensor and its parts are netlisted from the schematics that the generator has written, the block in its simulation form with junction areas and the parts in LVS form. `make check` runs `signoff run signoff/primitives.toml` and `signoff run signoff/hci_sensor.toml` whole, the net-capacitance match of every matched pair of nets in the test cells, the parts check and the ring enclosure check, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
+`make` draws every test cell and every drawn part into `build/gds/`, netlists every schematic into `build/spice/` and every testbench of `bench/tb_*.sch` into `build/bench/`. The HCI sensor and its parts are netlisted from the schematics that the generator has written, the block in its simulation form with junction areas and the parts in LVS form. `make check` runs `signoff run signoff/primitives.toml` and `signoff run signoff/hci_sensor.toml` whole, the net-capacitance match of every matched pair of nets in the test cells and in `hci_front`, the parts check and the ring enclosure check, prints `signoff/pending`, and runs the tcltest suite last (its last line counts the passed and failed tests). Some tests read the figures of the sign-off run.
 
 ## Checks and tests
 
-`checks/net_match.tcl` compares the total extracted capacitance of nets in pairs, on the flat netlist that `signoff extract` writes. Every capacitor card with a terminal on a net counts towards it, and with resistance extraction the pieces `NET__*` count as NET. A pair passes when its two totals differ by at most the limit (0.1 fF unless `-limit` is given). The last line names the worst pair.
+`checks/net_match.tcl` compares the total extracted capacitance of nets in pairs, on the flat netlist that `signoff extract` writes. Every capacitor card with a terminal on a net counts towards it, and with resistance extraction the pieces `NET__*` count as NET. A pair passes when its two totals differ by at most the limit (0.1 fF unless `-limit` is given). With `-budget checks/capacitance_budget.txt`, each pair is given as `-pair KEY NET_A NET_B` and takes its own limit, the smaller of 0.1 fF and the matching limit of its budget row KEY, and each net's total is printed against the row's capacitance budget as within or over. That budget line is a figure only, because the budget is a share of the gain margin that a simulation of the extracted netlist judges. Each `-switch NET` (a net both branches share) or `-switch NET_A/NET_B` (twin nets) adds a comparison of the coupling of each pair to that net, the twin case both straight (A to A against B to B) and crossed, each within the pair's limit. The last line names the comparison nearest its limit.
 
 | exit status | meaning |
 |---|---|
-| 0 | every pair within the limit |
-| 1 | some pair over the limit |
-| 2 | bad input: an unreadable file, a net with no capacitor, or a line that is not understood |
+| 0 | every pair and coupling within its limit |
+| 1 | some pair or coupling over its limit |
+| 2 | bad input: an unreadable or garbled netlist or budget, a net or switching net with no capacitor, a budget row that is missing, or a line that is not understood |
+
+`make check` runs it on every matched test cell, and on the extracted `hci_front` for inv, sout, n1 and G against the switching nets vdds, G, IN_P and PU_B.
 
 `checks/parts.tcl` confirms that the part netlists make up the flat block netlist, and `make check` runs it on `build/spice/hci_sensor.spice` and the four parts (`tclsh checks/parts.tcl BLOCK.spice PART.spice ...`). The parts are joined by connecting each part's ports to the nets of the same name, and every other net stays inside its part. Each device of the block must be in exactly one part, with the same model and sizes (W, L and nf of a FET, L of a resistor, W and L of a MiM, and m). The nets must map one to one onto the block's nets, each port onto the block net of its own name, so a terminal on the wrong net or an inner net that two parts use without a port fails. The last line names the first difference.
 
@@ -147,9 +151,9 @@ On a fresh machine, with `PDK_ROOT` set:
 
 `checks/capacitance_budget.txt` is written by `tclsh bench/study/capacitance.tcl run` and holds, for each inner net of the HCI sensor, the gain change and the zero-stress reading per fF of added capacitance at tt, sf_cold and ff_hot, the capacitance that the net may take and the matching limit of its pair (`doc/capacitance_budget.rst`). Lines starting with `#` are comments, and every other line is one net in whitespace columns.
 
-`checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the cells with transistors, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
+`checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the test cells with transistors and on every drawn part, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
 
-The sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists four more, each a patch to the device table in `schematic/hci_sensor.tcl`, so it reaches every view written from the table. Their build step `make netlists` rewrites the schematics from the patched table. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` makes Mpcharg four times longer in both branches, and both must fail the zero-stress row. The table holds one Mn3 for both branches, so `mn3_wide.patch` adds a line where the branches are expanded, and the junction areas of Mn3_s follow its new width. `tests/faults/divider_on.patch` ties the gate of the divider switch Mdsw to VDD and must fail the park current row.
+The primitives' sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists five more. Four are patches to the device table in `schematic/hci_sensor.tcl`, so each reaches every view written from the table. Their build step `make netlists` rewrites the schematics from the patched table. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` makes Mpcharg four times longer in both branches, and both must fail the zero-stress row. The table holds one Mn3 for both branches, so `mn3_wide.patch` adds a line where the branches are expanded, and the junction areas of Mn3_s follow its new width. `tests/faults/divider_on.patch` ties the gate of the divider switch Mdsw to VDD and must fail the park current row. `tests/faults/r1_short.patch` is the one fault that patches a layout generator: it lays a met2 wire over R1 of branch s in `blocks/hci_front.tcl`, and the LVS of `hci_front` must catch the short.
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed`. A test that is known to fail is listed with its reason in `tests/known_misses.txt`. It is still run and printed, and does not fail the suite. Any other failure, a file that crashes or a file with no tests fails it.
 
@@ -158,6 +162,7 @@ The sign-off configuration lists two planted faults, each a patch that says in i
 | folder | contents |
 |---|---|
 | `prim/` | the generators, the shared drawing helpers and the test-cell definitions |
+| `blocks/` | the layout generators of the HCI sensor's parts and their builder |
 | `schematic/` | xschem schematics and symbols of the test cells and of the HCI sensor and its parts, with the sensor's schematic generator |
 | `bench/` | characterisation benches, the HCI sensor's xschem testbenches and their figure code, and the studies (`bench/study/`, run outside CI) |
 | `model/` | the fall-slew model of the HCI sensor, its kit-value decks and the generated tables of kit and block values |
