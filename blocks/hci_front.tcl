@@ -83,24 +83,34 @@ proc front::cells {} {
         }
     }
 
-    # R1 of both branches in one strip array
+    # R1 of each branch in an array of its own, one strip between dummies,
+    # so that a ring lies between the two n1 nets
     set r1 [device $table R1]
-    lassign [dict get $r1 s] supply end_s
-    lassign [dict get $r1 r] - end_r
-    dict set cells r1 [pw::resistor_array [dict create cell ${part}_r1 \
-        length [lindex [dict get $r1 sizes] 0] strips 1 dummies 1 vss VSS ring $ring \
-        resistors [list [list R1_s $end_s ${supply}_s] [list R1_r $end_r ${supply}_r]]]]
+    foreach letter {s r} {
+        lassign [dict get $r1 $letter] supply end
+        dict set cells r1_$letter [pw::resistor_array [dict create cell ${part}_r1_$letter \
+            length [lindex [dict get $r1 sizes] 0] strips 1 dummies 1 vss VSS ring $ring \
+            resistors [list [list R1_$letter $end $supply]]]]
+    }
 
-    # Cinv and Csemi, one array each, A on the left
-    foreach name {Cinv Csemi} {
-        set cap [device $table $name]
-        lassign [dict get $cap sizes] w l
-        lassign [dict get $cap s] top_s bottom
-        lassign [dict get $cap r] top_r
-        dict set cells [string tolower $name] [pw::mim_array [dict create \
-            cell ${part}_[string tolower $name] unit [list $w $l] \
-            pattern {{D D D D} {D A B D} {D D D D}} \
-            nets [list A $top_s B $top_r] bottom $bottom shield $bottom]]
+    # Cinv of both branches in one array, A on the left
+    set cap [device $table Cinv]
+    lassign [dict get $cap s] top_s bottom
+    lassign [dict get $cap r] top_r
+    dict set cells cinv [pw::mim_array [dict create cell ${part}_cinv \
+        unit [dict get $cap sizes] pattern {{D D D D} {D A B D} {D D D D}} \
+        nets [list A $top_s B $top_r] bottom $bottom shield $bottom]]
+
+    # Csemi of each branch in its own array, its plate leaving towards the
+    # axis, so that no sout net runs beside the other branch's
+    set cap [device $table Csemi]
+    foreach letter {s r} sign {-1 1} {
+        lassign [dict get $cap $letter] top bottom
+        pw::at 0 0 1 $sign {
+            dict set cells csemi_$letter [pw::mim_array [dict create cell ${part}_csemi_$letter \
+                unit [dict get $cap sizes] pattern {{D D D} {D A D} {D D D}} \
+                nets [list A $top] bottom $bottom shield $bottom]]
+        }
     }
     return $cells
 }
@@ -129,32 +139,38 @@ proc front::pin {cells name net origin} {
 # places, as cell origins of branch s; branch r takes the mirror
 namespace eval front {
     variable place {
-        quad {0 0} cinv {0 32.2} r1 {0 -19.23} csemi {0 -41.245}
-        mpu {-10.6 -4.5} mn1 {-6.455 -16.12} mp1 {-6.455 -26.5}
+        quad {0 0} cinv {0 32.2}
+        mpu {{} -5.5} mn1 {-7.5 -16.12} mp1 {-7.5 -26.5} r1 {-2.56 -19.23} csemi {{} -40.7}
     }
-    # inv trunk, sout column and the channel heights
+    # inv trunk, and the heights of the PU_B bus and the VDD strap
     variable trunk 29.5
-    variable sout_x 13.6
     variable pu_y -8.8
-    variable vdd_y -4.6
-    variable sout_y -29.7
+    variable vdd_y -5.5
 }
 
 proc front::assemble {cells} {
     variable part
     variable place
     variable trunk
-    variable sout_x
     variable pu_y
     variable vdd_y
-    variable sout_y
+
+    # Mpu beside the quad, 1.2 um clear of it
+    lassign [dict get $cells quad bbox] quad_x1
+    lassign [dict get $cells mpu_s bbox] mpu_x1 - mpu_x2
+    dict set place mpu [list [expr {$quad_x1 - 1.2 - $mpu_x2}] [lindex [dict get $place mpu] 1]]
+
+    # Csemi with its plate's pin 0.6 um short of the semi-inverters' drain column
+    lassign [pin $cells mn1_s sout_s [dict get $place mn1]] drain_x
+    lassign [dict get $cells csemi_s bbox] - - csemi_x2
+    dict set place csemi [list [expr {$drain_x - 0.6 - $csemi_x2}] [lindex [dict get $place csemi] 1]]
 
     pw::newcell $part
-    foreach name {quad cinv r1 csemi} {
+    foreach name {quad cinv} {
         lassign [dict get $place $name] x y
         magic::getcell ${part}_$name child 0 0 parent [pw::fmt $x] [pw::fmt $y]
     }
-    foreach name {mpu mn1 mp1} {
+    foreach name {mpu mn1 mp1 r1 csemi} {
         lassign [dict get $place $name] x y
         magic::getcell ${part}_${name}_s child 0 0 parent [pw::fmt $x] [pw::fmt $y]
         magic::getcell ${part}_${name}_r child 0 0 parent [pw::fmt [expr {-$x}]] [pw::fmt $y]
@@ -180,28 +196,26 @@ proc front::assemble {cells} {
     lassign [pin $cells mp1_s sout_s $mp1] - drain_p
     lassign [dict get $cells mp1_s pins n1_s box] well_x1 - well_x2
     set well_x [expr {[lindex $mp1 0] + ($well_x1 + $well_x2) / 2.0}]
-    lassign [dict get $cells r1 pins n1_s box] n1_x1 n1_y1 n1_x2 n1_y2
-    set n1_x [expr {($n1_x1 + $n1_x2) / 2.0}]
+    lassign [dict get $cells r1_s pins n1_s box] n1_x1 n1_y1 n1_x2 n1_y2
+    set n1_x [expr {[lindex $r1 0] + ($n1_x1 + $n1_x2) / 2.0}]
     set n1_y [expr {[lindex $r1 1] + ($n1_y1 + $n1_y2) / 2.0}]
 
-    # heights of the capacitor pins, which differ between the branches
+    # heights of Cinv's pins, which differ between the branches
     set cinv_y [lindex [dict get $place cinv] 1]
-    set csemi_y [lindex [dict get $place csemi] 1]
     foreach net {inv_s inv_r} {
         lassign [dict get $cells cinv pins $net box] - y1 - y2
         dict set hook $net [expr {$cinv_y + ($y1 + $y2) / 2.0}]
     }
-    foreach net {sout_s sout_r} {
-        lassign [dict get $cells csemi pins $net box] - y1 - y2
-        dict set hook $net [expr {$csemi_y + ($y1 + $y2) / 2.0}]
-    }
-    # The arrays are symmetric under a half turn, not under the mirror, so
-    # the columns beside them run the same length above and below the array's
-    # middle and each plate is taken off the same way up from it.
+    set csemi [dict get $place csemi]
+    lassign [dict get $cells csemi_s pins sout_s box] - y1 csemi_pin y2
+    set csemi_pin [expr {[lindex $csemi 0] + $csemi_pin}]
+    set sout_y [expr {[lindex $csemi 1] + ($y1 + $y2) / 2.0}]
+
+    # Cinv is symmetric under a half turn, not under the mirror, so the
+    # trunks beside it run the same length above and below its middle and
+    # each plate is taken off the same way up from it.
     lassign [dict get $cells cinv bbox] cinv_x1 - - cinv_y2
-    lassign [dict get $cells csemi bbox] csemi_x1
     set trunk_top [expr {$cinv_y + $cinv_y2}]
-    set sout_low [expr {2 * $csemi_y - $sout_y}]
 
     foreach letter {s r} sign {1 -1} {
         pw::at 0 0 1 $sign {
@@ -223,18 +237,15 @@ proc front::assemble {cells} {
             pw::vwire m3 [expr {-$trunk}] [expr {$y + $turn}] $y 0.4
             via2 [expr {-$trunk}] [expr {$y + $turn}]
 
-            # sout: the two drains, down to the channel and out to Csemi's plate
+            # sout: the two drains, down to Csemi's plate through a stack of vias
             pw::vwire m1 $drain_x $drain_p $drain_n 0.32
-            pw::vwire m1 $drain_x $sout_y $drain_p 0.32
-            pw::via1 $drain_x $sout_y
-            pw::hwire m2 $sout_y $drain_x [expr {-$sout_x}] 0.32
-            pw::vwire m2 [expr {-$sout_x}] $sout_low $sout_y 0.32
-            set y [dict get $hook sout_$letter]
-            set turn [expr {$y > $csemi_y ? 0.6 : -0.6}]
-            pw::hwire m4 $y [expr {$csemi_x1 + 0.1}] [expr {-$sout_x}] 0.6
-            via3 [expr {-$sout_x}] $y
-            pw::vwire m3 [expr {-$sout_x}] $y [expr {$y + $turn}] 0.4
-            via2 [expr {-$sout_x}] [expr {$y + $turn}]
+            pw::vwire m1 $drain_x [expr {$sout_y + 1.0}] $drain_p 0.32
+            pw::via1 $drain_x [expr {$sout_y + 1.0}]
+            pw::vwire m2 $drain_x [expr {$sout_y + 0.45}] [expr {$sout_y + 1.0}] 0.32
+            via2 $drain_x [expr {$sout_y + 0.45}]
+            pw::vwire m3 $drain_x $sout_y [expr {$sout_y + 0.45}] 0.4
+            via3 $drain_x $sout_y
+            pw::hwire m4 $sout_y [expr {$csemi_pin - 0.1}] $drain_x 0.6
 
             # n1: R1's end to the ring of Mp1's well
             pw::hwire m2 $n1_y $n1_x $well_x 0.32
@@ -252,16 +263,18 @@ proc front::assemble {cells} {
     # PU_B bus under the quad, and vdds joining the tops of R1
     pw::hwire m2 $pu_y $pu_x [expr {-$pu_x}] 0.32
     pw::pin PU_B m2 -0.5 [expr {$pu_y - 0.16}] 0.5 [expr {$pu_y + 0.16}]
-    lassign [pin $cells r1 vdds_s $r1] vdds_x vdds_y
+    lassign [pin $cells r1_s vdds $r1] vdds_x vdds_y
     pw::hwire m2 $vdds_y $vdds_x [expr {-$vdds_x}] 0.32
     pw::pin vdds m2 -0.2 [expr {$vdds_y - 0.16}] 0.2 [expr {$vdds_y + 0.16}]
 
-    # VSS spine on met3 from Csemi's plate to Cinv's, with drops on the rings
+    # VSS spine on met3 from the Csemi plates to Cinv's, with drops on the rings
     lassign [dict get $cells cinv bbox] - cinv_y1
-    lassign [dict get $cells csemi bbox] - - - csemi_y2
+    lassign [dict get $cells csemi_s bbox] - - csemi_x2 csemi_y2
     set top [expr {$cinv_y + $cinv_y1 + 0.4}]
-    set bottom [expr {$csemi_y + $csemi_y2 - 0.4}]
+    set bottom [expr {[lindex $csemi 1] + $csemi_y2 - 0.6}]
     pw::vwire m3 0 $bottom $top 0.8
+    set inner [expr {[lindex $csemi 0] + $csemi_x2 - 1.5}]
+    pw::hwire m3 $bottom $inner [expr {-$inner}] 0.8
     pw::pin VSS m3 -0.4 [expr {$bottom + 1.0}] 0.4 [expr {$bottom + 2.0}]
 
     # drops on the quad's NMOS ring, between its gate and drain pieces
@@ -273,8 +286,8 @@ proc front::assemble {cells} {
     set drops [list $ring_x $y1 $y2]
 
     # on R1's ring, and on the rings of Mn1 below their shields
-    lassign [dict get $cells r1 pins VSS box] x1 - x2
-    lappend drops [expr {($x1 + $x2) / 2.0}] [expr {[lindex $r1 1] + 0.3}] [expr {[lindex $r1 1] - 0.3}]
+    lassign [dict get $cells r1_s pins VSS box] x1 - x2
+    lappend drops [expr {[lindex $r1 0] + ($x1 + $x2) / 2.0}] [expr {[lindex $r1 1] + 0.3}] [expr {[lindex $r1 1] - 0.3}]
     lassign [dict get $cells mn1_s pins VSS box] x1 - x2
     lappend drops [expr {[lindex $mn1 0] + ($x1 + $x2) / 2.0}] [expr {[lindex $mn1 1] + 0.5}] [expr {[lindex $mn1 1] - 0.3}]
     foreach sign {1 -1} {

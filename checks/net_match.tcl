@@ -403,8 +403,10 @@ proc net_match::compare {caps pairs switches} {
             }
         }
 
-        # budget figures, not judged here
+        # budget figures and the coupling between the twins, not judged
+        # here, since a twin coupling is the same number seen from both nets
         if {[dict exists $pair budget]} {
+            lappend lines [format "%s-%s %.4f fF  between the twins" $a $b [coupling $caps $a $b]]
             set budget [dict get $pair budget]
             foreach net [list $a $b] total [list $ta $tb] {
                 if {$budget eq ""} {

@@ -1,15 +1,187 @@
 Schematic corner study of the HCI sensor
 ========================================
 
-The gain row has been attempted four times. Attempts 1 and 2 used a study
+The gain row has been attempted five times. Attempts 1 and 2 used a study
 deck of the sensing chain alone, with an ideal 1.2 V drive on the NMOS gates
 and, in attempt 1, an ideal bias. Attempt 3 is the block schematic
 ``schematic/hci_sensor.sch`` with its own gate drivers, drive level, header
 and bias, run by ``signoff`` on the sweep, mismatch and supply testbenches,
 with the stress, selectivity and spread studies beside them. Attempt 4 makes
 room in the gain for the layout and runs the sweep at the crossings of the
-specification's ranges. The design itself is described in
+specification's ranges. Attempt 5 gives the devices of the hci_front part
+the finger counts of its layout. The design itself is described in
 ``doc/hci_sensor.rst``. Each section gives the figures of its own attempt.
+
+Attempt 5: finger counts of the layout
+--------------------------------------
+
+The hci_front layout draws the inverter under test, its stress pull-up and
+the semi-inverter's NMOS in fingers, and the device table now gives these
+devices the same finger counts.
+
+=========  ========================  ========================  ================
+device     attempt 4 (W/L in µm)     attempt 5 (W/L in µm)     finger width µm
+=========  ========================  ========================  ================
+Mn0, Mp0   4/0.15 in two fingers     4/0.15 in four fingers    2 → 1
+Mpu        0.42/0.15                 0.84/0.15 in two fingers  0.42
+Mn1        1/0.15                    1/0.15 in two fingers     1 → 0.5
+=========  ========================  ========================  ================
+
+The kit's BSIM4 models are binned by the width of one finger, so the 1 µm
+fingers of Mn0 and Mp0 take their parameters from another bin than the
+2 µm fingers of attempt 4. Magic extracts each finger of the layout as a
+device of its own (w=1 for Mn0 and Mp0). With the same finger widths in the
+schematic, a comparison of the schematic and the extracted netlist shows
+the parasitics and not a change of bin.
+
+Results at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures come from ``signoff run signoff/hci_sensor.toml`` on the
+attempt 5 schematic, except the discharge, which is from run a5_schematic
+of ``bench/study/variant.tcl``. That run has the sweep testbench on the same
+netlist unchanged and gives the same gains to the printed digit.
+
+=======  ==========  ==============  ===========  ==========  ===========
+corner   gain mV/mV  nonlinearity %  discharge V  attempt 4   attempt 4
+                                                  gain        discharge V
+=======  ==========  ==============  ===========  ==========  ===========
+tt       1.4976      1.79            0.474        1.399       0.528
+ss_cold  1.7422      2.13            0.413        1.621       0.467
+ff_hot   1.2146      1.47            0.678        1.108       0.732
+sf_cold  1.2568      4.00            0.485        1.069       0.521
+fs_hot   1.2982      0.44            0.457        1.294       0.514
+=======  ==========  ==============  ===========  ==========  ===========
+
+The gain rises by 0.3% at fs_hot to 18% at sf_cold, while the common
+discharge falls by 7 to 12%, so the reading at 50 mV is a larger share of a
+smaller discharge. The least gain is now 1.215 mV/mV at ff_hot. The range is
+100 mV and the zero-stress reading 0.00 mV at every corner, as before. Over
+the 40 mismatch samples at tt the gain spreads by 5.5% of its mean and the
+zero-stress reading by 69.5 mV σ, and OUT_R moves between the two steps of
+a sample by at most 0.71 mV. The block draws 79.2 µA during the pulses at
+tt and 86.3 nA in sleep at ff_hot.
+
+Three variant runs at sf_cold each set one group of devices back to its
+attempt 4 fingers (``tclsh bench/study/variant.tcl NAME CHANGES sf_cold``).
+
+==============  =============================  ==============
+run             change                         gain mV/mV
+==============  =============================  ==============
+attempt 5       none (sign-off run)            1.2568
+a5_nf_old_mn0   ``Mn0 {nf 2} Mp0 {nf 2}``      1.0706
+a5_nf_old_mn1   ``Mn1 {nf 1}``                 1.2572
+a5_old_mpu      ``Mpu {W 0.42 nf 1}``          1.2570
+==============  =============================  ==============
+
+The rise comes from Mn0 and Mp0 alone. With their old two fingers the gain
+is within 0.2% of attempt 4 (1.069 mV/mV), and Mn1 and Mpu move it by less
+than 0.05%. The sections below keep the figures of their own attempts and
+were not run again for attempt 5, among them the run times of attempt 4.
+
+Crossings
+~~~~~~~~~
+
+``tclsh bench/study/crossing.tcl run`` runs the sweep testbench through
+``signoff sim --schematic`` at the crossings of the specification's ranges:
+tt, ss, ff, sf and fs at −40, 27 and 125 °C with the resistors and
+capacitors both low and both high, the five sign-off corners with 40 ps
+input edges in place of 300 ps, and ff at 125 °C and ss and sf at −40 °C at
+1.62 V, each with the passives low and high. The typical corner with nominal
+passives runs with them, as the reference. The script writes the table to
+``build/study/crossing/crossing.md`` and marks every row missed, and every
+case at 1.8 V below the room that the layout needs. The table below is
+from ``tclsh bench/study/crossing.tcl run 4`` on the attempt 5 schematic,
+with the gains of the same command on attempts 3 and 4 beside it (attempt 3
+before the change of Cl). The other columns are of attempt 5. The
+zero-stress reading, order change, start change and read droop stay within
+0.01 mV in every case of all three attempts, and the range is 100 mV, the
+end of the sweep, in every case that works.
+
+==============  =======  =======  =====  =======  =======  =======  =======  =========  ========  ===========  =========================
+case            process  temp °C  VDD V  R and C  gain a3  gain a4  gain a5  nonlin. %  range mV  discharge V  rows missed (a5)
+==============  =======  =======  =====  =======  =======  =======  =======  =========  ========  ===========  =========================
+tt              tt       27       1.8    nominal  1.0734   1.399    1.4976   1.7922     100       0.4737       none
+tt_m40_low      tt       -40      1.8    low      1.2594   1.636    1.795    2.3844     100       0.5057       none
+tt_m40_high     tt       -40      1.8    high     1.6504   2.1423   2.4339   3.1993     100       0.89807      none
+tt_27_low       tt       27       1.8    low      0.8804   1.1468   1.1938   0.9951     100       0.33607      none
+tt_27_high      tt       27       1.8    high     1.2394   1.6178   1.769    2.0577     100       0.62039      none
+tt_125_low      tt       125      1.8    low      0.59     0.7706   0.7744   0.5114     100       0.29999      none
+tt_125_high     tt       125      1.8    high     0.875    1.1448   1.2006   1.3193     100       0.53512      none
+ss_m40_low      ss       -40      1.8    low      1.125    1.464    1.5604   1.92       100       0.33877      none
+ss_m40_high     ss       -40      1.8    high     1.554    2.0258   2.2574   3.0814     100       0.64637      none
+ss_27_low       ss       27       1.8    low      0.7574   0.989    0.9826   0.5455     100       0.21399      none
+ss_27_high      ss       27       1.8    high     1.149    1.5038   1.5826   1.6024     100       0.42838      none
+ss_125_low      ss       125      1.8    low      0.4946   0.6466   0.615    0.2927     100       0.18893      none
+ss_125_high     ss       125      1.8    high     0.7934   1.0408   1.0488   1.0221     100       0.36272      none
+ff_m40_low      ff       -40      1.8    low      1.327    1.719    1.9554   2.692      100       0.71572      none
+ff_m40_high     ff       -40      1.8    high     1.6566   2.1287   2.4949   2.9677     100       1.2062       none
+ff_27_low       ff       27       1.8    low      0.957    1.2444   1.3602   1.6674     100       0.50031      none
+ff_27_high      ff       27       1.8    high     1.2708   1.6518   1.8786   2.3837     100       0.86847      none
+ff_125_low      ff       125      1.8    low      0.6522   0.8498   0.896    0.9821     100       0.4413       none
+ff_125_high     ff       125      1.8    high     0.9014   1.1756   1.2898   1.4979     100       0.74077      none
+sf_m40_low      sf       -40      1.8    low      0.6294   0.819    0.988    4.5344     100       0.37776      none
+sf_m40_high     sf       -40      1.8    high     0.9936   1.293    1.5484   4.2134     100       0.76688      none
+sf_27_low       sf       27       1.8    low      0.6446   0.8404   0.9052   1.7322     100       0.3165       none
+sf_27_high      sf       27       1.8    high     0.9052   1.1826   1.3148   2.4277     100       0.59309      none
+sf_125_low      sf       125      1.8    low      0.4772   0.6236   0.6434   0.8952     100       0.30258      none
+sf_125_high     sf       125      1.8    high     0.694    0.9078   0.9694   1.8197     100       0.5375       none
+fs_m40_low      fs       -40      1.8    low      1.7002   2.2082   2.3422   1.6344     100       0.50214      none
+fs_m40_high     fs       -40      1.8    high     2.2924   2.9746   3.3051   2.524      100       0.89253      none
+fs_27_low       fs       27       1.8    low      1.0852   1.4148   1.4088   0.3066     100       0.31878      none
+fs_27_high      fs       27       1.8    high     1.5894   2.0754   2.1918   1.3925     100       0.59705      none
+fs_125_low      fs       125      1.8    low      0.679    0.8868   0.8462   0.1324     100       0.28155      none
+fs_125_high     fs       125      1.8    high     1.0448   1.3678   1.384    0.7081     100       0.50655      none
+ff_125_low_lv   ff       125      1.62   low      0.4674   0.6118   0.5696   0.9059     100       0.15429      none
+ff_125_high_lv  ff       125      1.62   high     0.7982   1.0474   1.0464   0.2255     100       0.28276      none
+ss_m40_low_lv   ss       -40      1.62   low      0.2596   0.3406   0.311    3.3441     100       0.022451     gain
+ss_m40_high_lv  ss       -40      1.62   high     0.8272   1.0878   1.0224   3.2238     100       0.098198     none
+sf_m40_low_lv   sf       -40      1.62   low      0        0.0002   0        100        0         -0.007097    gain, nonlinearity, range
+sf_m40_high_lv  sf       -40      1.62   high     0        0.0002   0        100        0         -0.006938    gain, nonlinearity, range
+==============  =======  =======  =====  =======  =======  =======  =======  =========  ========  ===========  =========================
+
+With 40 ps edges at the sign-off corners:
+
+=======  =======  =======  =======  =========  ========  ===========  ================
+corner   gain a3  gain a4  gain a5  nonlin. %  range mV  discharge V  rows missed (a5)
+=======  =======  =======  =======  =========  ========  ===========  ================
+tt       1.0748   1.4026   1.4974   1.6669     100       0.47338      none
+ss_cold  1.2398   1.6216   1.743    2.1343     100       0.41251      none
+ff_hot   0.8574   1.1134   1.2156   1.4676     100       0.67758      none
+sf_cold  0.8182   1.0696   1.2574   4.0751     100       0.48419      none
+fs_hot   0.9936   1.2942   1.3002   0.5476     100       0.45725      none
+=======  =======  =======  =======  =========  ========  ===========  ================
+
+Every case at 1.8 V meets every row and the room of the layout, and the
+least gain is 0.615 mV/mV at ss, 125 °C, passives low. Against attempt 4
+the gain rises in most cases, by up to 21% at sf, −40 °C, but falls in the
+hot and typical-temperature cases of ss and fs with the passives low, by up
+to 5% (ss, 125 °C), and in all four working cases at 1.62 V, by up to 9%
+(ss, −40 °C, passives low). The fast edges move the gain by at most 0.15%
+against the sign-off run, so the inverter under test stays drive-limited at
+300 ps.
+
+Three cases at 1.62 V miss rows:
+
+- ss at −40 °C, passives low: the gain is 0.311 mV/mV (0.341 in attempt 4),
+  with only 22 mV of common discharge.
+- sf at −40 °C, passives low and high: the block stops working, with a gain
+  of 0 mV/mV to the printed digit and no discharge. On attempt 4 a probe
+  run of the zero step showed the gate of Mn0 reaching only 0.77 V of the
+  1.0 V drive level within a pulse, because the slow PMOS of the last driver
+  stage has little overdrive on V_TL. A last stage of twice the width
+  (trial a4 Mmo_p 2 µm, on attempt 4) gave 0.0014 and 0.152 mV/mV, so the
+  driver is not the only limit there.
+
+Every corner of the specification is at 1.8 V, so no sign-off row fails,
+but these cases are unmet. One sizing trial was run on them, on attempt 4
+(a4 Mmo_p 2 µm, 0.384 mV/mV at ss, −40 °C, passives low), and did not mend
+them, and no other was tried. They are listed in ``signoff/pending`` with
+the figures of attempt 5.
+
+The run took 1443 s with four simulations at a time, on an 8-core machine
+that carried other simulations as well. Its 42 sweep runs take 93 to 147 s
+each, 5190 s of one core together.
 
 Attempt 4: room for the layout
 ------------------------------
@@ -21,7 +193,7 @@ inner nets. Before any part is drawn, we want the schematic to keep at least
 at 1.8 V, with every other row met. Attempt 3 held the first (least
 0.818 mV/mV at sf_cold) but not the second. At 125 °C with the resistors and
 capacitors both low it gave 0.495 mV/mV at ss and 0.477 mV/mV at sf, below
-the gain row itself (table below).
+the gain row itself (section Crossings).
 
 In the crossing run of attempt 3 (section Crossings), the reading at 50 mV,
 taken as a share of the common discharge, is largest exactly where these
@@ -123,99 +295,6 @@ needs 25 sweep runs, about 2760 s, and about 3560 s of one core in all, or
 30 minutes on two cores. The part netlists that ``make`` now writes take
 under a second. On this 8-core machine ``signoff run
 signoff/hci_sensor.toml`` took 8 minutes 58 s, with 330 s for the faults.
-
-Crossings
-~~~~~~~~~
-
-``tclsh bench/study/crossing.tcl run`` runs the sweep testbench through
-``signoff sim --schematic`` at the crossings of the specification's ranges:
-tt, ss, ff, sf and fs at −40, 27 and 125 °C with the resistors and
-capacitors both low and both high, the five sign-off corners with 40 ps
-input edges in place of 300 ps, and ff at 125 °C and ss and sf at −40 °C at
-1.62 V, each with the passives low and high. The typical corner with nominal
-passives runs with them, as the reference. The script writes the table to
-``build/study/crossing/crossing.md`` and marks every row missed, and every
-case at 1.8 V below the room that the layout needs. The table below
-puts attempt 3 (the same command, run before the change of Cl) beside
-attempt 4. The
-zero-stress reading, order change, start change and read droop stay within
-0.01 mV in every case of both attempts, and the range is 100 mV, the end of
-the sweep, in every case that works.
-
-==============  =======  =======  =====  =======  =======  =======  =========  ========  ===========  =========================
-case            process  temp °C  VDD V  R and C  gain a3  gain a4  nonlin. %  range mV  discharge V  rows missed (a4)         
-==============  =======  =======  =====  =======  =======  =======  =========  ========  ===========  =========================
-tt              tt       27       1.8    nominal  1.0734   1.399    1.9871     100       0.5284       none
-tt_m40_low      tt       -40      1.8    low      1.2594   1.636    2.7873     100       0.56096      none
-tt_m40_high     tt       -40      1.8    high     1.6504   2.1423   3.189      100       0.96974      none
-tt_27_low       tt       27       1.8    low      0.8804   1.1468   1.7021     100       0.38113      none
-tt_27_high      tt       27       1.8    high     1.2394   1.6178   2.3686     100       0.68321      none
-tt_125_low      tt       125      1.8    low      0.59     0.7706   0.8098     100       0.33388      none
-tt_125_high     tt       125      1.8    high     0.875    1.1448   1.5479     100       0.58428      none
-ss_m40_low      ss       -40      1.8    low      1.125    1.464    2.6093     100       0.38871      none
-ss_m40_high     ss       -40      1.8    high     1.554    2.0258   3.6391     100       0.71532      none
-ss_27_low       ss       27       1.8    low      0.7574   0.989    1.0313     100       0.25359      none
-ss_27_high      ss       27       1.8    high     1.149    1.5038   2.0162     100       0.48753      none
-ss_125_low      ss       125      1.8    low      0.4946   0.6466   0.6557     100       0.21947      none
-ss_125_high     ss       125      1.8    high     0.7934   1.0408   1.3182     100       0.41009      none
-ff_m40_low      ff       -40      1.8    low      1.327    1.719    2.7691     100       0.77594      none
-ff_m40_high     ff       -40      1.8    high     1.6566   2.1287   2.9505     100       1.2804       none
-ff_27_low       ff       27       1.8    low      0.957    1.2444   1.9576     100       0.55298      none
-ff_27_high      ff       27       1.8    high     1.2708   1.6518   2.5904     100       0.93866      none
-ff_125_low      ff       125      1.8    low      0.6522   0.8498   1.2144     100       0.48134      none
-ff_125_high     ff       125      1.8    high     0.9014   1.1756   1.8918     100       0.79619      none
-sf_m40_low      sf       -40      1.8    low      0.6294   0.819    5.3236     100       0.40613      none
-sf_m40_high     sf       -40      1.8    high     0.9936   1.293    4.4561     100       0.81102      none
-sf_27_low       sf       27       1.8    low      0.6446   0.8404   2.1371     100       0.35         none
-sf_27_high      sf       27       1.8    high     0.9052   1.1826   2.4725     100       0.64029      none
-sf_125_low      sf       125      1.8    low      0.4772   0.6236   1.3214     100       0.32994      none
-sf_125_high     sf       125      1.8    high     0.694    0.9078   1.996      100       0.57703      none
-fs_m40_low      fs       -40      1.8    low      1.7002   2.2082   2.123      100       0.57539      none
-fs_m40_high     fs       -40      1.8    high     2.2924   2.9746   2.8932     100       0.98924      none
-fs_27_low       fs       27       1.8    low      1.0852   1.4148   0.8991     100       0.37414      none
-fs_27_high      fs       27       1.8    high     1.5894   2.0754   1.935      100       0.67619      none
-fs_125_low      fs       125      1.8    low      0.679    0.8868   0.3699     100       0.32058      none
-fs_125_high     fs       125      1.8    high     1.0448   1.3678   1.3248     100       0.56434      none
-ff_125_low_lv   ff       125      1.62   low      0.4674   0.6118   0.3465     100       0.17975      none
-ff_125_high_lv  ff       125      1.62   high     0.7982   1.0474   0.8631     100       0.3253       none
-ss_m40_low_lv   ss       -40      1.62   low      0.2596   0.3406   0.8925     100       0.032339     gain
-ss_m40_high_lv  ss       -40      1.62   high     0.8272   1.0878   0.5295     100       0.12805      none
-sf_m40_low_lv   sf       -40      1.62   low      0        0.0002   60         0         -0.007089    gain, nonlinearity, range
-sf_m40_high_lv  sf       -40      1.62   high     0        0.0002   80         10        -0.006933    gain, nonlinearity, range
-==============  =======  =======  =====  =======  =======  =======  =========  ========  ===========  =========================
-
-With 40 ps edges at the sign-off corners:
-
-=======  =======  =======  =========  ========  ===========  ================
-corner   gain a3  gain a4  nonlin. %  range mV  discharge V  rows missed (a4)
-=======  =======  =======  =========  ========  ===========  ================
-tt       1.0748   1.4026   1.9849     100       0.52806      none
-ss_cold  1.2398   1.6216   2.8515     100       0.46659      none
-ff_hot   0.8574   1.1134   1.9005     100       0.73123      none
-sf_cold  0.8182   1.0696   4.6597     100       0.51992      none
-fs_hot   0.9936   1.2942   1.0416     100       0.51356      none
-=======  =======  =======  =========  ========  ===========  ================
-
-Every case at 1.8 V meets every row and the room of the layout, and the
-least gain is 0.624 mV/mV at sf, 125 °C, passives low. The fast edges move
-the gain by less than 0.5%, so the inverter under test stays drive-limited
-at 300 ps.
-
-Three cases at 1.62 V miss rows:
-
-- ss at −40 °C, passives low: the gain is 0.341 mV/mV, with only 32 mV of
-  common discharge.
-- sf at −40 °C, passives low and high: the block stops working, with a gain
-  of 0.0002 mV/mV and no discharge. A probe run of the zero step showed the
-  gate of Mn0 reaching only 0.77 V of the 1.0 V drive level within a pulse,
-  because the slow PMOS of the last driver stage has little overdrive on
-  V_TL. A last stage of twice the width (trial a4 Mmo_p 2 µm) gave 0.0014
-  and 0.152 mV/mV, so the driver is not the only limit there.
-
-Every corner of the specification is at 1.8 V, so no sign-off row fails,
-but these cases are unmet. One sizing trial was run on them (a4 Mmo_p 2 µm,
-0.384 mV/mV at ss, −40 °C, passives low) and did not mend them, and no
-other was tried. They are listed in ``signoff/pending`` with these figures.
 
 Attempt 3: the block schematic
 ------------------------------

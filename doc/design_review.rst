@@ -27,10 +27,12 @@ covers it. A row stays open until that test or run exists and passes.
      - The schematic corner study (dip at Mp2's gate, rest current and VDDS
        droop at ss_cold and sf_cold), and ``signoff run
        signoff/hci_sensor.toml`` row gain at ss_cold and sf_cold.
-     - open: on the attempt 4 schematic the gain is 1.621 mV/mV at
-       ss_cold and 1.069 mV/mV at sf_cold (``signoff run
-       signoff/hci_sensor.toml``).
-       The layout and the extracted run are not built yet
+     - open: on the attempt 5 schematic, with the finger counts of the
+       hci_front layout, the gain is 1.742 mV/mV at ss_cold and
+       1.257 mV/mV at sf_cold (``signoff run signoff/hci_sensor.toml``).
+       With hci_front extracted it is 2.252 and 0.882 mV/mV (``tclsh
+       bench/study/extracted_part.tcl hci_front``). The other parts and
+       the whole extracted run are not built yet
    * - R2
      - With Mp2 as a switch under a fixed bias, the charge follows the width
        of the dip, which grows with τ. At ff_hot the reading reverses, with a
@@ -56,12 +58,12 @@ covers it. A row stays open until that test or run exists and passes.
        the bench between the test signal and IN_SN, and no netlist is edited.
      - The r1_quarter and mn3_wide faults reported as caught by ``signoff
        run signoff/hci_sensor.toml``.
-     - open: on the attempt 4 schematic both spec faults are caught by
+     - open: on the attempt 5 schematic both spec faults are caught by
        ``signoff run signoff/hci_sensor.toml``, r1_quarter with a gain of
-       0.111 to 0.172 mV/mV and mn3_wide with a zero-stress reading of
-       −1085 to −1286 mV. Both patches now change the device table, so they
-       will reach the layout of hci_front and hci_integrator, which are not
-       drawn yet
+       at most 0.148 mV/mV and mn3_wide with a zero-stress reading of
+       −1127 to −1232 mV. Both patches change the device table, so they
+       reach the layout of hci_front, now drawn, and of hci_integrator,
+       which is not drawn yet
    * - R4
      - In one ABBA row the B drains share a strip while the A drains sit at
        the row ends. That puts 0.3 to 1 fF more on one 60 fF load, or 3 to
@@ -84,9 +86,9 @@ covers it. A row stays open until that test or run exists and passes.
      - The mismatch bench (gain_spread and offset_sigma), and the 40-sample
        nfet_01v8 pair run against the 28.9 mV hand value in the equation
        study.
-     - open: over 40 samples on the attempt 4 schematic the gain spreads
-       by 5.2% of its mean and the zero-stress reading by 72.7 mV σ, or
-       52 mV of threshold shift (``signoff run signoff/hci_sensor.toml``),
+     - open: over 40 samples on the attempt 5 schematic the gain spreads
+       by 5.5% of its mean and the zero-stress reading by 69.5 mV σ, or
+       47 mV of threshold shift (``signoff run signoff/hci_sensor.toml``),
        after Mn2 and Mn3 were lengthened to 1 µm. In attempt 3, Mn0 took
        6.9 mV of one branch's share, and Mp2, the mirror and
        R1 most of the rest, so the stretch row of 10 mV is missed (corner
@@ -120,8 +122,8 @@ covers it. A row stays open until that test or run exists and passes.
        of the sweep bench agreeing within 0.2 mV.
      - open: the sweep bench starts the zero step with the outputs 1.8 V
        apart in both orders, and ``order_change_mv`` is 0.00 mV at every
-       corner. The weak_precharge fault is caught on the attempt 4 schematic
-       with zero-stress readings up to ±7.58 mV at sf_cold (``signoff run
+       corner. The weak_precharge fault is caught on the attempt 5 schematic
+       with zero-stress readings up to ±7.6 mV at sf_cold (``signoff run
        signoff/hci_sensor.toml``). The extracted run is not built yet
    * - R8
      - With R1 at a quarter, ΔVout is zero at every step and the nonlinearity
@@ -288,9 +290,9 @@ below.
      - The gain row at every corner, and the current of each mode in the
        supply bench.
      - open: the schematic has the two-stage driver, and the gain is met on
-       the attempt 4 schematic at every corner, 1.069 to 1.621 mV/mV. The supply bench
-       gives 79.4 µA at tt during the pulses, 20 to 22 µA in stress at
-       50 MHz and at most 87.4 nA in park and read (``signoff run
+       the attempt 5 schematic at every corner, 1.215 to 1.742 mV/mV. The
+       supply bench gives 79.2 µA at tt during the pulses, 21.8 to 26.6 µA
+       in stress at 50 MHz and at most 86.8 nA in park and read (``signoff run
        signoff/hci_sensor.toml``). The layout is not drawn yet
    * - D2
      - With the stress clock passed through the measurement driver, the

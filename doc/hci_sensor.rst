@@ -266,17 +266,17 @@ schematic at every process corner at −40, 27 and 125 °C with the resistors
 and capacitors both low and both high, with 40 ps input edges at the
 sign-off corners, and at 1.62 V for ff at 125 °C and for ss and sf at
 −40 °C (``tclsh bench/study/crossing.tcl run``, corner study, Crossings).
-At 1.8 V every row is met at every crossing, and the least gain is
-0.624 mV/mV at sf, 125 °C with the passives low. The three weakest cases
-at 1.8 V, sf, ss and tt at 125 °C with the passives low (0.62 to
-0.77 mV/mV), have 0.22 to 0.33 V of common discharge, against 0.53 V at tt
-with nominal passives. At 1.62 V the block misses the gain row at ss, −40 °C with the
-passives low (0.341 mV/mV) and stops working at sf, −40 °C. There the
-gate of Mn0 reaches only 0.77 V of the 1.0 V drive level within a pulse,
-and a last driver stage of twice the width does not bring the gain back, so
-the driver is not the only limit. Every corner of the specification is at
-1.8 V, so no sign-off row fails, but these cases are unmet and stay listed
-in ``signoff/pending``.
+At 1.8 V every row is met at every crossing of the attempt 5 schematic,
+and the least gain is 0.615 mV/mV at ss, 125 °C with the passives low. The
+three weakest cases at 1.8 V, ss, sf and tt at 125 °C with the passives low
+(0.62 to 0.77 mV/mV), have 0.19 to 0.30 V of common discharge, against
+0.47 V at tt with nominal passives. At 1.62 V the block misses the gain row
+at ss, −40 °C with the passives low (0.311 mV/mV) and stops working at sf,
+−40 °C. There, on attempt 4, the gate of Mn0 reached only 0.77 V of the
+1.0 V drive level within a pulse, and a last driver stage of twice the
+width did not bring the gain back, so the driver is not the only limit.
+Every corner of the specification is at 1.8 V, so no sign-off row fails,
+but these cases are unmet and stay listed in ``signoff/pending``.
 
 Capacitance budget
 ------------------
@@ -285,30 +285,30 @@ The layout adds wiring capacitance to every inner net. A load on both
 branches alike changes the gain, and a load on one branch only moves the
 zero-stress reading. The table gives, per net, the extracted capacitance
 that the layout may add to each branch (all nets together cost at most half
-of the gain margin at sf_cold) and the difference that each matched pair may
+of the gain margin at ff_hot) and the difference that each matched pair may
 carry (the pairs together take at most 1 mV of the 2 mV zero-stress row,
 and no pair more than 0.1 fF). The sensitivities behind it, their linearity
-and a hand estimate for g2 are in ``doc/capacitance_budget.rst``, and the
+and a hand estimate for g2 are in the capacitance budget study, and the
 same figures are in ``checks/capacitance_budget.txt``, which the layout
 checks read. Both were made by ``tclsh bench/study/capacitance.tcl run`` on
-the attempt 4 schematic.
+the attempt 5 schematic, with the finger counts of the hci_front layout.
 
 =======  ===========================  ============================  ==========  ===========
 net      gain change, worst corner    zero-stress reading, worst    budget fF   matching fF
          (10⁻³ mV/mV per fF)          corner (mV per fF)
 =======  ===========================  ============================  ==========  ===========
-inv      −0.83 (tt)                   +1.92 (ff_hot)                28.8        0.067
-sout     rises at every corner        −46.9 (ff_hot)                2           0.0028
-n1       −47.2 (ff_hot)               +17.8 (ff_hot)                0.503       0.0073
-g2       −92.6 (tt)                   +61.4 (ff_hot)                0.256       0.0021
-d2       rises at every corner        +0.57 (tt)                    20          0.1
-OUT      −1.56 (tt)                   +0.94 (ff_hot)                15.2        0.1
-DRV      −70.6 (sf_cold)              +8.06 (sf_cold)               0.336       0.016
-G        −70.6 (sf_cold)              +8.08 (sf_cold)               0.336       0.016
-xa       −0.21 (tt)                   −0.27 (tt)                    40          0.1
-pg       −0.21 (tt)                   −0.48 (tt)                    40          0.1
+inv      −1.69 (tt)                   +1.91 (ff_hot)                17.7        0.067
+sout     rises at every corner        −44.9 (ff_hot)                2           0.0028
+n1       −52.8 (ff_hot)               +16.1 (ff_hot)                0.564       0.0080
+g2       −102 (tt)                    +57.2 (ff_hot)                0.292       0.0022
+d2       rises at every corner        +0.65 (tt)                    20          0.1
+OUT      −1.68 (tt)                   +0.87 (ff_hot)                17.7        0.1
+DRV      −65.5 (sf_cold)              +6.18 (sf_cold)               0.455       0.021
+G        −65.5 (sf_cold)              +6.18 (sf_cold)               0.455       0.021
+xa       −0.11 (ff_hot)               −0.27 (tt)                    40          0.1
+pg       −0.23 (ff_hot)               −0.54 (tt)                    40          0.1
 vtl      −0.014 (tt)                  shared                        500
-vdds     −0.011 (tt)                  shared                        300
+vdds     falls at no corner           shared                        300
 =======  ===========================  ============================  ==========  ===========
 
 A net whose gain rises with its load, or falls only slowly, has the largest
@@ -317,8 +317,10 @@ extrapolated. The matching limits of g2, sout and n1 are a few aF, so these
 nets can only be routed as exact mirror images. DRV and G are one node in
 every testbench (the ageing source joins them) and two routes in the layout,
 so the node takes the sum of both budgets. The bottom plate of Cc is about
-3.9 fF on n1 for a 5 × 5 µm unit, far above n1's budget, so n1's extracted
-load is the first figure to check once hci_integrator is drawn.
+3.9 fF on n1 for a 5 × 5 µm unit, far above n1's budget. hci_front alone
+already puts far more than the budget on inv, sout, n1 and G (section Layout
+of hci_front), so the budget is a measure of cost rather than a limit the
+parts can meet, and the gain is judged on the extracted netlist.
 
 Resistor body capacitance
 -------------------------
@@ -366,49 +368,132 @@ row, from top  cells                                           primitive
 =============  ==============================================  ===============================
 1              Cinv_s and Cinv_r, A B in a ring of dummies     MiM array, 10.64 µm units
 2              Mpu_s, the Mn0/Mp0 quad, Mpu_r                  current mirror, inverter pair
-3              Mn1 over Mp1 for each branch, R1 between        current mirror, resistor array
-4              Csemi_s and Csemi_r, A B in a ring of dummies   MiM array, 3.01 µm units
+3              Mn1 over Mp1 and R1, for each branch            current mirror, resistor array
+4              Csemi_s and Csemi_r, each in a ring of dummies  MiM array, 3.01 µm units
 =============  ==============================================  ===============================
 
 inv leaves the quad on met2 at the height of its drain pieces and runs out
 to a met2 trunk beside the part on each side. The trunk takes the drain of
 Mpu, the gates of Mn1 and Mp1 and, through a met4 stub, the top plate of
-Cinv. sout joins the drains of Mn1 and Mp1 on met1 and runs to the top plate
-of Csemi on a column of its own. n1 runs on met2 from the lower end of R1 to
+Cinv. sout joins the drains of Mn1 and Mp1 on a met1 column that drops
+through a stack of vias onto the plate of its branch's Csemi. n1 runs on met2 from the lower end of R1 to
 the ring of Mp1's well, and the upper ends of R1 are joined into vdds. VSS is
-a met3 spine on the axis that joins the bottom plates of both arrays and
-drops onto the rings of the quad, R1 and Mn1.
+a met3 spine on the axis that joins the bottom plates of the three arrays
+and drops onto the rings of the quad, R1 and Mn1.
 
-**Crossing the axis.** Four groups straddle the axis, and each has its own
+**Crossing the axis.** Two groups straddle the axis, and each has its own
 scheme.
 
 - The quad. Each pair of twin nets (NMOS gates, outputs, PMOS gates) crosses
-  in a band over the NMOS source rail, the A net one met2 track below the B
-  net, with VSS shield tracks between the pairs. A bridge thus sees its twin
-  on one side and a shield on the other, and the two bridges of a pair see
-  the same neighbours. Each net has an inner column on one side and an outer
-  column on the other, A inner on the left and B inner on the right, and
-  every column runs the full height of its net, so both nets carry the same
-  wire whatever their crossing height. The NMOS source rail is li only, so
-  every bridge crosses the same layer.
-- R1. One strip each, in the order D A B D. With one strip there is no
-  series strap, so both resistors take the inner contact band at their
-  heads and the array is an exact mirror image.
-- Cinv and Csemi. The MiM array is symmetric under a half turn, not under
-  the mirror, because A's wire runs above the row and leaves on the left and
-  B's runs below and leaves on the right. The columns beside each array
+  in a band over the NMOS source rail, the A net two met2 tracks below the B
+  net, and every bridge runs between two VSS shield tracks, so the two
+  bridges of a pair see the same neighbours. Each net has an inner column
+  on one side and an outer column on the other, A inner on the left and B
+  inner on the right. Every column runs the full height of its net, so both
+  nets carry the same wire whatever their crossing height, and a VSS shield
+  column runs beside each one. The NMOS source rail is li only, so every
+  bridge crosses the same layer.
+- Cinv. The MiM array is symmetric under a half turn, not under the
+  mirror, because A's wire runs above the row and leaves on the left and
+  B's runs below and leaves on the right. The trunks beside the array
   therefore run the same length above and below its middle, and each plate
   is taken off with its vias turned towards the middle.
-- Mpu, Mn1 and Mp1 do not straddle the axis. Each has a cell per branch,
-  the one of branch r drawn as the mirror image of the one of branch s.
+- Mpu, Mn1, Mp1, R1 and Csemi do not straddle the axis. Each has a cell
+  per branch, the one of branch r drawn as the mirror image of the one of
+  branch s. Each R1 is one strip between two dummies in a ring of its own,
+  and with one strip there is no series strap, so the resistor takes the
+  inner contact band at both heads. Each Csemi is one unit in a ring of
+  dummies with its plate leaving towards the axis. A first layout put both
+  R1 in one array and both Csemi in one array, and the two n1 nets then
+  coupled by 0.45 fF and the two sout nets by 0.50 fF, which made the
+  reference branch follow the stressed one (see below).
 
 **Wells on n1.** Each Mp1 sits in its own ring of n-tap on n1, and its
 n-well is 4.61 × 8.86 µm, or 40.8 µm² (printed by the build). At the 120
-aF/µm² of the kit's Magic rules that is about 4.9 fF on n1. The well is
+aF/µm² that the kit's Magic rules give an n-well, that is about 4.9 fF on
+n1. The well is
 larger than its rules alone would need, because the current-mirror
 primitive keeps the drain and gate tracks of a row inside its ring, and a
 row with its tracks outside the ring would save about a fifth of it.
 
-**Area.** The part is 59.60 × 107.27 µm, 6393 µm² (sign-off figure
+**Area.** The part is 59.60 × 105.53 µm, 6290 µm² (sign-off figure
 hci_front.area_um2). Cinv's array takes two fifths of it, mostly in its ring
-of dummy units.
+of dummy units. The specification's stretch row for the whole block's area,
+4000 µm², is therefore missed by this part alone.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+``make check`` extracts the part (``signoff extract signoff/hci_sensor.toml
+hci_front``) and runs ``checks/net_match.tcl`` on inv, sout, n1 and G, each
+pair against its own matching limit from the capacitance budget, and the
+coupling of each to vdds, G, IN_P and PU_B pair by pair, the twin switching
+nets both straight and crossed. Every pair and every coupling is within its
+limit, and every net is far over its budget. The budget is printed and not
+judged by the check, and the table gives one branch, the other being equal
+within the difference shown.
+
+=====  ============  =========  ==========  ===========  ===============  ============
+net    extracted fF  budget fF  pair diff   matching fF  worst coupling   twins
+                                fF          limit        diff fF          coupled fF
+=====  ============  =========  ==========  ===========  ===============  ============
+inv    44.48         17.7       0.0005      0.0669       0.0000           0.80
+sout   12.21         2          0.0000      0.0029       0.0000           0.0000
+n1     11.42         0.564      0.0000      0.0080       0.0000           0.019
+G      7.82          0.455      0.0001      0.0207       0.0008           0.28
+=====  ============  =========  ==========  ===========  ===============  ============
+
+Most of it is the primitives' own wiring. Each primitive cell of
+``build/mag`` extracted alone in Magic (``extract all`` and ``ext2spice``)
+gives 16.4 fF on inv_s in Cinv's array and 8.9 fF to VSS in the quad, 5.7 fF
+on sout_s in its Csemi array, and 5.9 fF to VSS on G_S in the quad, where
+the shields of the columns and bridges are about half of it. The MiM arrays
+carry their plates on met4 wires over the grounded met3 sheet, which costs
+most with small units such as Csemi's.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+``tclsh bench/study/extracted_part.tcl hci_front`` runs the sweep testbench
+on the schematic netlist with the devices of hci_front replaced by its
+extracted netlist (``signoff extract signoff/hci_sensor.toml hci_front``).
+Every row of the sweep is met at the five corners. The zero-stress reading
+stays within 0.01 mV, as a mirror-symmetric part should give, and the OUT_R
+column is the spread of OUT_R over the whole 0 to 100 mV sweep, which the
+schematic keeps within 0.6 mV.
+
+=======  ==========  ==========  ==============  ==============  ==========
+corner   gain mV/mV  schematic   nonlinearity %  zero stress mV  OUT_R mV
+=======  ==========  ==========  ==============  ==============  ==========
+tt       1.967       1.498       2.02            0.00            1.9
+ss_cold  2.252       1.742       2.62            0.00            3.7
+ff_hot   1.477       1.215       2.17            0.00            1.5
+sf_cold  0.882       1.257       6.26            0.01            4.2
+fs_hot   1.847       1.298       0.63            0.00            1.6
+=======  ==========  ==========  ==============  ==============  ==========
+
+The wiring raises the gain at four corners, mostly through sout, whose load
+deepens the dip, and lowers it at sf_cold, where the gate load on G slows
+the measurement driver's edge (capacitance budget study, 0.0655 mV/mV per fF
+at sf_cold). The first layout of the part, with both R1 and both Csemi in
+shared arrays and the quad's columns side by side without shields, coupled
+the two branches by 3.3 fF between inv_s and inv_r, 2.0 fF between G_S and
+G_R and about 0.5 fF each between the n1 and the sout nets. The reference
+branch then followed the stressed one, with OUT_R falling by 6.1 mV at tt
+and 16.0 mV at sf_cold from the 0 to the 50 mV step, and the gain rose to
+2.337 mV/mV at tt. With every coupling between the branches taken out of
+that netlist, OUT_R stayed within 1 mV, which showed the cause. The layout
+above couples inv_s and inv_r by 0.80 fF, G_S and G_R by 0.28 fF, n1_s and
+n1_r by 0.019 fF, and the sout nets by less than 0.1 aF.
+
+The mismatch testbench with the extracted part (40 samples at tt, run
+extracted_hci_front_mismatch with ``signoff sim`` on the netlist of the
+sweep above) gives a gain spread of 6.5% of the mean, a zero-stress spread
+of 85.9 mV σ, and an OUT_R change of 0.02 to 2.1 mV between the 0 and
+50 mV steps of a sample, against the 2 mV of the ``same_devices`` row and
+0.71 mV on the schematic. Taking the remaining couplings between the
+branches out of the netlist changes the OUT_R spread of the sweep at tt by
+under 0.4 mV (runs xtalk_no_inv, xtalk_no_g and xtalk_no_crossed), so this
+comes through the nets that both branches share, under the larger
+discharge that the wiring gives, and the ``same_devices`` row must be
+watched once the whole block is extracted.

@@ -122,7 +122,7 @@ proc pw::inverter_pair {params} {
     set separate [expr {[dict get $nets pullup] ne [dict get $nets well]}]
 
     # vertical plan, axis at the middle of the NMOS source rail
-    set half 2.0
+    set half 2.6
     set ny [expr {$half + 0.67}]
     set nring [expr {$ny + $fn + 0.52}]
     set pring0 [expr {$nring + $ring + 0.31}]
@@ -186,15 +186,19 @@ proc pw::inverter_pair {params} {
     # outer column on each side, A inner on the left and B inner on the right,
     # so the right side is the mirror of the left with A and B swapped. Every
     # column runs the full height of its net, so both nets of a pair carry
-    # the same length of column whatever their crossing.
+    # the same length of column whatever their crossing. A VSS shield column
+    # follows each signal column, so that no two signal columns face each
+    # other and the branches do not talk through their wiring.
     set outer [expr {$xr + $ring}]
     set pitch 0.5
     set link [expr {$outer + 0.46}]
     set columns {}
+    set shields {}
     set cx [expr {$link + $pitch}]
     foreach pair {gate_n out gate_p} {
-        dict set columns $pair [list $cx [expr {$cx + $pitch}]]
-        set cx [expr {$cx + 2 * $pitch}]
+        dict set columns $pair [list $cx [expr {$cx + 2 * $pitch}]]
+        lappend shields [expr {$cx + $pitch}] [expr {$cx + 3 * $pitch}]
+        set cx [expr {$cx + 4 * $pitch}]
     }
     set left_pullup [expr {$separate ? -$cx : {}}]
 
@@ -207,11 +211,10 @@ proc pw::inverter_pair {params} {
         out [list out_a out_b n_top $out_y] \
         gate_p [list gate_ap gate_bp p_top $gate_p]]
 
-    # Crossing band over the NMOS rail: shield, A, B, shield, A, B ... on
-    # met2. A bridge sees its twin on one side and a shield on the other, so
-    # the A and B bridges of a pair have the same neighbours, mirrored in y.
+    # Crossing band over the NMOS rail: shield, A, shield, B, shield, A ...
+    # on met2, so every bridge runs between two shields.
     set track 0.4
-    set tracks [expr {3 * [dict size $pairs] + 1}]
+    set tracks [expr {4 * [dict size $pairs] + 1}]
     set y0 [expr {-($tracks - 1) * $track / 2.0}]
     set reach [expr {$cx + $pitch}]
     set index 0
@@ -219,8 +222,8 @@ proc pw::inverter_pair {params} {
         lassign $spec key_a key_b row y
         lassign [dict get $columns $pair] inner far
         set bottom [string map {top bot} $row]
-        set ya [expr {$y0 + (3 * $index + 1) * $track}]
-        set yb [expr {$ya + $track}]
+        set ya [expr {$y0 + (4 * $index + 1) * $track}]
+        set yb [expr {$ya + 2 * $track}]
 
         # A: top-left slot to the inner left column, bottom-right slot to the outer right one
         set xt [dict get $slotx $row A]
@@ -235,7 +238,7 @@ proc pw::inverter_pair {params} {
         pw::via1 [expr {-$inner}] $ya
         pw::via1 $far $ya
 
-        # B: the mirror, crossing one track higher
+        # B: the mirror, crossing two tracks higher
         set xt [dict get $slotx $row B]
         set xb [dict get $slotx $bottom B]
         pw::hwire m2 $y $xt $inner 0.32
@@ -254,12 +257,20 @@ proc pw::inverter_pair {params} {
         incr index
     }
 
-    # shield tracks, tied to the NMOS ring on both sides
-    for {set k 0} {$k < $tracks} {incr k 3} {
+    # shield tracks and columns, tied to the NMOS ring on both sides
+    set height [expr {$gate_p + 0.16}]
+    foreach xs $shields {
+        foreach sign {-1 1} {
+            pw::vwire m1 [expr {$sign * $xs}] [expr {-$height}] $height 0.32
+        }
+    }
+    for {set k 0} {$k < $tracks} {incr k 2} {
         set ys [expr {$y0 + $k * $track}]
         pw::hwire m2 $ys [expr {-$reach}] $reach 0.2
-        foreach xs [list [expr {-$xr - $ring / 2.0}] [expr {$xr + $ring / 2.0}]] {
-            pw::via1 $xs $ys
+        foreach xs [concat [expr {$xr + $ring / 2.0}] $shields] {
+            foreach sign {-1 1} {
+                pw::via1 [expr {$sign * $xs}] $ys
+            }
         }
     }
 

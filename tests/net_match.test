@@ -359,17 +359,17 @@ test net_match-6.4 {without -budget a -pair takes -limit, or 0.1 fF} -body {
 test net_match-6.5 {each net is printed against budget_ff, within or over} -body {
     lassign [run [case pair_011] -budget [budget budget] -pair wide OUTA OUTB] status output
     list $status [lines $output]
-} -result {1 {{OUTA 2.0600 fF  OUTB 1.9500 fF  diff +0.1100 fF  limit 0.1000 fF  over} {OUTA 2.0600 fF  budget 2.0000 fF  over} {OUTB 1.9500 fF  budget 2.0000 fF  within} {worst OUTA/OUTB diff 0.1100 fF limit 0.1000 fF FAIL}}}
+} -result {1 {{OUTA 2.0600 fF  OUTB 1.9500 fF  diff +0.1100 fF  limit 0.1000 fF  over} {OUTA-OUTB 0.2000 fF  between the twins} {OUTA 2.0600 fF  budget 2.0000 fF  over} {OUTB 1.9500 fF  budget 2.0000 fF  within} {worst OUTA/OUTB diff 0.1100 fF limit 0.1000 fF FAIL}}}
 
 test net_match-6.6 {a net over its budget_ff does not fail the run} -body {
     lassign [run [case pair_009] -budget [budget budget] -pair wide OUTA OUTB] status output
     list $status [lines $output]
-} -result {0 {{OUTA 2.0400 fF  OUTB 1.9500 fF  diff +0.0900 fF  limit 0.1000 fF  ok} {OUTA 2.0400 fF  budget 2.0000 fF  over} {OUTB 1.9500 fF  budget 2.0000 fF  within} {worst OUTA/OUTB diff 0.0900 fF limit 0.1000 fF PASS}}}
+} -result {0 {{OUTA 2.0400 fF  OUTB 1.9500 fF  diff +0.0900 fF  limit 0.1000 fF  ok} {OUTA-OUTB 0.2000 fF  between the twins} {OUTA 2.0400 fF  budget 2.0000 fF  over} {OUTB 1.9500 fF  budget 2.0000 fF  within} {worst OUTA/OUTB diff 0.0900 fF limit 0.1000 fF PASS}}}
 
 test net_match-6.7 {a row with - as budget_ff prints budget none} -body {
     lassign [run [case pair_budget] -budget [budget budget] -pair loose L_S L_R] status output
     list $status [lines $output]
-} -result {0 {{L_S 0.5400 fF  L_R 0.5000 fF  diff +0.0400 fF  limit 0.0500 fF  ok} {L_S 0.5400 fF  budget none} {L_R 0.5000 fF  budget none} {worst L_S/L_R diff 0.0400 fF limit 0.0500 fF PASS}}}
+} -result {0 {{L_S 0.5400 fF  L_R 0.5000 fF  diff +0.0400 fF  limit 0.0500 fF  ok} {L_S-L_R 0.0000 fF  between the twins} {L_S 0.5400 fF  budget none} {L_R 0.5000 fF  budget none} {worst L_S/L_R diff 0.0400 fF limit 0.0500 fF PASS}}}
 
 test net_match-6.8 {read_budget keeps - as empty} -body {
     set rows [net_match::read_budget [budget budget]]
@@ -435,7 +435,7 @@ test net_match-7.9 {a switching net that is one of the pair's own nets is skippe
         lappend result $status [lines $output]
     }
     set result
-} -result {0 {{SW_S 1.1642 fF  SW_R 1.1632 fF  diff +0.0010 fF  limit 0.0021 fF  ok} {SW_S 1.1642 fF  budget 0.2560 fF  over} {SW_R 1.1632 fF  budget 0.2560 fF  over} {worst SW_S/SW_R diff 0.0010 fF limit 0.0021 fF PASS}} 0 {{D_S 0.2400 fF  D_R 0.2410 fF  diff -0.0010 fF  limit 0.0021 fF  ok} {D_S 0.2400 fF  budget 0.2560 fF  within} {D_R 0.2410 fF  budget 0.2560 fF  within} {worst D_S/D_R diff 0.0010 fF limit 0.0021 fF PASS}}}
+} -result {0 {{SW_S 1.1642 fF  SW_R 1.1632 fF  diff +0.0010 fF  limit 0.0021 fF  ok} {SW_S-SW_R 0.0000 fF  between the twins} {SW_S 1.1642 fF  budget 0.2560 fF  over} {SW_R 1.1632 fF  budget 0.2560 fF  over} {worst SW_S/SW_R diff 0.0010 fF limit 0.0021 fF PASS}} 0 {{D_S 0.2400 fF  D_R 0.2410 fF  diff -0.0010 fF  limit 0.0021 fF  ok} {D_S-D_R 0.0000 fF  between the twins} {D_S 0.2400 fF  budget 0.2560 fF  within} {D_R 0.2410 fF  budget 0.2560 fF  within} {worst D_S/D_R diff 0.0010 fF limit 0.0021 fF PASS}}}
 
 test net_match-7.10 {couplings with pairs after the netlist take -limit} -body {
     lassign [run [case coupling_shared] P_S P_R Q_S Q_R -switch CLK -limit 0.0021] status output

@@ -14,7 +14,7 @@ Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter di
 
 ## The inverter pair
 
-The pair holds two CMOS inverters, A and B, drawn as a cross-coupled quad. The NMOS devices sit in two rows around a shared source rail, A B in the upper row and B A in the lower one, and the PMOS devices sit in two rows of their own above and below, in the same pattern. Every slot holds an even number of fingers with a source strip at each end, so both drains get the same number of shared strips. Each row ends in dummies tied to its source. The NMOS rows have a p-tap guard ring on VSS, and each PMOS row has an n-tap ring in its n-well, all drawn by the guard-ring generator. Each net leaves on met1 columns outside the rings, an inner column on one side and an outer one on the other, A inner on the left and B inner on the right. A net's top half and bottom half are joined by a met2 bridge across the NMOS source rail, where each pair of twin nets (NMOS gates, outputs, PMOS gates) takes two neighbouring tracks between VSS shield tracks. Every column runs the full height of its net, so the two nets of a pair carry the same wiring and see the same neighbours, and the rail under the bridges is li only.
+The pair holds two CMOS inverters, A and B, drawn as a cross-coupled quad. The NMOS devices sit in two rows around a shared source rail, A B in the upper row and B A in the lower one, and the PMOS devices sit in two rows of their own above and below, in the same pattern. Every slot holds an even number of fingers with a source strip at each end, so both drains get the same number of shared strips. Each row ends in dummies tied to its source. The NMOS rows have a p-tap guard ring on VSS, and each PMOS row has an n-tap ring in its n-well, all drawn by the guard-ring generator. Each net leaves on met1 columns outside the rings, an inner column on one side and an outer one on the other, A inner on the left and B inner on the right. A net's top half and bottom half are joined by a met2 bridge across the NMOS source rail, where each pair of twin nets (NMOS gates, outputs, PMOS gates) takes two tracks, each between two VSS shield tracks. Every column runs the full height of its net and has a VSS shield column beside it, so the two nets of a pair carry the same wiring and see the same neighbours, and the two branches hardly couple through the routing. The rail under the bridges is li only.
 
 | parameter | meaning |
 |---|---|
@@ -100,7 +100,7 @@ A drawn part is built by `make` through `blocks/build.tcl PART`, which sources t
 
 The ports are derived from the table. A part gets VDD, VSS and the block ports that its devices use, in the block's order, and then every net that it shares with another part, in the order in which the table first uses it (shared groups, then branch S, then branch R). A block port keeps the block's direction. A shared net is an input of a part that reaches only FET gates on it, an output of a part that drives it while every other part reaches only gates, and bidirectional otherwise. So `en` and `clamp` are outputs of `hci_bias` and inputs of the parts they gate, and `vdds` is bidirectional everywhere.
 
-The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, with the finger counts of the `hci_front` layout, the gain is 1.215 mV/mV at ff_hot and at most 1.742 mV/mV (ss_cold), the nonlinearity at most 4.00%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.5% of its mean, and the zero-stress reading by 69.5 mV σ, so a sensor is read against its own first reading. At the crossings of the specification's ranges at 1.8 V the least gain is 0.624 mV/mV (sf, 125 °C, resistors and capacitors low), and at 1.62 V the block misses the gain row at ss and sf at −40 °C (`signoff/pending`). The block draws 79.2 µA during the pulses at tt and at most 86.3 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
+The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, with the finger counts of the `hci_front` layout, the gain is 1.215 mV/mV at ff_hot and at most 1.742 mV/mV (ss_cold), the nonlinearity at most 4.00%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.5% of its mean, and the zero-stress reading by 69.5 mV σ, so a sensor is read against its own first reading. At the crossings of the specification's ranges at 1.8 V the least gain is 0.615 mV/mV (ss, 125 °C, resistors and capacitors low), and at 1.62 V the block misses the gain row at ss and sf at −40 °C (`signoff/pending`). The block draws 79.2 µA during the pulses at tt and at most 86.3 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
 
 | study | command |
 |---|---|
