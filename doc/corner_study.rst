@@ -79,6 +79,19 @@ is within 0.2% of attempt 4 (1.069 mV/mV), and Mn1 and Mpu move it by less
 than 0.05%. The sections below keep the figures of their own attempts and
 were not run again for attempt 5, among them the run times of attempt 4.
 
+Run time
+~~~~~~~~
+
+The sweep of run a5_schematic took 114 to 126 s a corner with one ngspice
+thread a run and four runs at a time (``tclsh bench/study/variant.tcl
+a5_schematic ""``), and the same sweep with hci_front extracted 186 to 210
+s (``tclsh bench/study/extracted_part.tcl hci_front``). Three of the four
+schematic faults now run the sweep at all five corners on one core each,
+613 to 640 s apiece, divider_on takes 55 s, and the layout fault r1_short
+runs one LVS in about 1 s. On this 8-core machine ``bash .ci/run`` on a clean clone took 15
+minutes 13 s, with 58 minutes 4 s of processor time in all, so it needs at
+least 29 minutes on two cores.
+
 Crossings
 ~~~~~~~~~
 

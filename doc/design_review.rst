@@ -342,8 +342,10 @@ below.
        corner (attempt 4), a mismatch sample 16 s and the supply bench
        10.5 s a corner (attempt 3). The sign-off run with its four faults
        needs about 3560 s of one core, or about 30 minutes on two cores
-       (corner study, attempt 4, Run time). The extracted decks are not
-       timed yet
+       (corner study, attempt 4, Run time). With hci_front extracted the
+       sweep took 186 to 210 s a corner, each run on one ngspice thread and
+       four at a time, about 1.6 times the schematic's (``tclsh
+       bench/study/extracted_part.tcl hci_front``). The whole extracted block is not timed yet
    * - D5
      - One sentence of the plan put the ageing source at IN_SN, where 50 mV
        only shifts the switching time of a logic driver (−0.02 mV/mV at tt).
@@ -428,8 +430,8 @@ its check passes.
        takes each pair's limit from the budget and compares the coupling of
        each matched net to each switching net pair by pair. On the extracted
        hci_front in ``make check`` (inv, sout, n1 and G against vdds, G,
-       IN_P and PU_B) the largest difference is 0.0005 fF, on the coupling
-       of G to the PMOS gates, against G's 0.016 fF. The other parts and the
+       IN_P and PU_B) the largest difference is 0.0008 fF, on the coupling
+       of G to the PMOS gates, against G's 0.0207 fF. The other parts and the
        top cell are not drawn yet
    * - L4
      - Two twin nets that both cross the axis cannot be mirror images. In an
@@ -447,11 +449,11 @@ its check passes.
        scheme matched only its outputs. Its NMOS gates were 0.681 fF apart
        in pw_inverter_pair, and each output coupled 0.73 fF more to the
        other branch's gate than its twin did. The quad now crosses each pair
-       in a band of met2 tracks between VSS shields, with full-height
-       columns, and in ``make check`` its three pairs match within 0.0014
-       fF (CA and CB of pw_mim_array 0.0000 fF, PA and PB of
-       pw_current_mirror 0.0298 fF). In hci_front the R1 array is an exact
-       mirror image, the MiM arrays are taken off symmetrically under a
+       in a band of met2 tracks, every bridge between two VSS shields, with
+       full-height columns each beside a VSS shield column, and in ``make
+       check`` its three pairs match within 0.0019 fF (CA and CB of pw_mim_array 0.0000 fF, PA and PB of
+       pw_current_mirror 0.0298 fF). In hci_front, R1 and Csemi have an
+       array per branch, Cinv's array is taken off symmetrically under a
        half turn, and inv, sout, n1 and G match within 0.0005 fF. The
        other parts and the top cell are not drawn yet
    * - L5
