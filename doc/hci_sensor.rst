@@ -443,7 +443,9 @@ n1     11.42         0.564      0.0000      0.0080       0.0000           0.019
 G      7.82          0.455      0.0001      0.0207       0.0008           0.28
 =====  ============  =========  ==========  ===========  ===============  ============
 
-Most of it is the primitives' own wiring. Each primitive cell of
+vdds, the one shared net of the part with a budget, carries 2.6 fF against
+its 300 fF. Most of the load on the branch nets is the primitives' own
+wiring. Each primitive cell of
 ``build/mag`` extracted alone in Magic (``extract all`` and ``ext2spice``)
 gives 16.4 fF on inv_s in Cinv's array and 8.9 fF to VSS in the quad, 5.7 fF
 on sout_s in its Csemi array, and 5.9 fF to VSS on G_S in the quad, where
