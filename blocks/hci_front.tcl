@@ -116,19 +116,6 @@ proc front::cells {} {
 }
 
 
-# vias of one cut each, with their pads
-proc front::via2 {x y} {
-    pw::rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    pw::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    pw::rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc front::via3 {x y} {
-    pw::rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    pw::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    pw::rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 # a met1 pin of a placed cell, as its centre
 proc front::pin {cells name net origin} {
     lassign [dict get $cells $name pins $net box] x1 y1 x2 y2
@@ -136,7 +123,8 @@ proc front::pin {cells name net origin} {
     return [list [expr {$ox + ($x1 + $x2) / 2.0}] [expr {$oy + ($y1 + $y2) / 2.0}]]
 }
 
-# places, as cell origins of branch s; branch r takes the mirror
+# places, as cell origins of branch s; branch r takes the mirror, and the
+# x of Mpu and Csemi follows from the cells beside them
 namespace eval front {
     variable place {
         quad {0 0} cinv {0 32.2}
@@ -150,14 +138,15 @@ namespace eval front {
 
 proc front::assemble {cells} {
     variable part
-    variable place
     variable trunk
     variable pu_y
     variable vdd_y
 
+    set place $front::place
+
     # Mpu beside the quad, 1.2 um clear of it
     lassign [dict get $cells quad bbox] quad_x1
-    lassign [dict get $cells mpu_s bbox] mpu_x1 - mpu_x2
+    lassign [dict get $cells mpu_s bbox] - - mpu_x2
     dict set place mpu [list [expr {$quad_x1 - 1.2 - $mpu_x2}] [lindex [dict get $place mpu] 1]]
 
     # Csemi with its plate's pin 0.6 um short of the semi-inverters' drain column
@@ -233,18 +222,18 @@ proc front::assemble {cells} {
             set y [dict get $hook inv_$letter]
             set turn [expr {$y > $cinv_y ? -0.6 : 0.6}]
             pw::hwire m4 $y [expr {$cinv_x1 + 0.1}] [expr {-$trunk}] 0.6
-            via3 [expr {-$trunk}] $y
+            pw::via3 [expr {-$trunk}] $y
             pw::vwire m3 [expr {-$trunk}] [expr {$y + $turn}] $y 0.4
-            via2 [expr {-$trunk}] [expr {$y + $turn}]
+            pw::via2 [expr {-$trunk}] [expr {$y + $turn}]
 
             # sout: the two drains, down to Csemi's plate through a stack of vias
             pw::vwire m1 $drain_x $drain_p $drain_n 0.32
             pw::vwire m1 $drain_x [expr {$sout_y + 1.0}] $drain_p 0.32
             pw::via1 $drain_x [expr {$sout_y + 1.0}]
             pw::vwire m2 $drain_x [expr {$sout_y + 0.45}] [expr {$sout_y + 1.0}] 0.32
-            via2 $drain_x [expr {$sout_y + 0.45}]
+            pw::via2 $drain_x [expr {$sout_y + 0.45}]
             pw::vwire m3 $drain_x $sout_y [expr {$sout_y + 0.45}] 0.4
-            via3 $drain_x $sout_y
+            pw::via3 $drain_x $sout_y
             pw::hwire m4 $sout_y [expr {$csemi_pin - 0.1}] $drain_x 0.6
 
             # n1: R1's end to the ring of Mp1's well
@@ -295,7 +284,7 @@ proc front::assemble {cells} {
             set x [expr {$sign * $x}]
             pw::via1 $x $y1
             pw::vwire m2 $x $y1 $y2 0.32
-            via2 $x $y2
+            pw::via2 $x $y2
             pw::hwire m3 $y2 0 $x 0.4
         }
     }

@@ -66,24 +66,29 @@ proc net_match::strip_comment {line} {
     return $line
 }
 
+# Text of an input file; WHAT names it in the error.
+proc net_match::read_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        bad "cannot read $what '$path'"
+    }
+    if {[catch {open $path r} chan]} {
+        bad "cannot read $what '$path': $chan"
+    }
+    try {
+        fconfigure $chan -encoding utf-8
+        return [read $chan]
+    } on error {message} {
+        bad "cannot read $what '$path': $message"
+    } finally {
+        close $chan
+    }
+}
+
 # Read a netlist. Returns a list of capacitors {name node1 node2 fF}.
 proc net_match::read_netlist {path} {
     variable ignored_elements
     variable known_dots
-    if {![file isfile $path] || ![file readable $path]} {
-        bad "cannot read netlist '$path'"
-    }
-    if {[catch {open $path r} chan]} {
-        bad "cannot read netlist '$path': $chan"
-    }
-    try {
-        fconfigure $chan -encoding utf-8
-        set text [read $chan]
-    } on error {message} {
-        bad "cannot read netlist '$path': $message"
-    } finally {
-        close $chan
-    }
+    set text [read_text $path netlist]
 
     # join continuation lines onto their card: {first-line-number text}
     set cards {}
@@ -248,20 +253,7 @@ proc net_match::budget_number {text where column} {
 # "" where the file has -.
 proc net_match::read_budget {path} {
     variable budget_columns
-    if {![file isfile $path] || ![file readable $path]} {
-        bad "cannot read budget '$path'"
-    }
-    if {[catch {open $path r} chan]} {
-        bad "cannot read budget '$path': $chan"
-    }
-    try {
-        fconfigure $chan -encoding utf-8
-        set text [read $chan]
-    } on error {message} {
-        bad "cannot read budget '$path': $message"
-    } finally {
-        close $chan
-    }
+    set text [read_text $path budget]
 
     set rows {}
     set first_lines {}

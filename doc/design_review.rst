@@ -448,7 +448,9 @@ its check passes.
      - open: drawing hci_front showed that the quad's first crossing
        scheme matched only its outputs. Its NMOS gates were 0.681 fF apart
        in pw_inverter_pair, and each output coupled 0.73 fF more to the
-       other branch's gate than its twin did. The quad now crosses each pair
+       other branch's gate than its twin did (``signoff extract
+       signoff/primitives.toml pw_inverter_pair`` and
+       ``checks/net_match.tcl`` on the earlier quad). The quad now crosses each pair
        in a band of met2 tracks, every bridge between two VSS shields, with
        full-height columns each beside a VSS shield column, and in ``make
        check`` its three pairs match within 0.0019 fF (CA and CB of pw_mim_array 0.0000 fF, PA and PB of

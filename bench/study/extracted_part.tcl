@@ -200,32 +200,6 @@ proc extracted::netlist {schematic extracted part devices ports} {
     return [join $lines \n]\n
 }
 
-# Table of the sweep figures at each corner; 1 if a corner printed none
-proc extracted::report {title rows corners} {
-    set headings [list corner]
-    foreach {key heading} $::variant::columns {
-        lappend headings $heading
-    }
-    puts $title
-    puts "| [join $headings { | }] |"
-    puts "|[string repeat ---| [llength $headings]]"
-    set status 0
-    foreach corner $corners {
-        if {![dict exists $rows $corner]} {
-            puts "| $corner | failed |"
-            set status 1
-            continue
-        }
-        set values [dict get $rows $corner]
-        set cells [list $corner]
-        foreach {key heading} $::variant::columns {
-            lappend cells [expr {[dict exists $values $key] ? [dict get $values $key] : "n/a"}]
-        }
-        puts "| [join $cells { | }] |"
-    }
-    return $status
-}
-
 proc extracted::run {part corner} {
     variable root
     variable corners
@@ -259,7 +233,7 @@ proc extracted::run {part corner} {
     regsub {\n?child process exited abnormally$} $output {} output
     variant::write_text [file join $folder sim.txt] $output\n
 
-    return [report "$name ($part from build/extracted/$part.spice)" [variant::figures $output] $places]
+    return [variant::report "$name ($part from build/extracted/$part.spice)" [variant::figures $output] $places]
 }
 
 proc extracted::main {arguments} {

@@ -182,6 +182,33 @@ proc variant::figures {output {bench sweep}} {
     return $rows
 }
 
+# Table of the sweep figures at each corner; 1 if a corner printed none
+proc variant::report {title rows corners} {
+    variable columns
+    set headings [list corner]
+    foreach {key heading} $columns {
+        lappend headings $heading
+    }
+    puts $title
+    puts "| [join $headings { | }] |"
+    puts "|[string repeat ---| [llength $headings]]"
+    set status 0
+    foreach corner $corners {
+        if {![dict exists $rows $corner]} {
+            puts "| $corner | failed |"
+            set status 1
+            continue
+        }
+        set values [dict get $rows $corner]
+        set cells [list $corner]
+        foreach {key heading} $columns {
+            lappend cells [expr {[dict exists $values $key] ? [dict get $values $key] : "n/a"}]
+        }
+        puts "| [join $cells { | }] |"
+    }
+    return $status
+}
+
 proc variant::main {arguments} {
     variable root
     variable columns
@@ -237,32 +264,13 @@ proc variant::main {arguments} {
     }
 
     # table of the figures, failing on a corner that printed none
-    set rows [figures $output]
-    set headings [list corner]
-    foreach {key heading} $columns {
-        lappend headings $heading
-    }
-    puts "$name {$changes}"
-    puts "| [join $headings { | }] |"
-    puts "|[string repeat ---| [llength $headings]]"
-    set status 0
+    set places {}
     foreach place {tt ss_cold ff_hot sf_cold fs_hot} {
-        if {$corner ne "" && $place ne $corner} {
-            continue
+        if {$corner eq "" || $place eq $corner} {
+            lappend places $place
         }
-        if {![dict exists $rows $place]} {
-            puts "| $place | failed |"
-            set status 1
-            continue
-        }
-        set cells [list $place]
-        foreach {key heading} $columns {
-            set values [dict get $rows $place]
-            lappend cells [expr {[dict exists $values $key] ? [dict get $values $key] : "n/a"}]
-        }
-        puts "| [join $cells { | }] |"
     }
-    return $status
+    return [report "$name {$changes}" [figures $output] $places]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "variant.tcl"} {

@@ -131,7 +131,7 @@ On a fresh machine, with `PDK_ROOT` set:
 
 ## Checks and tests
 
-`checks/net_match.tcl` compares the total extracted capacitance of nets in pairs, on the flat netlist that `signoff extract` writes. Every capacitor card with a terminal on a net counts towards it, and with resistance extraction the pieces `NET__*` count as NET. A pair passes when its two totals differ by at most the limit (0.1 fF unless `-limit` is given). With `-budget checks/capacitance_budget.txt`, each pair is given as `-pair KEY NET_A NET_B` and takes its own limit, the smaller of 0.1 fF and the matching limit of its budget row KEY, and each net's total is printed against the row's capacitance budget as within or over. That budget line is a figure only, because the budget is a share of the gain margin that a simulation of the extracted netlist judges. Each `-switch NET` (a net both branches share) or `-switch NET_A/NET_B` (twin nets) adds a comparison of the coupling of each pair to that net, the twin case both straight (A to A against B to B) and crossed, each within the pair's limit. The last line names the comparison nearest its limit.
+`checks/net_match.tcl` compares the total extracted capacitance of nets in pairs, on the flat netlist that `signoff extract` writes. Every capacitor card with a terminal on a net counts towards it, and with resistance extraction the pieces `NET__*` count as NET. A pair passes when its two totals differ by at most the limit (0.1 fF unless `-limit` is given). With `-budget checks/capacitance_budget.txt`, each pair is given as `-pair KEY NET_A NET_B` and takes its own limit, the smaller of 0.1 fF and the matching limit of its budget row KEY, and each net's total is printed against the row's capacitance budget as within or over, with the coupling between the two nets of the pair. That budget line is a figure only, because the budget is a share of the gain margin that a simulation of the extracted netlist judges. Each `-switch NET` (a net both branches share) or `-switch NET_A/NET_B` (twin nets) adds a comparison of the coupling of each pair to that net, the twin case both straight (A to A against B to B) and crossed, each within the pair's limit. The last line names the comparison nearest its limit.
 
 | exit status | meaning |
 |---|---|
