@@ -9,7 +9,7 @@ CELLS := $(patsubst schematic/%.sch,%,$(wildcard schematic/pw_*.sch))
 BLOCKS := hci_sensor
 HCI_PARTS := hci_front hci_integrator hci_drivers hci_bias
 # parts that have a layout generator in blocks/
-DRAWN := hci_front
+DRAWN := hci_front hci_integrator
 GDS := $(CELLS:%=build/gds/%.gds) $(DRAWN:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 BENCHES := $(patsubst bench/%.sch,build/bench/%.spice,$(wildcard bench/tb_*.sch))
@@ -40,10 +40,10 @@ build/gds/%.gds: $(PRIM)
 	@test -s $@
 
 # each drawn part from its generator, the primitives and the device table
-build/gds/hci_front.gds: blocks/build.tcl blocks/hci_front.tcl $(PRIM) schematic/hci_sensor.tcl
+$(DRAWN:%=build/gds/%.gds): build/gds/%.gds: blocks/build.tcl blocks/%.tcl blocks/parts.tcl $(PRIM) schematic/hci_sensor.tcl
 	@mkdir -p build/gds build/mag
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) blocks/build.tcl hci_front > build/mag/hci_front.log 2>&1 || { cat build/mag/hci_front.log; exit 1; }
-	@grep -E '^hci_front: ' build/mag/hci_front.log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) blocks/build.tcl $* > build/mag/$*.log 2>&1 || { cat build/mag/$*.log; exit 1; }
+	@grep -E '^$*: ' build/mag/$*.log
 	@test -s $@
 
 # matched nets of each test cell, for checks/net_match.tcl

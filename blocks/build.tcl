@@ -10,7 +10,10 @@ foreach file [lsort [glob [file join $root prim *.tcl]]] {
 source [file join $root schematic hci_sensor.tcl]
 
 # generators, by part
-set generators {hci_front {hci_front.tcl front::build}}
+set generators {
+    hci_front {hci_front.tcl front::build}
+    hci_integrator {hci_integrator.tcl integrator::build}
+}
 set part [lindex $argv end]
 if {![dict exists $generators $part]} {
     puts stderr "build: no generator for '$part'"

@@ -4,17 +4,11 @@ namespace eval front {
     variable part hci_front
 }
 
-# devices of the part from the device table, as name -> {kind nets sizes}
+source [file join [file dirname [file normalize [info script]]] parts.tcl]
+
 proc front::table {} {
     variable part
-    set result {}
-    foreach {owner title devices} [hci::devices] {
-        if {$owner ne $part} continue
-        foreach {name kind nets sizes} $devices {
-            dict set result $name [list $kind $nets $sizes]
-        }
-    }
-    return $result
+    return [parts::table $part]
 }
 
 # one device of a branch, checked against its twin
@@ -116,11 +110,8 @@ proc front::cells {} {
 }
 
 
-# a met1 pin of a placed cell, as its centre
 proc front::pin {cells name net origin} {
-    lassign [dict get $cells $name pins $net box] x1 y1 x2 y2
-    lassign $origin ox oy
-    return [list [expr {$ox + ($x1 + $x2) / 2.0}] [expr {$oy + ($y1 + $y2) / 2.0}]]
+    return [parts::pin $cells $name $net $origin]
 }
 
 # places, as cell origins of branch s; branch r takes the mirror, and the

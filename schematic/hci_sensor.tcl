@@ -8,7 +8,8 @@ namespace eval hci {
     # sizes}. A FET's nets are drain, gate, source and body, and its sizes
     # W L nf with W over all fingers. A resistor's nets are its two ends, its
     # body is on VSS, and its size is the strip length. A MiM's nets are top
-    # and bottom plate and its sizes W L of one unit.
+    # and bottom plate and its sizes W L of one unit, and the unit count when
+    # it has more than one.
     # Devices of one group are placed by one primitive generator, in the
     # layout of the part that the group names.
     variable shared {
@@ -101,14 +102,14 @@ namespace eval hci {
         hci_integrator "Mp2 with its coupling and bias feed (current mirror, MiM array, resistor array)" {
             Cc_@ mim {g2_@ n1_@} {5 5}
             Rb_@ res {g2_@ gr} {180}
-            Mp2_@ pfet {d2_@ g2_@ vdds vdds} {4 0.25 1}
+            Mp2_@ pfet {d2_@ g2_@ vdds vdds} {4 0.25 2}
         }
         hci_integrator "integrator mirror, clamp, precharge and Cl (current mirror, MiM array)" {
-            Mn2_@ nfet {d2_@ d2_@ VSS VSS} {2 1 1}
-            Mn3_@ nfet {OUT d2_@ VSS VSS} {4 1 2}
-            Mcl_@ nfet {d2_@ clamp VSS VSS} {0.5 0.15 1}
+            Mn2_@ nfet {d2_@ d2_@ VSS VSS} {2 1 2}
+            Mn3_@ nfet {OUT d2_@ VSS VSS} {4 1 4}
+            Mcl_@ nfet {d2_@ clamp VSS VSS} {0.84 0.15 2}
             Mpcharg_@ pfet {OUT PRE_B VDD VDD} {6 0.5 2}
-            Cl_@ mim {OUT VSS} {19 19}
+            Cl_@ mim {OUT VSS} {13.435 13.435 2}
         }
     }
 
@@ -169,9 +170,12 @@ proc hci::attributes {name kind sizes} {
                 "spiceprefix=X" "mult=1"]
         }
         mim {
-            lassign $sizes w l
+            lassign $sizes w l units
+            if {$units eq ""} {
+                set units 1
+            }
             set lines [list "name=$name" "model=cap_mim_m3_1" "W=$w" "L=$l" \
-                "MF=1" "spiceprefix=X"]
+                "MF=$units" "spiceprefix=X"]
         }
     }
     return [join $lines \n]
