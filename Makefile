@@ -57,6 +57,8 @@ MATCHED := $(filter $(CELLS),pw_inverter_pair pw_resistor_array pw_mim_array pw_
 # capacitance budget, and the switching nets that they must couple to alike
 PART_MATCH_hci_front := -pair inv inv_s inv_r -pair sout sout_s sout_r -pair n1 n1_s n1_r -pair G G_S G_R \
 	-switch vdds -switch G_S/G_R -switch IN_SP/IN_RP -switch PU_B
+PART_MATCH_hci_integrator := -pair g2 g2_s g2_r -pair n1 n1_s n1_r -pair d2 d2_s d2_r -pair OUT OUT_S OUT_R \
+	-switch vdds -switch gr -switch clamp -switch PRE_B -switch n1_s/n1_r -switch OUT_S/OUT_R
 
 # cells whose transistors must each sit inside a closed guard ring of their tap type
 RINGED := $(filter $(CELLS),pw_guard_ring pw_inverter_pair pw_current_mirror) $(DRAWN)

@@ -20,6 +20,27 @@ proc integrator::device {table name} {
     return [dict create kind $kind nets $nets sizes $sizes]
 }
 
+# Branch r is drawn as the mirror image of branch s, so each device of s
+# needs a twin in r of the same kind and size
+proc integrator::twins {table} {
+    variable part
+    foreach name [lsort [dict keys $table]] {
+        if {![string match *_s $name]} {
+            continue
+        }
+        set twin [string range $name 0 end-2]_r
+        if {![dict exists $table $twin]} {
+            error "$part: the device table has no $twin"
+        }
+        lassign [dict get $table $name] kind - sizes
+        lassign [dict get $table $twin] twin_kind - twin_sizes
+        if {$kind ne $twin_kind || $sizes ne $twin_sizes} {
+            error "$part: $name and $twin differ in kind or size ($kind $sizes, $twin_kind $twin_sizes);\
+                the part is drawn mirror-symmetric"
+        }
+    }
+}
+
 # finger width, length and slots of a FET of two fingers a slot
 proc integrator::slots {device} {
     variable part
@@ -88,16 +109,18 @@ proc integrator::cells {} {
     variable ring
     variable rb_strip
     set table [parts::table $part]
+    twins $table
     set cells {}
 
     foreach letter {s r} sign {1 -1} {
-        # Cc: n1 leaves at the top, g2 on the outer side
+        # Cc: n1 leaves at the top, g2 on the outer side, and the sheet on
+        # n1 over Rb with no ground plane between them
         set cc [device $table Cc_$letter]
         lassign [dict get $cc nets] top bottom
         pw::at 0 0 -1 $sign {
             dict set cells cc_$letter [pw::mim_array [dict create cell ${part}_cc_$letter \
                 unit [lrange [dict get $cc sizes] 0 1] pattern {{D D D} {D A D} {D D D}} \
-                nets [list A $top] bottom $bottom shield VSS]]
+                nets [list A $top] bottom $bottom shield VSS plane frame]]
         }
 
         # Rb in strips of one resistor, its g2 end on the outer side

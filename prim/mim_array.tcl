@@ -80,8 +80,15 @@ proc pw::mim_array {params} {
     variable mim_trunk_inner
     variable mim_ring_inner
     variable mim_ring_width
-    pw::require $params {cell unit pattern nets bottom shield}
+    if {![catch {dict size $params}] && ![dict exists $params plane]} {
+        dict set params plane full
+    }
+    pw::require $params {cell unit pattern nets bottom shield plane}
     set cell [pw::netname $params cell]
+    set plane [dict get $params plane]
+    if {$plane ni {full frame}} {
+        error "parameter 'plane' must be full or frame, not '$plane'"
+    }
     set bottom [pw::netname $params bottom]
     set shield [pw::netname $params shield]
 
@@ -189,6 +196,13 @@ proc pw::mim_array {params} {
     set ring_mid [expr {$mim_ring_inner + $mim_ring_width / 2.0}]
     set xpin [expr {$ring_out + $mim_wire}]
     pw::rect m2 [expr {$xl - $xpin}] [expr {$yb - $ring_out}] [expr {$xr + $xpin}] [expr {$yt + $ring_out}]
+
+    # A frame keeps the plane under the shield ring only. A floating sheet
+    # then sees open field below instead of the plane, which would put
+    # several times the coupling capacitance on the bottom net.
+    if {$plane eq "frame"} {
+        pw::erase m2 [expr {$xl - $ring_in}] [expr {$yb - $ring_in}] [expr {$xr + $ring_in}] [expr {$yt + $ring_in}]
+    }
     set tab [expr {$mim_wire + 2 * $mim_wire_space}]
     if {$joined} {
         pw::rect m3 [expr {$xl - $ring_out}] [expr {$yb - $ring_out}] [expr {$xr + $ring_out}] [expr {$yt + $ring_out}]

@@ -116,6 +116,15 @@ test mim-floating {a bottom net apart from the shield is drawn} -body {
 test mim-floating-two-rows {a floating bottom under two capacitor rows is drawn} -body {
     mim pattern {{D D D D D D} {D A B B A D} {D B A A B D} {D D D D D D}} bottom N1 shield VSS
 } -result ok
+test mim-plane-frame {a floating bottom over a plane kept to a frame is drawn} -body {
+    mim unit 15.65 bottom VBOT shield VSS plane frame
+} -result ok
+test mim-plane-full {the full plane, the default, given by name is drawn} -body {
+    mim plane full
+} -result ok
+test mim-plane-bad {a plane that is neither full nor frame stops the build} -body {
+    mim plane half
+} -match glob -result {error: parameter 'plane' must be full or frame, not 'half'}
 
 # dict
 test mim-missing {a missing parameter is named} -body {
