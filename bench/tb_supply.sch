@@ -78,8 +78,9 @@ op
 let sleep_a = -i(vdd)
 echo sleep $&sleep_a > supply.txt
 
-* stress, park, wake, measure and read
-tran 1n 2580n 0 200p
+* stress, park, wake, measure and read; a print step of 1 ns stopped the
+* step control at sf_cold on the attempt 8 table, with the step too small
+tran 0.5n 2580n 0 200p
 meas tran stress_a avg i(vdd) from=200n to=300n
 meas tran park_a avg i(vdd) from=500n to=600n
 meas tran wake_a avg i(vdd) from=600n to=1090n

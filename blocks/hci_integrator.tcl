@@ -113,13 +113,14 @@ proc integrator::cells {} {
     set cells {}
 
     foreach letter {s r} sign {1 -1} {
-        # Cc: n1 leaves at the top, g2 on the outer side, and the sheet on
-        # n1 over Rb with no ground plane between them
+        # Cc: one unit with one dummy beside it, so that n1's sheet stays
+        # small; n1 leaves at the top, g2 on the outer side, and the sheet
+        # on n1 over Rb with no ground plane between them
         set cc [device $table Cc_$letter]
         lassign [dict get $cc nets] top bottom
         pw::at 0 0 -1 $sign {
             dict set cells cc_$letter [pw::mim_array [dict create cell ${part}_cc_$letter \
-                unit [lrange [dict get $cc sizes] 0 1] pattern {{D D D} {D A D} {D D D}} \
+                unit [lrange [dict get $cc sizes] 0 1] pattern {{D} {A}} dummies none \
                 nets [list A $top] bottom $bottom shield VSS plane frame]]
         }
 
@@ -177,7 +178,7 @@ proc integrator::cells {} {
 # Cc sits over Rb, with the devices in a column on the outer side and Cl below.
 namespace eval integrator {
     variable place {
-        cc {-14.7 0} rb {-24.2 0} mp2 {-32.7 -4.8} mirror {-37.025 -14.95}
+        cc {-20.0 -3.5} rb {-24.2 0} mp2 {-32.7 -4.8} mirror {-37.025 -14.95}
         mcl {-32.745 -21.37} pcharg {-44.855 -24.13} cl {0 -53.155}
     }
     # heights of the buses across the axis, and of the g2 and d2 jogs
@@ -189,7 +190,7 @@ namespace eval integrator {
     variable g2_y -20.0
     variable d2_y -10.2
     # x of the g2 riser and of the OUT trunk
-    variable g2_x -28.9
+    variable g2_x -29.1
     variable out_x -49.2
 }
 
@@ -250,6 +251,8 @@ proc integrator::assemble {cells} {
         set drop($name) [list [expr {[lindex $at($name) 0] + ($x1 + $x2) / 2.0}] \
             [expr {[lindex $at($name) 1] + $y1 + 0.145}]]
     }
+    # Cc's shield ring on its inner side, which the VSS spine reaches on met3
+    set spine_x [expr {[lindex $at(cc) 0] + [lindex [dict get $cells cc_s bbox] 2] - 1.6}]
     lassign [dict get $cells cl bbox] cl_x1 cl_y1 cl_x2 cl_y2
     set cl_top [expr {[lindex [dict get $place cl] 1] + $cl_y2}]
 
@@ -326,7 +329,7 @@ proc integrator::assemble {cells} {
                 pw::vwire m2 $x $y [expr {$y - 0.5}] 0.32
                 pw::vwire m3 $x [expr {$y - 0.5}] [expr {$cl_top - 1.0}] 0.4
             }
-            pw::hwire m3 0 -2.4 0 0.8
+            pw::hwire m3 0 $spine_x 0 0.8
         }
     }
 
@@ -339,12 +342,21 @@ proc integrator::assemble {cells} {
     # VSS spine on the axis, from Cl's sheet to the Cc rings
     pw::vwire m3 0 [expr {$cl_top - 1.0}] 0 0.8
 
-    # Rb's rings onto Cc's ground plane
+    # Rb's rings onto Cc's ground plane, the outer side by a met2 strap to
+    # the plane's outer column
     lassign [dict get $cells rb_s bbox] x1 - x2
+    lassign [dict get $cells cc_s bbox] cc_x1
+    set plane_x [expr {[lindex $at(cc) 0] + $cc_x1 + 0.2}]
     foreach sign {1 -1} {
         foreach side [list [expr {$x1 + 0.145}] [expr {$x2 - 0.145}]] {
             foreach y {-6 6} {
-                pw::via1 [expr {$sign * ([lindex $at(rb) 0] + $side)}] $y
+                set x [expr {[lindex $at(rb) 0] + $side}]
+                pw::via1 [expr {$sign * $x}] $y
+                if {$x < $plane_x} {
+                    pw::at 0 0 1 $sign {
+                        pw::hwire m2 $y $x $plane_x 0.32
+                    }
+                }
             }
         }
     }

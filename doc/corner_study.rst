@@ -1,7 +1,7 @@
 Schematic corner study of the HCI sensor
 ========================================
 
-The gain row has been attempted five times. Attempts 1 and 2 used a study
+The gain row has been attempted eight times. Attempts 1 and 2 used a study
 deck of the sensing chain alone, with an ideal 1.2 V drive on the NMOS gates
 and, in attempt 1, an ideal bias. Attempt 3 is the block schematic
 ``schematic/hci_sensor.sch`` with its own gate drivers, drive level, header
@@ -9,8 +9,262 @@ and bias, run by ``signoff`` on the sweep, mismatch and supply testbenches,
 with the stress, selectivity and spread studies beside them. Attempt 4 makes
 room in the gain for the layout and runs the sweep at the crossings of the
 specification's ranges. Attempt 5 gives the devices of the hci_front part
-the finger counts of its layout. The design itself is described in
+the finger counts of its layout, and attempt 6 those of hci_integrator, with
+Cl in two units a branch. Attempt 7 makes Cl smaller, because the sweep with
+both drawn parts taken from their extraction fell below 0.6 mV/mV at
+ff_hot on attempt 6. Attempt 8 redraws Cc with a small sheet and gives Cl
+back part of its size, because the crossings of attempt 7 missed the range
+row on the schematic and the gain row after extraction. The design itself is described in
 ``doc/hci_sensor.rst``. Each section gives the figures of its own attempt.
+
+Attempt 8: a small Cc sheet and Cl between
+------------------------------------------
+
+The crossings of attempt 7 (section Crossings of attempt 7 below) missed
+two rows at 1.8 V. On the schematic, at ff, −40 °C with the passives high,
+OUT fell by 1.636 V at the zero step, to 0.16 V, below the 0.3 V clip
+level, so the range is 0. With hci_front and hci_integrator extracted, ss
+at 125 °C with the passives low gave 0.483 mV/mV against the 0.5 mV/mV of
+the gain row. A smaller Cl raises the one and a larger Cl the other, so Cl
+alone could not mend both.
+
+The wiring of the extracted parts costs more gain than common discharge.
+Each of three couplings of hci_integrator was taken out of its extracted
+netlist in turn and the sweep run at ff_hot (``signoff sim`` on the
+netlist that ``tclsh bench/study/extracted_part.tcl netlist`` writes):
+
+==============================================  ==========  ===========
+extracted netlist at ff_hot, attempt 7          gain mV/mV  discharge V
+==============================================  ==========  ===========
+as extracted                                    0.681       0.662
+without n1 to VSS (12.81 fF a branch)           1.168       0.849
+without g2 to VSS and vdds (5.56 fF a branch)   0.931       0.867
+without g2 to n1 (6.23 fF a branch)             0.636       0.602
+==============================================  ==========  ===========
+
+n1's capacitance to VSS was mostly the sheet under Cc's ring of eight
+dummies, so Cc is now drawn as one live unit and one dummy on a sheet a
+fifth the size (block document, Layout of hci_integrator), which takes n1
+in the part from 19.06 to 8.35 fF and g2 from 12.55 to 8.96 fF. g2 to n1
+lies in parallel with Cc and helps a little, as the last row shows.
+
+With the new Cc, the unit side of Cl was chosen from three decisive cases,
+each run with ``signoff sim`` on a configuration that lists them (the
+extracted ones on the netlist of both drawn parts). Range 0 marks the clip.
+
+========  ==============  ==================  ==================  ================  ==================
+Cl unit   schematic       schematic           extracted           extracted         extracted
+µm        ff −40 °C high  ff −40 °C high      ff −40 °C high      ss 125 °C low     ff_hot
+          discharge V     range mV            discharge V         gain mV/mV        gain mV/mV
+========  ==============  ==================  ==================  ================  ==================
+12.25     1.636           0                   1.549               0.570             0.913
+12.85     1.525           0                   1.453               0.536             0.860
+13.05     1.489           100                 1.419               0.523             0.839
+========  ==============  ==================  ==================  ================  ==================
+
+The 12.25 µm row is from the first placement of the new Cc, 1 µm closer
+to the riser of g2, and its schematic figures are those of attempt 7.
+Attempt 8 takes 13.05 µm, 0.70 pF a branch, the smallest unit at which
+the schematic keeps OUT above the clip, with 11 mV to spare, while the
+extracted gain at ss, 125 °C stays 4.6% above the row. Both margins are
+thin. By the slopes of the table the schematic clips below a unit of about
+12.95 µm and the extracted gain at ss, 125 °C falls below the row above
+about 13.4 µm, a window of about 7% of Cl, and any further layout
+capacitance on n1 or g2 narrows it from the gain side.
+
+Results at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic figures come from ``signoff run signoff/hci_sensor.toml`` in
+``make check``, the extracted ones from ``tclsh
+bench/study/extracted_part.tcl hci_front,hci_integrator``, each on its own
+attempt's table and layout.
+
+=======  ==========  ==========  ==========  ==========  ==============
+corner   schematic   schematic   extracted   extracted   nonlinearity %
+         attempt 7   attempt 8   attempt 7   attempt 8   extracted a8
+=======  ==========  ==========  ==========  ==========  ==============
+tt       1.810       1.636       1.330       1.397       1.59
+ss_cold  2.150       1.941       1.877       1.842       2.35
+ff_hot   1.404       1.271       0.681       0.839       2.19
+sf_cold  1.547       1.397       0.754       0.741       5.75
+fs_hot   1.543       1.395       0.929       1.058       0.68
+=======  ==========  ==========  ==========  ==========  ==============
+
+On the schematic the larger Cl lowers the gain by 9.5 to 9.7% at every
+corner, against 10.2% by hand from 1/C of all that OUT carries, (619 + 100)
+against (701 + 100) fF. After extraction the new Cc raises the gain at
+ff_hot by 23% and at fs_hot by 14% over attempt 7, while at sf_cold, where
+the gate load in hci_front slows the driver, it falls by 1.7%, so the
+least extracted gain is now 0.741 mV/mV at sf_cold. Over the 40 mismatch
+samples at tt the schematic gives a gain of 1.627 mV/mV with a spread of
+4.7%, a zero-stress spread of 79.3 mV σ and an OUT_R change of at most
+0.83 mV between the two steps of a sample.
+
+Supply bench
+~~~~~~~~~~~~
+
+On the attempt 8 table the supply bench stopped at sf_cold with
+"Timestep too small" at 280.3 ns, on the last stress clock edge, in the
+``make check`` run, while OUT floated at −0.30 V in stress mode under its
+1 nA load leakage. With the print step of its transient halved from 1 ns to
+0.5 ns it runs at every corner, and the same run with the print step kept
+and the largest step cut from 200 to 100 ps runs too; at sf_cold the two
+agree within 0.05% in every mode (90.32 and 90.37 µA in measure). The bench
+now uses the 0.5 ns print step (``bench/tb_supply.sch``); the step limit of
+200 ps is unchanged.
+
+Run time
+~~~~~~~~
+
+The extracted sweep took 9 min 35 s with four corners at a time on a
+machine that carried the sign-off and a crossing study as well, 19 min 20 s
+of processor time for the five corners, or about 230 s a corner.
+
+Attempt 7: a smaller Cl
+-----------------------
+
+With hci_front and hci_integrator both taken from their extraction, the
+sweep of attempt 6 gave 0.590 mV/mV at ff_hot (table below). Below
+0.6 mV/mV the device table is re-sized before the next part is drawn.
+Attempt 7 cuts each unit of Cl from 13.435 to 12.25 µm a side, from
+0.74 to 0.62 pF a branch by the kit's 2 fF/µm² and 0.19 fF/µm. Cl was
+chosen because the reading scales with 1/Cl at every corner alike. The
+devices of the dip, Mp2 and Cc, move its idle point and were not tried
+again. A smaller Cl costs three things, each checked below: a larger common discharge, which takes OUT closer to where Mn3
+leaves saturation at the cold fast crossings; a faster precharge, which
+weakens the catch of the weak_precharge fault (design review, L5); and a
+zero-stress spread in mV that grows by the same factor as the gain.
+
+Results at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic figures come from ``signoff run signoff/hci_sensor.toml`` in
+``make check``, the extracted ones from ``tclsh
+bench/study/extracted_part.tcl hci_front,hci_integrator`` on the same
+table, and the attempt 6 figures from the same two commands on the table
+of attempt 6.
+
+=======  ==========  ==========  ==========  ==========  ==============  ===========
+corner   schematic   schematic   extracted   extracted   nonlinearity %  discharge V
+         attempt 6   attempt 7   attempt 6   attempt 7   extracted a7    extracted a7
+=======  ==========  ==========  ==========  ==========  ==============  ===========
+tt       1.560       1.810       1.151       1.330       1.54            0.502
+ss_cold  1.850       2.150       1.620       1.877       2.32            0.468
+ff_hot   1.213       1.404       0.590       0.681       2.44            0.662
+sf_cold  1.333       1.547       0.652       0.754       5.44            0.531
+fs_hot   1.330       1.543       0.803       0.929       0.85            0.394
+=======  ==========  ==========  ==========  ==========  ==============  ===========
+
+The gain rises by 15 to 16% at every corner, in the schematic and after
+extraction alike. By hand the reading scales with 1/C of all that OUT
+carries: Cl, the testbench's 100 fF and, after extraction, OUT's 39 fF of
+wiring, which gives 881 against 758 fF, or 16%. The least
+extracted gain is 0.681 mV/mV at ff_hot, above 0.6 mV/mV. On the schematic
+the nonlinearity is at most 4.37% (sf_cold), the range 100 mV and the
+zero-stress reading 0.00 mV from every start state. Over the 40 mismatch
+samples at tt the gain is 1.800 mV/mV with a spread of 4.6% of its mean,
+the zero-stress reading spreads by 87.6 mV σ (69.5 mV on attempt 5), which
+is 49 mV of threshold shift at that gain, and OUT_R moves between the two
+steps of a sample by at most 0.92 mV. With both parts extracted the same
+40 samples give a spread of 7.6%, 94.5 mV σ of zero-stress reading and an
+OUT_R change of at most 1.26 mV (run extracted_mm, block document, After
+extraction). The block draws 79.4 µA during the pulses at tt and 86.3 nA
+in sleep at ff_hot, as before.
+
+Run time
+~~~~~~~~
+
+The extracted sweep took 5 min 23 s with four corners at a time, 14 min 7 s
+of processor time for the five corners, or about 170 s a corner, against
+114 to 126 s for the schematic (attempt 5).
+
+Crossings of attempt 7
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh bench/study/crossing.tcl run 4`` on the attempt 7 schematic, with
+the gains of attempt 5 beside it (section Crossings of attempt 5):
+
+==============  =======  =======  =====  =======  =======  =======  =========  ========  ===========  ======================================================
+case            process  temp °C  VDD V  R and C  gain a5  gain a7  nonlin. %  range mV  discharge V  rows missed (a7)
+==============  =======  =======  =====  =======  =======  =======  =========  ========  ===========  ======================================================
+tt              tt       27       1.8    nominal  1.4976   1.81     1.9669     100       0.67068      none
+tt_m40_low      tt       -40      1.8    low      1.795    2.188    2.6508     100       0.7641       none
+tt_m40_high     tt       -40      1.8    high     2.4339   2.8216   3.4124     100       1.2464       none
+tt_27_low       tt       27       1.8    low      1.1938   1.4836   1.3454     100       0.50201      none
+tt_27_high      tt       27       1.8    high     1.769    2.0879   2.2714     100       0.84727      none
+tt_125_low      tt       125      1.8    low      0.7744   0.9382   0.648      100       0.42024      none
+tt_125_high     tt       125      1.8    high     1.2006   1.3952   1.5109     100       0.69455      none
+ss_m40_low      ss       -40      1.8    low      1.5604   1.9706   2.5596     100       0.53554      none
+ss_m40_high     ss       -40      1.8    high     2.2574   2.6853   3.3449     100       0.91952      none
+ss_27_low       ss       27       1.8    low      0.9826   1.2768   1.0401     100       0.33521      none
+ss_27_high      ss       27       1.8    high     1.5826   1.9202   1.8477     100       0.59961      none
+ss_125_low      ss       125      1.8    low      0.615    0.7688   0.4995     100       0.27504      none
+ss_125_high     ss       125      1.8    high     1.0488   1.2432   1.2291     100       0.4804       none
+ff_m40_low      ff       -40      1.8    low      1.9554   2.2963   2.8519     100       1.0548       none
+ff_m40_high     ff       -40      1.8    high     2.4949   2.6204   4.5721     0         1.636        range_mv 0
+ff_27_low       ff       27       1.8    low      1.3602   1.643    1.9233     100       0.72728      none
+ff_27_high      ff       27       1.8    high     1.8786   2.1618   2.5956     100       1.1688       none
+ff_125_low      ff       125      1.8    low      0.896    1.0638   1.0415     100       0.6068       none
+ff_125_high     ff       125      1.8    high     1.2898   1.4755   1.5463     100       0.95381      none
+sf_m40_low      sf       -40      1.8    low      0.988    1.2458   4.89       100       0.60429      none
+sf_m40_high     sf       -40      1.8    high     1.5484   1.8318   4.3587     100       1.0954       none
+sf_27_low       sf       27       1.8    low      0.9052   1.1324   2.0099     100       0.47537      none
+sf_27_high      sf       27       1.8    high     1.3148   1.5579   2.5701     100       0.81398      none
+sf_125_low      sf       125      1.8    low      0.6434   0.775    1.0839     100       0.41984      none
+sf_125_high     sf       125      1.8    high     0.9694   1.123    1.9234     100       0.69367      none
+fs_m40_low      fs       -40      1.8    low      2.3422   2.8414   1.9061     100       0.76081      none
+fs_m40_high     fs       -40      1.8    high     3.3051   3.8248   2.8125     100       1.2385       none
+fs_27_low       fs       27       1.8    low      1.4088   1.7776   0.7786     100       0.4835       none
+fs_27_high      fs       27       1.8    high     2.1918   2.6029   1.6464     100       0.82182      none
+fs_125_low      fs       125      1.8    low      0.8462   1.0386   0.104      100       0.40154      none
+fs_125_high     fs       125      1.8    high     1.384    1.6234   0.8722     100       0.66524      none
+ff_125_low_lv   ff       125      1.62   low      0.5696   0.7412   0.7447     100       0.24148      none
+ff_125_high_lv  ff       125      1.62   high     1.0464   1.2958   0.4877     100       0.39768      none
+ss_m40_low_lv   ss       -40      1.62   low      0.311    0.5896   2.5509     100       0.075736     none
+ss_m40_high_lv  ss       -40      1.62   high     1.0224   1.6756   1.8405     100       0.19863      none
+sf_m40_low_lv   sf       -40      1.62   low      0        0.0004   20         0         0.012473     gain_mv_per_mv 0.0004, nonlinearity_pct 20, range_mv 0
+sf_m40_high_lv  sf       -40      1.62   high     0        0.0016   10         80        0.0021       gain_mv_per_mv 0.0016
+==============  =======  =======  =====  =======  =======  =======  =========  ========  ===========  ======================================================
+
+At 1.8 V every case meets every row but one: at ff, −40 °C with the
+passives high the outputs fall by 1.636 V at the zero step, to 0.16 V,
+below the 0.3 V clip level, so the range is 0 (1.206 V of discharge on
+attempt 5). The least gain at 1.8 V is 0.769 mV/mV at ss, 125 °C with the
+passives low. At 1.62 V, ss at −40 °C with the passives low now gives
+0.590 mV/mV and meets the gain row, while sf at −40 °C still stops. With
+40 ps input edges the sign-off corners agree with the sign-off run within
+0.2%. The same cases with hci_front and hci_integrator extracted (a
+configuration of seven cases, ``signoff sim`` on the netlist of ``tclsh
+bench/study/extracted_part.tcl``) gave 1.435 V of discharge at ff, −40 °C,
+passives high, within the range, but 0.483 mV/mV at ss, 125 °C, passives
+low, below the gain row. These two misses started attempt 8. The run took
+26 min with other simulations on the machine, 85 min of processor time for
+its 42 sweeps.
+
+Attempt 6: finger counts of hci_integrator
+------------------------------------------
+
+The hci_integrator layout draws its devices in rows of two fingers a slot,
+and the device table takes the layout's counts, so that a comparison with
+the extracted netlist shows the wiring and not a change of model bin. Cl is
+drawn as two units a branch for the crossing scheme of its array, with the
+same area as the single 19 µm unit of attempt 5.
+
+=========  ======================  ============================  ================
+device     attempt 5 (W/L in µm)   attempt 6 (W/L in µm)         finger width µm
+=========  ======================  ============================  ================
+Mp2        4/0.25                  4/0.25 in two fingers         4 → 2
+Mn2        2/1                     2/1 in two fingers            2 → 1
+Mn3        4/1 in two fingers      4/1 in four fingers           2 → 1
+Mcl        0.5/0.15                0.84/0.15 in two fingers      0.42
+Cl         19 × 19 µm              two units of 13.435 µm        361 µm² a branch
+=========  ======================  ============================  ================
+
+On the schematic the gain rose to 1.560 mV/mV at tt and 1.213 at ff_hot
+(table above), 2.5 to 6% over attempt 5 at four corners and level at
+ff_hot.
+With both parts extracted ff_hot gave 0.590 mV/mV, which started attempt 7.
 
 Attempt 5: finger counts of the layout
 --------------------------------------
@@ -92,8 +346,8 @@ runs one LVS in about 1 s. On this 8-core machine ``bash .ci/run`` on a clean cl
 minutes 13 s, with 58 minutes 4 s of processor time in all, so it needs at
 least 29 minutes on two cores.
 
-Crossings
-~~~~~~~~~
+Crossings of attempt 5
+~~~~~~~~~~~~~~~~~~~~~~
 
 ``tclsh bench/study/crossing.tcl run`` runs the sweep testbench through
 ``signoff sim --schematic`` at the crossings of the specification's ranges:
@@ -206,9 +460,9 @@ inner nets. Before any part is drawn, we want the schematic to keep at least
 at 1.8 V, with every other row met. Attempt 3 held the first (least
 0.818 mV/mV at sf_cold) but not the second. At 125 °C with the resistors and
 capacitors both low it gave 0.495 mV/mV at ss and 0.477 mV/mV at sf, below
-the gain row itself (section Crossings).
+the gain row itself (section Crossings of attempt 5).
 
-In the crossing run of attempt 3 (section Crossings), the reading at 50 mV,
+In the crossing run of attempt 3 (section Crossings of attempt 5), the reading at 50 mV,
 taken as a share of the common discharge, is largest exactly where these
 cases are weak, about 15% at ss, 125 °C, passives low, against 8% at ff,
 −40 °C, passives high. What these cases lack is common discharge (0.17 to
@@ -245,7 +499,7 @@ ff_m40_high ff_125_low_lv ss_m40_low_lv sf_m40_low_lv"`` and ``signoff sim
 signoff/hci_sensor.toml sweep --schematic``, and then taken into the table
 and run whole (below). The second trial widened the last-stage PMOS of the
 measurement drivers, to see whether it mends the cold cases at 1.62 V
-(section Crossings). At sf_cold it raised the gain by 12%, but it left the
+(section Crossings of attempt 5). At sf_cold it raised the gain by 12%, but it left the
 block dead at sf, −40 °C, 1.62 V (0.0014 and 0.152 mV/mV with the passives
 low and high) and 0.384 mV/mV at ss, −40 °C, 1.62 V, passives low
 (``tclsh bench/study/crossing.tcl run 4 "ss_m40_low_lv sf_m40_low_lv

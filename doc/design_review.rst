@@ -27,12 +27,13 @@ covers it. A row stays open until that test or run exists and passes.
      - The schematic corner study (dip at Mp2's gate, rest current and VDDS
        droop at ss_cold and sf_cold), and ``signoff run
        signoff/hci_sensor.toml`` row gain at ss_cold and sf_cold.
-     - open: on the attempt 5 schematic, with the finger counts of the
-       hci_front layout, the gain is 1.742 mV/mV at ss_cold and
-       1.257 mV/mV at sf_cold (``signoff run signoff/hci_sensor.toml``).
-       With hci_front extracted it is 2.252 and 0.882 mV/mV (``tclsh
-       bench/study/extracted_part.tcl hci_front``). The other parts and
-       the whole extracted run are not built yet
+     - open: on the attempt 8 schematic, with the finger counts of the
+       hci_front and hci_integrator layouts, the gain is 1.941 mV/mV at
+       ss_cold and 1.397 mV/mV at sf_cold (``signoff run
+       signoff/hci_sensor.toml``). With both parts extracted it is 1.842
+       and 0.741 mV/mV (``tclsh bench/study/extracted_part.tcl
+       hci_front,hci_integrator``). hci_drivers, hci_bias and the whole
+       extracted run are not built yet
    * - R2
      - With Mp2 as a switch under a fixed bias, the charge follows the width
        of the dip, which grows with τ. At ff_hot the reading reverses, with a
@@ -42,13 +43,17 @@ covers it. A row stays open until that test or run exists and passes.
        follows the dip height.
      - A tcltest of step 4 of ``model/slew.tcl`` at a switching level of 0.4
        of the dip height, and the gain row at ff_hot and fs_hot.
-     - open: on the schematic the reading rises with the shift at every
-       corner, with 1.108 mV/mV at ff_hot and 1.294 mV/mV at fs_hot
-       (``signoff run signoff/hci_sensor.toml``). The tcltest slew-4.2
+     - open: on the attempt 8 schematic the reading rises with the shift
+       at every corner, with 1.271 mV/mV at ff_hot and 1.395 mV/mV at
+       fs_hot (``signoff run signoff/hci_sensor.toml``), and with
+       hci_front and hci_integrator extracted with 0.839 and 1.058 mV/mV
+       (``tclsh bench/study/extracted_part.tcl
+       hci_front,hci_integrator``). The tcltest slew-4.2
        passes, and in the equation study, with the block's own fall times
        at each corner, a width-following charge rises by 1.3 to 2.3% for
        the 50 mV edge while the square-law charge falls by 12.5 to 22.4%
-       (``tclsh model/study.tcl``). The extracted run is not built yet
+       (``tclsh model/study.tcl``). The whole extracted block is not
+       built yet
    * - R3
      - The benches found the stressed NMOS through the inner net inv_s, which
        loses its name under a layout fault. Both spec faults would crash the
@@ -390,7 +395,16 @@ its check passes.
        schematic of hci_integrator has Cc_s and Cc_r with the top plate on
        g2 and the bottom plate on n1 (``checks/parts.tcl`` in ``make
        check``). g2 has its budget (block document, Capacitance budget).
-       hci_integrator is not drawn yet
+       hci_integrator draws each Cc as its own floating-bottom array over
+       Rb, one live unit beside one dummy, and passes LVS with pins and
+       sizes in ``signoff run signoff/hci_sensor.toml``. Its extracted g2
+       is 8.96 fF a branch against the 0.292 fF budget, 2.85 fF of it to
+       n1 and 3.73 fF to VSS (``checks/net_match.tcl`` in ``make
+       check``), so the budget is not met: with both drawn parts extracted
+       the gain at ff_hot is 0.839 mV/mV against 1.271 on the schematic
+       (block document, After extraction). The first Cc, a 3 × 3 array,
+       gave g2 12.55 fF and n1 19.06 fF. The row stays open until the
+       whole block meets it after extraction
    * - L2
      - The plan added the body capacitance of Rb a second time, although
        the kit's res_high_po_0p35 subcircuit already carries it at the two
@@ -431,8 +445,13 @@ its check passes.
        each matched net to each switching net pair by pair. On the extracted
        hci_front in ``make check`` (inv, sout, n1 and G against vdds, G,
        IN_P and PU_B) the largest difference is 0.0008 fF, on the coupling
-       of G to the PMOS gates, against G's 0.0207 fF. The other parts and the
-       top cell are not drawn yet
+       of G to the PMOS gates, against G's 0.0207 fF. On the extracted
+       hci_integrator (g2, n1, d2 and OUT against vdds, gr, clamp, PRE_B
+       and the other branch's n1 and OUT) g2's pair and all its couplings
+       differ by less than 0.0001 fF against its 0.0022 fF, n1 by less
+       than 0.0001 fF against 0.0080 fF, d2 by 0.0004 fF and OUT by
+       0.0105 fF against 0.1 fF. hci_drivers, hci_bias and the top cell
+       are not drawn yet
    * - L4
      - Two twin nets that both cross the axis cannot be mirror images. In an
        ABBA row of Cl units the outer A units need a met4 bridge of about
@@ -456,8 +475,14 @@ its check passes.
        check`` its three pairs match within 0.0019 fF (CA and CB of pw_mim_array 0.0000 fF, PA and PB of
        pw_current_mirror 0.0298 fF). In hci_front, R1 and Csemi have an
        array per branch, Cinv's array is taken off symmetrically under a
-       half turn, and inv, sout, n1 and G match within 0.0005 fF. The
-       other parts and the top cell are not drawn yet
+       half turn, and inv, sout, n1 and G match within 0.0005 fF. In
+       hci_integrator Cl_s and Cl_r share one array, D A B B A D,
+       symmetric under a half turn, with A's plate wire above the row and
+       B's below it and trunks of the same length, and OUT_S and OUT_R
+       differ by 0.0105 fF
+       of 40.69 fF against 0.1 fF, with 0.48 fF between them (``make
+       check``). hci_drivers, hci_bias and the top cell are not drawn
+       yet
    * - L5
      - With a 50 ns precharge the residual of a full-swing start is about
        6.5 V·e^(−50 ns/τ), so the fourfold weak-precharge fault is caught
@@ -469,12 +494,20 @@ its check passes.
        10 ns at every sign-off corner, and the design is never weakened for
        it.
      - The weak_precharge fault in every CI run.
-     - open: the patch now changes the device table, so it will also
-       reach the layout. On the attempt 4 schematic, whose Cl is 0.73 pF,
-       the fault is still caught, with zero-stress readings up to
-       ±7.58 mV at sf_cold (``signoff run signoff/hci_sensor.toml``),
-       against ±63.3 mV with the 1 pF Cl of attempt 3. The extracted run
-       is not built yet
+     - closed: the patch changes the device table, so it reaches the
+       hci_integrator layout too. On attempt 4 (Cl 0.73 pF) the fourfold
+       length was caught with ±7.58 mV at sf_cold, but on attempt 7 (Cl
+       0.62 pF) it was not: the zero-stress readings stayed within
+       ±1.78 mV (``signoff run signoff/hci_sensor.toml --only faults``).
+       The patch now draws Mpcharg 1/2 in place of 6/0.5. At 50 mV across
+       it the kit's pfet gives 29.8 to 34.1 kΩ over the five sign-off
+       corners against 1.67 to 1.74 kΩ as drawn (a DC operating point of
+       each size, a deck that was not committed), so R_on·Cl is 20.8 to
+       23.9 ns with Cl of 0.70 pF. By hand the W/L ratio of 24 gives 24
+       times the resistance in the square law; the simulation gives 18.5
+       at tt. The fault is caught with zero-stress readings up to
+       ±1049.8 mV at sf_cold, all 20 outside the row (``make check``,
+       attempt 8)
 
 Random faults
 -------------

@@ -93,7 +93,7 @@ OUT_S       output     integrator output of the stressed branch, high impedance,
 OUT_R       output     integrator output of the reference branch, high impedance, see below
 ==========  =========  ==============================================================================
 
-OUT_S and OUT_R are the top plates of the two 0.73 pF integrating capacitors. A
+OUT_S and OUT_R are the top plates of the two 0.70 pF integrating capacitors. A
 load on them shares the charge and lowers the gain, and a leaky load drains
 the reading. The figures of this block hold for the load below, and every
 testbench puts exactly that load on both outputs. Larger loads need the
@@ -109,7 +109,7 @@ hold time after SENSE_B rises   1 µs     second reading, 1 µs after the first
 
 Within the hold time the reading OUT_S − OUT_R moves by at most 0.01 mV at
 every corner (``read_droop_mv`` of the sweep bench). Both outputs droop
-together by the 1 nA of load leakage on 0.83 pF, about 1.2 mV in that time
+together by the 1 nA of load leakage on 0.80 pF, about 1.3 mV in that time
 by hand.
 
 Modes
@@ -162,9 +162,9 @@ inverter load                    Cinv 10.64 × 10.64 µm, 233 fF                
 semi-inverter                    Mn1 1/0.15 (2), Mp1 8/0.15 (2) with its well on n1  current mirror (single rows)
 R1                               one 8.32 µm strip, 9.2 kΩ at tt                     resistor array
 semi-inverter load, Cc           Csemi 3.01 × 3.01 µm, Cc 5 × 5 µm                   MiM array
-Mp2 and its bias feed            Mp2 4/0.25, Rb one 180 µm strip                     current mirror, resistor array
-integrator                       Mn2 2/1, Mn3 4/1 (2), Mcl 0.5/0.15                  current mirror
-precharge and Cl                 Mpcharg 6/0.5 (2), Cl 19 × 19 µm, 0.73 pF           current mirror, MiM array
+Mp2 and its bias feed            Mp2 4/0.25 (2), Rb 180 µm in six 30 µm strips       current mirror, resistor array
+integrator                       Mn2 2/1 (2), Mn3 4/1 (4), Mcl 0.84/0.15 (2)         current mirror
+precharge and Cl                 Mpcharg 6/0.5 (2), Cl two 13.05 µm units, 0.70 pF   current mirror, MiM array
 measurement driver, first stage  Mma_p 1/0.15 on VDDS, Mma_n 0.5/0.15                inverter pair
 transfer gate and holds          Mmt_p 1/0.5, Mmt_n 0.5/0.15, Mmh 0.42/0.15          current mirror (switch rows)
 measurement driver, last stage   Mmo_p 1/0.15 (2) on V_TL, Mmo_n 1/0.15              inverter pair
@@ -182,7 +182,10 @@ strip at each end, so the devices of hci_front were given even finger counts
 when the part was drawn. Mn0 and Mp0 have four fingers of 1 µm (two per slot
 of the quad), Mn1 two of 0.5 µm, and Mpu two of the minimum 0.42 µm, which
 doubles its width. Mpu only pulls inv up during stress, and its drain adds
-well under a femtofarad to inv.
+well under a femtofarad to inv. The devices of hci_integrator were given
+even counts in the same way: Mp2 and Mn2 two fingers, Mn3 four, so that the
+mirror row keeps Mn2's 1 µm finger, and Mcl two of the minimum 0.42 µm, which
+takes it from 0.5 to 0.84 µm. Mcl only holds d2 at VSS outside the pulses.
 
 Mmo_p is drawn at the minimum length because the gain at sf_cold falls
 steeply with a weaker last stage (corner study, attempt 3). At that length it
@@ -200,34 +203,37 @@ Results at schematic stage
 
 The figures below come from ``signoff run signoff/hci_sensor.toml``, which
 ``make check`` runs, on the schematic netlist with the finger counts of the
-hci_front layout (attempt 5 of the corner study). The zero-stress column
-spans the four start states of the zero step.
+hci_front and hci_integrator layouts and Cl of two 13.05 µm units a branch
+(attempt 8 of the corner study). The zero-stress column spans the four start
+states of the zero step.
 
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 corner   gain mV/mV  nonlinearity %  range mV  zero stress mV  V_TL V  discharge V  VDDS droop mV  IDD µA
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
-tt       1.498       1.79            100       0.00            1.187   0.474        5.0            79.2
-ss_cold  1.742       2.13            100       0.00            1.185   0.413        4.8            89.9
-ff_hot   1.215       1.47            100       0.00            1.187   0.678        5.5            72.5
-sf_cold  1.257       4.00            100       0.00            1.163   0.485        5.1            90.0
-fs_hot   1.298       0.44            100       0.00            1.188   0.457        4.5            71.0
+tt       1.636       1.98            100       0.00            1.187   0.605        5.2            79.4
+ss_cold  1.941       2.45            100       0.00            1.185   0.560        5.1            90.1
+ff_hot   1.271       1.58            100       0.00            1.187   0.805        5.6            72.6
+sf_cold  1.397       4.32            100       0.00            1.163   0.662        5.4            90.3
+fs_hot   1.395       0.58            100       0.00            1.188   0.555        4.6            71.1
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 
 V_TL is read at 960 ns, during the pulses. The discharge is VDD − OUT_R at the
 first reading of the zero step. The VDDS droop is the deepest point during
 the pulses, and IDD is the mean VDD current over the pulses from the supply
-testbench. The range column is the end of the sweep, so it means at least
-100 mV.
+testbench (``signoff sim signoff/hci_sensor.toml supply --schematic``, run
+supply8, because in the ``make check`` run of this table the supply bench
+stopped at sf_cold before its print step was halved; corner study, Attempt
+8). The range column is the end of the sweep, so it means at least 100 mV.
 
 Over 40 mismatch samples at tt (``bench/tb_mismatch.sch``) the gain is
-1.483 mV/mV with a spread of 5.5% of its mean, V_TL spreads by 4.05 mV σ and
-the zero-stress reading by 69.5 mV σ, which is 47 mV of threshold shift at
+1.627 mV/mV with a spread of 4.7% of its mean, V_TL spreads by 4.05 mV σ and
+the zero-stress reading by 79.3 mV σ, which is 49 mV of threshold shift at
 that gain. The last figure misses the stretch row of 10 mV σ. Most of it
 comes from Mp2, the integrator mirror and R1, which scale the discharge of
 one branch against the other, and Mn0's own mismatch gave only 6.9 mV for
 one σ before Cl was made smaller (corner study, Mismatch of attempt 3). A sensor must therefore
 be read once before stress, and each later reading taken against that first
-one. The gain spread then sets how well a shift is known, to about 5.5% σ.
+one. The gain spread then sets how well a shift is known, to about 4.7% σ.
 
 =========  ==========  ========  ===========================================
 mode       tt          largest   window (``bench/tb_supply.sch``)
@@ -235,9 +241,9 @@ mode       tt          largest   window (``bench/tb_supply.sch``)
 stress     24.0 µA     26.6 µA   stress clock at 50 MHz, last 5 periods
 sleep      0.25 nA     86.3 nA   operating point, largest at ff_hot
 park       0.25 nA     86.3 nA   last 100 ns
-wake       33.3 µA     39.0 µA   SENSE_B low to the first edge
-measure    79.2 µA     90.0 µA   the 24 pulses, largest at sf_cold
-read       0.71 nA     86.8 nA   second half of the hold time
+wake       32.9 µA     38.7 µA   SENSE_B low to the first edge
+measure    79.4 µA     90.3 µA   the 24 pulses, largest at sf_cold
+read       0.72 nA     86.8 nA   second half of the hold time
 =========  ==========  ========  ===========================================
 
 The stress current scales with the stress clock, and it is largest at
@@ -253,7 +259,7 @@ two output orders (``order_change``), between the sleep and measure starts
 ``mismatch_droop`` in every mismatch sample) must each stay within 0.2 mV,
 and they are 0.00, 0.00 and at most 0.01 mV. OUT_R must not move between the
 two steps of a mismatch sample by more than 2 mV (``same_devices``), and it
-moves by at most 0.71 mV. Park and read must each draw at most 1 µA
+moves by at most 0.83 mV. Park and read must each draw at most 1 µA
 (``idd_park``, ``idd_read``), so that a bias, the level generator or a
 driver left on outside measurement fails. The stretch row ``vtl_sigma`` holds
 the spread of V_TL to 5 mV σ.
@@ -459,8 +465,11 @@ After extraction
 ``tclsh bench/study/extracted_part.tcl hci_front`` runs the sweep testbench
 on the schematic netlist with the devices of hci_front replaced by its
 extracted netlist (``signoff extract signoff/hci_sensor.toml hci_front``).
-Every row of the sweep is met at the five corners. The zero-stress reading
-stays within 0.01 mV, as a mirror-symmetric part should give, and the OUT_R
+The figures of this section are of the attempt 5 table and were not run
+again for the later attempts, whose run with both drawn parts extracted is
+in the section After extraction of hci_integrator. Every row of the sweep
+is met at the five corners. The zero-stress reading stays within 0.01 mV,
+as a mirror-symmetric part should give, and the OUT_R
 column is the spread of OUT_R over the whole 0 to 100 mV sweep, which the
 schematic keeps within 0.6 mV.
 
@@ -499,3 +508,163 @@ under 0.4 mV (runs xtalk_no_inv, xtalk_no_g and xtalk_no_crossed), so this
 comes through the nets that both branches share, under the larger
 discharge that the wiring gives, and the ``same_devices`` row must be
 watched once the whole block is extracted.
+
+Layout of hci_integrator
+------------------------
+
+hci_integrator holds, for both branches, Cc with Rb and Mp2, the integrator
+mirror Mn2 and Mn3, the clamp Mcl, the precharge device Mpcharg, and Cl_s
+and Cl_r in one shared array. Its cell is drawn by
+``blocks/hci_integrator.tcl`` through ``blocks/build.tcl hci_integrator``
+from primitive cells only, with every size and net taken from the device
+table. Branch r is the mirror image of branch s about x = 0, and the
+generator stops on a table whose two branches differ. The sign-off judges
+the part alone against its part schematic, DRC on both decks and LVS with
+pins and sizes.
+
+.. image:: hci_integrator.png
+   :width: 50%
+
+The picture is rendered from the built GDS by ``make pictures``, with the
+same generator as hci_front's.
+
+================  ==================================================  ===============================
+place             cells                                               primitive
+================  ==================================================  ===============================
+top, inner        Cc_s and Cc_r, each a floating array of one live    MiM array, 5 µm units
+                  unit and one dummy, over the inner half of Rb
+top, outer        Mp2 over the Mn2/Mn3 row, Mcl below it, and         current mirror (single rows)
+                  Mpcharg at the outer edge, for each branch
+bottom            Cl_s and Cl_r, D A B B A D in a ring of dummies     MiM array, 13.05 µm units
+================  ==================================================  ===============================
+
+**Cc over Rb.** Each Cc is its own floating-bottom array of two units, the
+live one above and one dummy below it, with g2's met4 wire in the gap
+between them: the bottom plates are a met3 sheet on n1 of 6.6 ×
+13.6 µm, the live unit's top plate is g2, and the dummy's top is tied to
+n1. The array is drawn without a ring of dummies (``dummies none`` of the
+MiM array), because the first layout, a 3 × 3 array with eight dummies on
+a 19.0 × 24.8 µm sheet, put 12.8 fF from n1 to VSS, and with that
+capacitance taken out of the extracted netlist the gain at ff_hot rose from
+0.681 to 1.168 mV/mV (corner study, Attempt 8). The sheet sits inside a VSS
+shield ring whose met2 ground plane is only a frame under the ring, so the
+sheet sees open field and the resistor below it instead of a plate on VSS.
+Rb is cut into six strips of 30 µm in series, with a dummy on each side, in
+a ring of its own, and Cc's cell covers the inner half of its strip field,
+with the frame's outer column over the strips. Rb's ring reaches VSS by
+met2 straps onto that column. Cl does not sit over the device rows, because
+its full met2 ground plane would cover the met2 wiring of d2 and OUT.
+
+**Wiring.** g2 leaves Cc's live unit on met4 and drops to met3 at the
+array's outer edge and to met2 at x = ∓29.1 µm, 1.4 µm clear of the frame,
+where one met2 branch runs out to Mp2's gate and a riser runs down to
+y = −20 µm and across to the g2 end of Rb. d2 joins Mp2's drain, the mirror's diode column and Mcl's drain
+on one met2 column. Each OUT has a met3 trunk at x = ∓49.2 µm that takes the
+drains of Mn3 and Mpcharg and, at its foot, its branch's plates of Cl. The
+shared nets cross the axis on met2 buses below the device column, vdds at
+y = −15.5 µm, gr at −21.0, clamp at −24.45, PRE_B at −25.43 and VDD at
+−26.4. VSS is a met3 spine on the axis from Cl's sheet up to y = 0, where a
+met3 bar reaches the rings of both Cc, and the NMOS rings drop onto Cl's
+sheet.
+
+**Crossing the axis.** Cl is the one group that straddles the axis. A
+(OUT_S) and B (OUT_R) each have two units in the middle row, D A B B A D,
+so both branches have one unit next to the axis and one further out, and
+the row is surrounded by fourteen dummy units on VSS. As in Cinv of
+hci_front, the array is symmetric under a half turn and not under the
+mirror: A's met4 wire runs above the row and leaves on the left, B's runs
+below it and leaves on the right. Each trunk runs from the lower of the two
+take-off heights up to the devices, so both trunks have the same length,
+and each plate wire runs the same length from the array's edge to its
+trunk. Cc, Rb and the device rows do not straddle the axis, and each
+branch has its own cells.
+
+**Area.** The part is 99.00 × 97.40 µm, 9643 µm² (printed by the build).
+Cl's array takes 94.3 × 51.15 µm of it, mostly dummy units and ring, and the
+space between the two Cc, 29 µm wide, holds only the VSS bar.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+``make check`` extracts the part (``signoff extract signoff/hci_sensor.toml
+hci_integrator``) and runs ``checks/net_match.tcl`` on g2, n1, d2 and OUT,
+each pair against its own limit from the capacitance budget, and the
+coupling of each to vdds, gr, clamp and PRE_B and to the twin nets n1 and
+OUT, straight and crossed. The table gives branch s, with the other
+branch's figure where it differs; every pair and every coupling is within
+its limit.
+
+=====  ===============  =========  ==========  ===========  ===============  ============
+net    extracted fF     budget fF  pair diff   matching fF  worst coupling   twins
+                                   fF          limit        diff fF          coupled fF
+=====  ===============  =========  ==========  ===========  ===============  ============
+g2     8.96             0.292      0.0000      0.0022       0.0000           0.0000
+n1     8.35             0.564      0.0000      0.0080       0.0000           0.0000
+d2     12.49            20         0.0004      0.1          0.0000           0.0000
+OUT    40.69 and 40.70  17.7       0.0105      0.1          0.0000           0.48
+=====  ===============  =========  ==========  ===========  ===============  ============
+
+g2, n1 and OUT are far over their budgets, and d2 is within its. Of g2's
+8.96 fF, 2.85 fF is to n1, from the dummy top and the sheet beside the live
+unit, and it lies in parallel with Cc's 54 fF; 3.73 fF is to VSS, of which
+1.29 fF is inside Cc's cell (its extraction alone) and the rest on the met2
+route to Mp2 and Rb, and 1.56 fF is to vdds. n1's 8.35 fF in this part is
+5.50 fF to VSS, 4.66 fF of it Cc's sheet and dummy, and the same 2.85 fF to
+g2, and it adds to the 11.42 fF of n1 in hci_front. With the first Cc, a
+3 × 3 array, g2 carried 12.55 fF and n1 19.06 fF (12.81 fF to VSS). The
+largest couplings to a switching net are OUT to PRE_B, 0.22 fF each, and
+d2 to vdds, 1.94 fF each. The shared nets carry vdds 26.1 fF (budget
+300 fF), gr 5.9 fF, clamp 10.3 fF, PRE_B 14.7 fF and VDD 31.5 fF, summed
+from the capacitor cards of the same extracted netlist. The budget and the
+matching limits are those of the attempt 5 schematic, and the budget study
+was not run again for attempts 6 to 8.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+``tclsh bench/study/extracted_part.tcl hci_front,hci_integrator`` runs the
+sweep testbench on the schematic netlist with the devices of both drawn
+parts replaced by their extracted netlists, each inlined as it is. Every row
+of the sweep is met at the five corners on the attempt 8 table, and the
+least gain is 0.741 mV/mV at sf_cold. The OUT_R column is the spread of
+OUT_R over the 0 to 100 mV sweep, and IDD the mean VDD current over the
+pulses in the same bench. The attempt 7 column is the same run with the
+first Cc, a 3 × 3 array, and Cl of 12.25 µm units.
+
+=======  ==========  ==========  ==========  ==============  ==============  ===========  ========  ======
+corner   gain mV/mV  schematic   extracted,  nonlinearity %  zero stress mV  discharge V  OUT_R mV  IDD µA
+                                 attempt 7
+=======  ==========  ==========  ==========  ==============  ==============  ===========  ========  ======
+tt       1.397       1.636       1.330       1.59            −0.01 to 0      0.506        1.5       90.6
+ss_cold  1.842       1.941       1.877       2.35            −0.01 to 0      0.457        3.0       101.2
+ff_hot   0.839       1.271       0.681       2.19            −0.01           0.670        0.6       84.3
+sf_cold  0.741       1.397       0.754       5.75            −0.01 to 0      0.516        3.9       101.3
+fs_hot   1.058       1.395       0.929       0.68            −0.01 to 0      0.397        0.9       82.6
+=======  ==========  ==========  ==========  ==============  ==============  ===========  ========  ======
+
+With both parts extracted the gain falls to 0.66 of the schematic's at
+ff_hot, 0.53 at sf_cold and 0.95 at ss_cold. The loads on n1 and g2 blunt
+the dip that reaches Mp2's gate (capacitance budget, −52.8 and −100.8 ×
+10⁻³ mV/mV per fF at ff_hot), and at sf_cold the load on G slows the
+measurement driver's edge as well (After extraction of hci_front). On
+attempt 6, with Cl of 0.74 pF a branch and the first Cc, ff_hot gave
+0.590 mV/mV, below the 0.6 mV/mV at which the device table is re-sized
+before the next part; attempt 7 made Cl smaller and attempt 8 redrew Cc
+with a small sheet (corner study, Attempts 7 and 8). The reading's
+nonlinearity is largest at sf_cold, 5.75% against the 10% row. The mean
+current over the pulses rises by about 11 µA at every corner with the
+wiring charged on each edge, to 90.6 µA at tt against the 100 µA row,
+which holds at tt only. The run took 9 min 35 s with four corners at a
+time on a loaded machine, 19 min 20 s of processor time in all, about
+230 s a corner.
+
+The mismatch testbench on the netlist of the same sweep, with both parts
+extracted (40 samples at tt, ``signoff sim`` with its own configuration on
+the mismatch bench, run extracted_mm, 14 min 57 s with two runs at a time),
+gives a gain of 1.36 mV/mV with a spread of 7.6% of the mean against the
+10% row, a zero-stress spread of 94.5 mV σ, or 69 mV of threshold shift at
+that gain, and an OUT_R change of at most 1.26 mV between the 0 and 50 mV
+steps of a sample against the 2 mV of the ``same_devices`` row. With
+hci_front alone extracted that change reached 2.1 mV (After extraction of
+hci_front), on attempt 5 with its larger Cl; which change brought it down
+was not run apart.

@@ -27,8 +27,11 @@ namespace eval pw {
     variable mim_ring_width 1.2
 }
 
-# pattern shape, with D for a dummy unit and other letters for capacitors
-proc pw::mim_pattern {pattern} {
+# pattern shape, with D for a dummy unit and other letters for capacitors.
+# With dummies ring the outer units must all be dummies; with none, every row
+# that holds capacitors only needs the gaps that its wires run in: one above
+# it for the first net and, with two nets, one below it for the second.
+proc pw::mim_pattern {pattern {dummies ring} {nets 1}} {
     if {[catch {llength $pattern} rows] || $rows == 0} {
         error "parameter 'pattern' must be a list of rows of letters, not '$pattern'"
     }
@@ -49,6 +52,20 @@ proc pw::mim_pattern {pattern} {
         } elseif {$count != $columns} {
             error "parameter 'pattern' row $index has $count units, the first row has $columns"
         }
+    }
+    if {$dummies eq "none"} {
+        for {set r 0} {$r < $rows} {incr r} {
+            if {[llength [lsearch -all -not -exact [lindex $pattern $r] D]] == 0} {
+                continue
+            }
+            if {$r == 0} {
+                error "parameter 'pattern' holds capacitors in row 1, which has no gap above it for its wire"
+            }
+            if {$nets > 1 && $r == $rows - 1} {
+                error "parameter 'pattern' holds capacitors in row $rows, which has no gap below it for the second net's wire"
+            }
+        }
+        return [list $rows $columns]
     }
     if {$rows < 3 || $columns < 3} {
         error "parameter 'pattern' is $rows by $columns; a ring of dummies needs at least 3 by 3"
@@ -83,7 +100,10 @@ proc pw::mim_array {params} {
     if {![catch {dict size $params}] && ![dict exists $params plane]} {
         dict set params plane full
     }
-    pw::require $params {cell unit pattern nets bottom shield plane}
+    if {![catch {dict size $params}] && ![dict exists $params dummies]} {
+        dict set params dummies ring
+    }
+    pw::require $params {cell unit pattern nets bottom shield plane dummies}
     set cell [pw::netname $params cell]
     set plane [dict get $params plane]
     if {$plane ni {full frame}} {
@@ -106,10 +126,17 @@ proc pw::mim_array {params} {
     }
     lassign $sides w l
 
-    # pattern and nets
-    lassign [pw::mim_pattern [dict get $params pattern]] rows columns
-    set pattern [dict get $params pattern]
+    # pattern and nets; dummies is ring (the default) or none
+    set dummies [dict get $params dummies]
+    if {$dummies ni {ring none}} {
+        error "parameter 'dummies' must be ring or none, not '$dummies'"
+    }
     set nets [dict get $params nets]
+    if {[catch {dict size $nets} count]} {
+        set count 1
+    }
+    lassign [pw::mim_pattern [dict get $params pattern] $dummies $count] rows columns
+    set pattern [dict get $params pattern]
     if {[catch {dict size $nets} size] || $size == 0} {
         error "parameter 'nets' must map letters to top-plate nets, not '$nets'"
     }

@@ -109,7 +109,7 @@ namespace eval hci {
             Mn3_@ nfet {OUT d2_@ VSS VSS} {4 1 4}
             Mcl_@ nfet {d2_@ clamp VSS VSS} {0.84 0.15 2}
             Mpcharg_@ pfet {OUT PRE_B VDD VDD} {6 0.5 2}
-            Cl_@ mim {OUT VSS} {13.435 13.435 2}
+            Cl_@ mim {OUT VSS} {13.05 13.05 2}
         }
     }
 

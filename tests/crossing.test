@@ -26,6 +26,34 @@ test config-nominal {the typical corner has no passive levels, the others have b
         [string match {*temp = -40*vdd = 1.62*} $text] [string match {*vdd = 1.62*} $text]
 } -result {1 1 0 1}
 
+# netlist
+test use-netlist {another netlist goes into the configuration and gets a folder of its own} -setup {
+    set saved [list $crossing::folder $crossing::schematic]
+    set netlist build/study/crossing_test_netlist/hci_sensor.spice
+    file mkdir [file join $crossing::root [file dirname $netlist]]
+    close [open [file join $crossing::root $netlist] w]
+} -body {
+    crossing::use $netlist
+    list [file tail $crossing::folder] \
+        [string match "*schematic = \"$netlist\"*" [crossing::config {{tt tt 27 1.8 nominal}}]]
+} -cleanup {
+    lassign $saved crossing::folder crossing::schematic
+    file delete -force [file join $crossing::root [file dirname $netlist]]
+} -result {crossing_crossing_test_netlist 1}
+
+test use-default {no netlist keeps the schematic and the folder} -body {
+    crossing::use ""
+    list [file tail $crossing::folder] $crossing::schematic
+} -result {crossing build/spice/hci_sensor.spice}
+
+test use-missing {a netlist that is not there fails} -body {
+    crossing::use build/study/absent/hci_sensor.spice
+} -returnCodes error -match glob -result {no netlist*}
+
+test use-absolute {a netlist outside the root's terms fails} -body {
+    crossing::use /hci_sensor.spice
+} -returnCodes error -match glob -result {*relative to the project's root*}
+
 # limits
 test misses-none {a case inside every limit misses nothing} -body {
     crossing::misses tt [good gain_mv_per_mv 0.5 nonlinearity_pct 10 range_mv 80 \

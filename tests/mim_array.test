@@ -82,6 +82,22 @@ test mim-pattern-one-net {a single capacitor is drawn} -body {
     mim pattern {{D D D D} {D A A D} {D A A D} {D D D D}} nets {A CL}
 } -result ok
 
+test mim-pattern-open {without a dummy ring, a unit below one dummy is drawn} -body {
+    mim pattern {{D} {A}} nets {A CC} dummies none
+} -result ok
+test mim-pattern-open-top {without a dummy ring, a unit in the first row stops the build} -body {
+    mim pattern {{A} {D}} nets {A CC} dummies none
+} -match glob -result {error: parameter 'pattern' holds capacitors in row 1*}
+test mim-pattern-open-bottom {without a dummy ring, a second net in the last row stops the build} -body {
+    mim pattern {{D D} {A B}} dummies none
+} -match glob -result {error: parameter 'pattern' holds capacitors in row 2*second net*}
+test mim-pattern-open-two {without a dummy ring, two nets between dummy rows are drawn} -body {
+    mim pattern {{D D} {A B} {D D}} dummies none
+} -result ok
+test mim-dummies-word {a dummies value other than ring or none stops the build} -body {
+    mim dummies some
+} -match glob -result {error: parameter 'dummies' must be ring or none*}
+
 # nets
 test mim-nets-name {a bad top-plate net name stops the build} -body {
     mim nets {A 1CA B CB}

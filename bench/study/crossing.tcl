@@ -1,5 +1,8 @@
 # Sweep of the hci_sensor schematic at the crossings of the specification's ranges, outside CI
-# tclsh bench/study/crossing.tcl run ?JOBS? ?PATTERNS? | table ?PATTERNS?
+# tclsh bench/study/crossing.tcl run ?JOBS? ?PATTERNS? ?NETLIST? | table ?PATTERNS? ?NETLIST?
+# NETLIST, by default build/spice/hci_sensor.spice, is the hci_sensor netlist
+# to sweep, such as one with parts taken from their extraction; any other
+# netlist writes to a folder of its own, named after the netlist's folder
 
 source [file join [file dirname [file normalize [info script]]] variant.tcl]
 source [file join $variant::root bench figures.tcl]
@@ -7,6 +10,7 @@ source [file join $variant::root bench figures.tcl]
 namespace eval crossing {
     variable root $::variant::root
     variable folder [file join $root build study crossing]
+    variable schematic build/spice/hci_sensor.spice
 
     # grid of the crossings at 1.8 V
     variable processes {tt ss ff sf fs}
@@ -104,7 +108,29 @@ proc crossing::chosen {patterns} {
     return $picked
 }
 
+# Sets the netlist and the folder of a run; NETLIST is relative to the root
+proc crossing::use {netlist} {
+    variable root
+    variable folder
+    variable schematic
+    if {$netlist eq ""} {
+        return
+    }
+    if {[file pathtype $netlist] ne "relative"} {
+        bad "NETLIST must be relative to the project's root, not '$netlist'"
+    }
+    if {![file isfile [file join $root $netlist]]} {
+        bad "no netlist '$netlist'"
+    }
+    set schematic $netlist
+    if {$netlist ne "build/spice/hci_sensor.spice"} {
+        set tag [file tail [file dirname $netlist]]
+        set folder [file join $root build study crossing_$tag]
+    }
+}
+
 proc crossing::config {cases} {
+    variable schematic
     set lines [list "kind = \"analog\"" "kit = \"sky130\""]
     foreach case $cases {
         lassign $case name process temperature vdd level
@@ -115,7 +141,7 @@ proc crossing::config {cases} {
         }
     }
     lappend lines "\[\[cell\]\]" "name = \"hci_sensor\"" "layout = \"\"" \
-        "schematic = \"build/spice/hci_sensor.spice\""
+        "schematic = \"$schematic\""
     return [join $lines \n]\n
 }
 
@@ -178,7 +204,8 @@ proc crossing::short_of_room {case values signoff} {
 
 proc crossing::simulate {config name jobs} {
     variable root
-    set relative [file join build study crossing $name]
+    variable folder
+    set relative [file join build study [file tail $folder] $name]
     set command [list signoff sim $config sweep --schematic -j $jobs --out $relative]
     cd $root
     # signoff sim exits non-zero when a row is missed; its figures are
@@ -192,23 +219,25 @@ proc crossing::simulate {config name jobs} {
 proc crossing::run {jobs pattern} {
     variable folder
     variable root
+    variable schematic
     variable edge_corners
     variable fast_edge_ps
     file delete -force $folder
     file mkdir $folder
 
-    set config [file join build study crossing crossings.toml]
+    set base [file join build study [file tail $folder]]
+    set config [file join $base crossings.toml]
     variant::write_text [file join $root $config] \
         [config [chosen $pattern]][bench build/bench/tb_sweep.spice]
 
-    set deck [file join build study crossing tb_sweep_fast.spice]
+    set deck [file join $base tb_sweep_fast.spice]
     variant::write_text [file join $root $deck] \
         [fast_deck [variant::read_text [file join $root build bench tb_sweep.spice]] $fast_edge_ps]
-    set edges [file join build study crossing edges.toml]
+    set edges [file join $base edges.toml]
     variant::write_text [file join $root $edges] \
         "include = \"signoff/hci_sensor.limits.toml\"\n[join [list "\[\[cell\]\]" \
         "name = \"hci_sensor\"" "layout = \"\"" \
-        "schematic = \"build/spice/hci_sensor.spice\""] \n]\n[bench $deck]"
+        "schematic = \"$schematic\""] \n]\n[bench $deck]"
 
     set started [clock seconds]
     simulate $config crossings $jobs
@@ -263,12 +292,16 @@ proc crossing::table {{pattern *}} {
 }
 
 proc crossing::main {arguments} {
-    set usage "usage: tclsh bench/study/crossing.tcl run ?JOBS? ?PATTERNS? | table ?PATTERNS?"
+    set usage "usage: tclsh bench/study/crossing.tcl run ?JOBS? ?PATTERNS? ?NETLIST?\
+        | table ?PATTERNS? ?NETLIST?"
     try {
         set pattern *
         switch -- [lindex $arguments 0] {
             run {
-                lassign $arguments action jobs pattern
+                lassign $arguments action jobs pattern netlist
+                if {[llength $arguments] > 4} {
+                    bad $usage
+                }
                 if {$jobs eq ""} {
                     set jobs 4
                 }
@@ -278,13 +311,18 @@ proc crossing::main {arguments} {
                 if {![string is integer -strict $jobs] || $jobs < 1} {
                     bad "JOBS must be a positive count, not '$jobs'"
                 }
+                use $netlist
                 run $jobs $pattern
             }
             table {
-                lassign $arguments action pattern
+                lassign $arguments action pattern netlist
+                if {[llength $arguments] > 3} {
+                    bad $usage
+                }
                 if {$pattern eq ""} {
                     set pattern *
                 }
+                use $netlist
             }
             default {
                 bad $usage

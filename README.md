@@ -52,7 +52,7 @@ Because the second resistor mirrors the first, its `end2` is the twin of the fir
 
 ## The MiM array
 
-The MiM array holds one or two cap_mim_m3_1 capacitors in a grid drawn from a pattern of letters, with D for a dummy unit and a ring of dummies around the array. The bottom plates sit on one met3 sheet on the `bottom` net, and a met2 ground plane and a met3 and met4 shield ring on the `shield` net surround it. Each row of units gets a met4 wire of the first net above it and one of the second net below it. The first net leaves through an opening at the left of the ring and the second at the right, so both nets have the same wiring and never cross. The dummies' top plates are tied to the bottom net. When `bottom` differs from `shield`, the sheet is drawn clear of the ring and leaves through an opening in its lower side, which gives the floating capacitor that the HCI sensor needs for Cc. With `plane frame` the met2 plane is kept under the shield ring only, so a floating sheet sees open field below it, and the array can sit over resistor strips or devices.
+The MiM array holds one or two cap_mim_m3_1 capacitors in a grid drawn from a pattern of letters, with D for a dummy unit and a ring of dummies around the array. The bottom plates sit on one met3 sheet on the `bottom` net, and a met2 ground plane and a met3 and met4 shield ring on the `shield` net surround it. Each row of units gets a met4 wire of the first net above it and one of the second net below it. The first net leaves through an opening at the left of the ring and the second at the right, so both nets have the same wiring and never cross. The dummies' top plates are tied to the bottom net. When `bottom` differs from `shield`, the sheet is drawn clear of the ring and leaves through an opening in its lower side, which gives the floating capacitor that the HCI sensor needs for Cc. With `plane frame` the met2 plane is kept under the shield ring only, so a floating sheet sees open field below it, and the array can sit over resistor strips or devices. With `dummies none` the outer units need not be dummies, and a row of capacitors needs only the gap where its wire runs (above it for the first net, below it for the second), so a small capacitor can be one unit beside one dummy with a small sheet: Cc of the HCI sensor is drawn so, because the ring of eight dummies put 12.8 fF of its sheet on n1.
 
 | parameter | meaning |
 |---|---|
@@ -97,11 +97,11 @@ The schematic `schematic/hci_sensor.sch` and its symbol are written by `schemati
 | `hci_drivers` | measurement drivers (first stage, gate transfer and holds, last stage) and stress drivers | VDD VSS IN_SN IN_RN SENSE_B DRV_S DRV_R en vdds vtl | not drawn |
 | `hci_bias` | control inverter, mirror clamp gate, header and VDDS clamp, bias reference and mirror, replica and its clamp, drive level divider, buffer and tie, decoupling | VDD VSS SENSE_B PRE_B en clamp vdds gr vtl | not drawn |
 
-A drawn part is built by `make` through `blocks/build.tcl PART`, which sources the primitives and the device table and writes `build/gds/PART.gds`. The generator of `hci_front` places the Mn0/Mp0 quad with a single-row cell of Mpu on each side, the semi-inverters (Mn1 over Mp1, each Mp1 in its own n-well on n1) on either side of the R1 array, and the Cinv and Csemi arrays above and below, mirror-symmetric about the axis. The generator of `hci_integrator` places each Cc as its own floating MiM array over its Rb strips, Mp2, the Mn2/Mn3 mirror, Mcl and Mpcharg of each branch in single-row cells on the outer side, and Cl_s and Cl_r in one A B B A array below, and it refuses a device table whose two branches differ, because branch r is drawn as the mirror image of branch s. The HCI sensor document describes their floorplans and crossing schemes in its sections "Layout of hci_front" and "Layout of hci_integrator", with pictures that `make pictures` renders from the GDS with KLayout (`doc/render_layout.py`).
+A drawn part is built by `make` through `blocks/build.tcl PART`, which sources the primitives and the device table and writes `build/gds/PART.gds`. The generator of `hci_front` places the Mn0/Mp0 quad with a single-row cell of Mpu on each side, the semi-inverters (Mn1 over Mp1, each Mp1 in its own n-well on n1) on either side of the R1 array, and the Cinv and Csemi arrays above and below, mirror-symmetric about the axis. The generator of `hci_integrator` places each Cc as its own floating MiM array, one unit beside one dummy, over its Rb strips, Mp2, the Mn2/Mn3 mirror, Mcl and Mpcharg of each branch in single-row cells on the outer side, and Cl_s and Cl_r in one A B B A array below, and it refuses a device table whose two branches differ, because branch r is drawn as the mirror image of branch s. The HCI sensor document describes their floorplans and crossing schemes in its sections "Layout of hci_front" and "Layout of hci_integrator", with pictures that `make pictures` renders from the GDS with KLayout (`doc/render_layout.py`).
 
 The ports are derived from the table. A part gets VDD, VSS and the block ports that its devices use, in the block's order, and then every net that it shares with another part, in the order in which the table first uses it (shared groups, then branch S, then branch R). A block port keeps the block's direction. A shared net is an input of a part that reaches only FET gates on it, an output of a part that drives it while every other part reaches only gates, and bidirectional otherwise. So `en` and `clamp` are outputs of `hci_bias` and inputs of the parts they gate, and `vdds` is bidirectional everywhere.
 
-The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, with the finger counts of the `hci_front` layout, the gain is 1.215 mV/mV at ff_hot and at most 1.742 mV/mV (ss_cold), the nonlinearity at most 4.00%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 5.5% of its mean, and the zero-stress reading by 69.5 mV σ, so a sensor is read against its own first reading. At the crossings of the specification's ranges at 1.8 V the least gain is 0.615 mV/mV (ss, 125 °C, resistors and capacitors low), and at 1.62 V the block misses the gain row at ss and sf at −40 °C (`signoff/pending`). The block draws 79.2 µA during the pulses at tt and at most 86.3 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
+The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. In `signoff run signoff/hci_sensor.toml` on the schematic, with the finger counts of the `hci_front` and `hci_integrator` layouts (attempt 8 of the corner study), the gain is 1.271 mV/mV at ff_hot and at most 1.941 mV/mV (ss_cold), the nonlinearity at most 4.32%, the range at least 100 mV, and the zero-stress reading 0.00 mV from every start state. Over the 40 samples the gain spreads by 4.7% of its mean, and the zero-stress reading by 79.3 mV σ, so a sensor is read against its own first reading. With both drawn parts taken from their extraction (`tclsh bench/study/extracted_part.tcl hci_front,hci_integrator`) every row of the sweep is met at the five corners, with the least gain 0.741 mV/mV at sf_cold. At the crossings of the specification's ranges at 1.8 V the least gain is 0.615 mV/mV (ss, 125 °C, resistors and capacitors low), and at 1.62 V the block misses the gain row at ss and sf at −40 °C (`signoff/pending`). The block draws 79.4 µA during the pulses at tt and at most 86.3 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
 
 | study | command |
 |---|---|
@@ -154,7 +154,7 @@ On a fresh machine, with `PDK_ROOT` set:
 
 `checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the test cells with transistors and on every drawn part, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
 
-The primitives' sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists five more. Four are patches to the device table in `schematic/hci_sensor.tcl`, so each reaches every view written from the table. Their build step `make netlists` rewrites the schematics from the patched table, and `make netlists layouts` also redraws the parts. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, with the `hci_front` layout redrawn, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` makes Mpcharg four times longer in both branches, with the `hci_integrator` layout redrawn, and both must fail the zero-stress row. The table holds one Mn3 for both branches, so `mn3_wide.patch` adds a line where the branches are expanded, and the junction areas of Mn3_s follow its new width. That fault reaches the netlists only, because the `hci_integrator` generator refuses twins of unequal size. `tests/faults/divider_on.patch` ties the gate of the divider switch Mdsw to VDD and must fail the park current row. `tests/faults/r1_short.patch` is the one fault that patches a layout generator: it lays a met2 wire over R1 of branch s in `blocks/hci_front.tcl`, and the LVS of `hci_front` must catch the short.
+The primitives' sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists five more. Four are patches to the device table in `schematic/hci_sensor.tcl`, so each reaches every view written from the table. Their build step `make netlists` rewrites the schematics from the patched table, and `make netlists layouts` also redraws the parts. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, with the `hci_front` layout redrawn, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` draws Mpcharg 1/2 in place of 6/0.5 in both branches, about 18 times its on-resistance, with the `hci_integrator` layout redrawn, and both must fail the zero-stress row. The table holds one Mn3 for both branches, so `mn3_wide.patch` adds a line where the branches are expanded, and the junction areas of Mn3_s follow its new width. That fault reaches the netlists only, because the `hci_integrator` generator refuses twins of unequal size. `tests/faults/divider_on.patch` ties the gate of the divider switch Mdsw to VDD and must fail the park current row. `tests/faults/r1_short.patch` is the one fault that patches a layout generator: it lays a met2 wire over R1 of branch s in `blocks/hci_front.tcl`, and the LVS of `hci_front` must catch the short.
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed`. A test that is known to fail is listed with its reason in `tests/known_misses.txt`. It is still run and printed, and does not fail the suite. Any other failure, a file that crashes or a file with no tests fails it.
 
