@@ -66,7 +66,8 @@ The 12.25 µm row is from the first placement of the new Cc, 1 µm closer
 to the riser of g2, and its schematic figures are those of attempt 7.
 Attempt 8 takes 13.05 µm, 0.70 pF a branch, the smallest unit at which
 the schematic keeps OUT above the clip, with 11 mV to spare, while the
-extracted gain at ss, 125 °C stays 4.6% above the row. Both margins are
+extracted gain at ss, 125 °C stays 4.6% above the row; sf at 125 °C, which
+the trial did not run, falls 3% below it (section Crossings of attempt 8). Both margins are
 thin. By the slopes of the table the schematic clips below a unit of about
 12.95 µm and the extracted gain at ss, 125 °C falls below the row above
 about 13.4 µm, a window of about 7% of Cl, and any further layout
@@ -99,7 +100,9 @@ the gate load in hci_front slows the driver, it falls by 1.7%, so the
 least extracted gain is now 0.741 mV/mV at sf_cold. Over the 40 mismatch
 samples at tt the schematic gives a gain of 1.627 mV/mV with a spread of
 4.7%, a zero-stress spread of 79.3 mV σ and an OUT_R change of at most
-0.83 mV between the two steps of a sample.
+0.83 mV between the two steps of a sample. With both parts extracted the same samples
+give 1.40 mV/mV, 6.6%, 74.1 mV σ and at most 1.35 mV (run xnet8, block
+document, After extraction).
 
 Supply bench
 ~~~~~~~~~~~~
@@ -114,12 +117,100 @@ agree within 0.05% in every mode (90.32 and 90.37 µA in measure). The bench
 now uses the 0.5 ns print step (``bench/tb_supply.sch``); the step limit of
 200 ps is unchanged.
 
+Crossings of attempt 8
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh bench/study/crossing.tcl run 2`` on the attempt 8 schematic, and
+``tclsh bench/study/crossing.tcl run 3 '*'
+build/study/xnet8/hci_sensor.spice`` on a copy of the netlist of the
+extracted sweep above (hci_front and hci_integrator from their extraction,
+run xnet8; the ``ext.`` columns), beside the schematic gains of attempt 7.
+The range is 100 mV, the end of the sweep, in every case that works, and
+the zero-stress reading, order change, start change and read droop stay
+within 0.01 mV in every case of both runs.
+
+==============  =======  =======  =====  =======  =======  =======  =========  ===========  ======================================================  ============  ================  ==================================================
+case            process  temp °C  VDD V  R and C  gain a7  gain a8  nonlin. %  discharge V  rows missed (a8)                                        gain a8 ext.  discharge V ext.  rows missed (a8 ext.)
+==============  =======  =======  =====  =======  =======  =======  =========  ===========  ======================================================  ============  ================  ==================================================
+tt              tt       27       1.8    nominal  1.81     1.636    1.9804     0.60467      none                                                    1.397         0.5063            none
+tt_m40_low      tt       -40      1.8    low      2.188    1.9828   2.6387     0.69053      none                                                    1.7692        0.6113            none
+tt_m40_high     tt       -40      1.8    high     2.8216   2.5635   3.3818     1.1258       none                                                    2.4138        1.0055            none
+tt_27_low       tt       27       1.8    low      1.4836   1.3414   1.3747     0.45288      none                                                    1.1238        0.37523           none
+tt_27_high      tt       27       1.8    high     2.0879   1.8864   2.2455     0.76353      none                                                    1.6466        0.64345           none
+tt_125_low      tt       125      1.8    low      0.9382   0.8472   0.6468     0.37877      none                                                    0.6436        0.30595           none
+tt_125_high     tt       125      1.8    high     1.3952   1.2588   1.4871     0.62522      none                                                    1.008         0.5113            none
+ss_m40_low      ss       -40      1.8    low      1.9706   1.7832   2.5729     0.4835       none                                                    1.5596        0.36899           none
+ss_m40_high     ss       -40      1.8    high     2.6853   2.4298   3.3432     0.82942      none                                                    2.3296        0.6684            none
+ss_27_low       ss       27       1.8    low      1.2768   1.1528   1.0479     0.3021       none                                                    0.935         0.21683           none
+ss_27_high      ss       27       1.8    high     1.9202   1.7326   1.7915     0.53991      none                                                    1.5442        0.40961           none
+ss_125_low      ss       125      1.8    low      0.7688   0.6928   0.4388     0.24771      none                                                    0.5232        0.17779           none
+ss_125_high     ss       125      1.8    high     1.2432   1.1202   1.2034     0.43212      none                                                    0.9102        0.3192            none
+ff_m40_low      ff       -40      1.8    low      2.2963   2.0867   2.8204     0.95432      none                                                    1.7511        0.9201            none
+ff_m40_high     ff       -40      1.8    high     2.6204   2.5234   3.3452     1.4891       none                                                    2.2186        1.4187            none
+ff_27_low       ff       27       1.8    low      1.643    1.4874   1.9067     0.6567       none                                                    1.1768        0.59949           none
+ff_27_high      ff       27       1.8    high     2.1618   1.9605   2.5858     1.0548       none                                                    1.5912        0.957             none
+ff_125_low      ff       125      1.8    low      1.0638   0.9616   1.0358     0.54733      none                                                    0.6904        0.48357           none
+ff_125_high     ff       125      1.8    high     1.4755   1.3336   1.5285     0.85936      none                                                    0.9932        0.75882           none
+sf_m40_low      sf       -40      1.8    low      1.2458   1.1284   4.9061     0.54559      none                                                    0.5698        0.38834           none
+sf_m40_high     sf       -40      1.8    high     1.8318   1.6604   4.3442     0.98868      none                                                    0.9304        0.78268           none
+sf_27_low       sf       27       1.8    low      1.1324   1.0244   2.007      0.42878      none                                                    0.7288        0.35679           none
+sf_27_high      sf       27       1.8    high     1.5579   1.4074   2.5693     0.73337      none                                                    1.0662        0.62755           none
+sf_125_low      sf       125      1.8    low      0.775    0.7      1.0286     0.37842      none                                                    0.484         0.3172            gain_mv_per_mv 0.484
+sf_125_high     sf       125      1.8    high     1.123    1.013    1.9546     0.62441      none                                                    0.7286        0.53092           none
+fs_m40_low      fs       -40      1.8    low      2.8414   2.5756   1.8885     0.68764      none                                                    2.5602        0.58003           none
+fs_m40_high     fs       -40      1.8    high     3.8248   3.473    2.7669     1.1188       none                                                    3.6496        0.95156           none
+fs_27_low       fs       27       1.8    low      1.7776   1.6066   0.7619     0.43616      none                                                    1.395         0.33539           none
+fs_27_high      fs       27       1.8    high     2.6029   2.3522   1.6189     0.74057      none                                                    2.1948        0.58088           none
+fs_125_low      fs       125      1.8    low      1.0386   0.9376   0.1365     0.36186      none                                                    0.739         0.27281           none
+fs_125_high     fs       125      1.8    high     1.6234   1.4648   0.882      0.5988       none                                                    1.2338        0.45561           none
+ff_125_low_lv   ff       125      1.62   low      0.7412   0.6686   0.7119     0.21745      none                                                    0.516         0.19099           none
+ff_125_high_lv  ff       125      1.62   high     1.2958   1.1658   0.4392     0.35759      none                                                    0.9018        0.31094           none
+ss_m40_low_lv   ss       -40      1.62   low      0.5896   0.5308   2.5848     0.068141     none                                                    0.01          -0.009072         gain_mv_per_mv 0.01, nonlinearity_pct 34
+ss_m40_high_lv  ss       -40      1.62   high     1.6756   1.5068   1.8662     0.17854      none                                                    0.393         0.008776          gain_mv_per_mv 0.393, nonlinearity_pct 43.41
+sf_m40_low_lv   sf       -40      1.62   low      0.0004   0.0004   30         0.011203     gain_mv_per_mv 0.0004, nonlinearity_pct 30, range_mv 0  0             -0.007459         gain_mv_per_mv 0, nonlinearity_pct 100, range_mv 0
+sf_m40_high_lv  sf       -40      1.62   high     0.0016   0.0016   10         0.001879     gain_mv_per_mv 0.0016                                   0             -0.007204         gain_mv_per_mv 0, nonlinearity_pct 100, range_mv 0
+tt_40ps         tt                1.8             1.812    1.6366   1.9211     0.60431      none                                                    1.3986        0.50587           none
+ss_cold_40ps    ss_cold           1.8             2.1504   1.9416   2.4536     0.55981      none                                                    1.8426        0.45626           none
+ff_hot_40ps     ff_hot            1.8             1.4044   1.2727   1.5988     0.80429      none                                                    0.84          0.66951           none
+sf_cold_40ps    sf_cold           1.8             1.5476   1.3984   4.3307     0.66099      none                                                    0.7388        0.5149            none
+fs_hot_40ps     fs_hot            1.8             1.5438   1.3958   0.6792     0.55508      none                                                    1.056         0.39657           none
+==============  =======  =======  =====  =======  =======  =======  =========  ===========  ======================================================  ============  ================  ==================================================
+
+On the schematic every case at 1.8 V meets every row, with 1.489 V of
+discharge at ff, −40 °C, passives high, and the least gain is
+0.693 mV/mV at ss, 125 °C, passives low. At 1.62 V ss at −40 °C meets
+the rows, and sf at −40 °C still stops.
+
+With both parts extracted, every case at 1.8 V meets every row but one: sf
+at 125 °C with the passives low gives 0.484 mV/mV against the 0.5 mV/mV of
+the gain row, and ss at 125 °C, passives low, 0.523 mV/mV. The decisive
+cases of the Cl choice above were ss at 125 °C, ff at −40 °C and ff_hot;
+sf at 125 °C was not among them, and it loses more to the wiring (0.69 of its schematic gain, against
+0.75 for ss), as sf_cold does, through the load on G that slows the
+measurement driver (block document, After extraction of hci_front). At
+1.62 V the extracted block nearly stops at ss, −40 °C (0.010 and
+0.393 mV/mV, with under 10 mV of discharge) and stops at sf, −40 °C,
+where the schematic still works at ss. These cases are unmet and stay in
+``signoff/pending``. The margins at the hot corners with the passives low
+and at 1.62 V cold depend on the gate drive, which hci_drivers, the next
+part, will load further: its sizing has to be judged on this extracted
+crossing run, not on the schematic's.
+
+The schematic run took 48 min 23 s with two simulations at a time on a
+machine that ran the sign-off beside it, 79 min 30 s of processor time for
+its 42 sweeps; the extracted run 59 min 11 s with three at a time, 155 min
+37 s of processor time, about 3.7 min of one core a sweep.
+
 Run time
 ~~~~~~~~
 
 The extracted sweep took 9 min 35 s with four corners at a time on a
 machine that carried the sign-off and a crossing study as well, 19 min 20 s
 of processor time for the five corners, or about 230 s a corner.
+``bash .ci/run`` on a clean clone took 17 min 10 s on this 8-core machine
+while the crossing studies ran beside it, with 56 min of processor time in
+all (377 s for the HCI sensor's benches and 577 s for its five faults, as
+the sign-off reports them), so it needs about 28 minutes on two cores.
 
 Attempt 7: a smaller Cl
 -----------------------

@@ -350,7 +350,14 @@ below.
        (corner study, attempt 4, Run time). With hci_front extracted the
        sweep took 186 to 210 s a corner, each run on one ngspice thread and
        four at a time, about 1.6 times the schematic's (``tclsh
-       bench/study/extracted_part.tcl hci_front``). The whole extracted block is not timed yet
+       bench/study/extracted_part.tcl hci_front``), and with hci_front and
+       hci_integrator both extracted about 230 s of one core a corner
+       (attempt 8). On attempt 8 ``bash .ci/run`` on a clean clone took
+       17 min 10 s on an 8-core machine that ran other simulations as
+       well, with 56 min of processor time, of which the HCI sensor's
+       sign-off took 377 s for the benches and 577 s for its five faults,
+       so it needs about 28 minutes on two cores. The whole extracted
+       block is not timed yet
    * - D5
      - One sentence of the plan put the ageing source at IN_SN, where 50 mV
        only shifts the switching time of a logic driver (−0.02 mV/mV at tt).

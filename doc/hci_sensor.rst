@@ -267,22 +267,25 @@ the spread of V_TL to 5 mV σ.
 Crossings of the specification's ranges
 ---------------------------------------
 
-Beyond the five sign-off corners, the sweep testbench was run on the
-schematic at every process corner at −40, 27 and 125 °C with the resistors
-and capacitors both low and both high, with 40 ps input edges at the
-sign-off corners, and at 1.62 V for ff at 125 °C and for ss and sf at
-−40 °C (``tclsh bench/study/crossing.tcl run``, corner study, Crossings).
-At 1.8 V every row is met at every crossing of the attempt 5 schematic,
-and the least gain is 0.615 mV/mV at ss, 125 °C with the passives low. The
-three weakest cases at 1.8 V, ss, sf and tt at 125 °C with the passives low
-(0.62 to 0.77 mV/mV), have 0.19 to 0.30 V of common discharge, against
-0.47 V at tt with nominal passives. At 1.62 V the block misses the gain row
-at ss, −40 °C with the passives low (0.311 mV/mV) and stops working at sf,
-−40 °C. There, on attempt 4, the gate of Mn0 reached only 0.77 V of the
-1.0 V drive level within a pulse, and a last driver stage of twice the
-width did not bring the gain back, so the driver is not the only limit.
-Every corner of the specification is at 1.8 V, so no sign-off row fails,
-but these cases are unmet and stay listed in ``signoff/pending``.
+Beyond the five sign-off corners, the sweep testbench was run at every
+process corner at −40, 27 and 125 °C with the resistors and capacitors both
+low and both high, with 40 ps input edges at the sign-off corners, and at
+1.62 V for ff at 125 °C and for ss and sf at −40 °C (``tclsh
+bench/study/crossing.tcl run``, corner study, Crossings of attempt 8), both
+on the schematic and on the netlist with hci_front and hci_integrator taken
+from their extraction. On the attempt 8 schematic every row is met at
+every crossing at 1.8 V, and the least gain is 0.693 mV/mV at ss, 125 °C
+with the passives low; at ff, −40 °C with the passives high the outputs
+fall by 1.489 V at the zero step, 11 mV short of the clip level. With both
+parts extracted, sf at 125 °C with the passives low misses the gain row
+(0.484 mV/mV), and ss there gives 0.523 mV/mV. At 1.62 V the schematic
+stops working at sf, −40 °C, and the extracted netlist at ss and sf,
+−40 °C (at most 0.393 mV/mV). On attempt 4 the gate of Mn0 at sf, −40 °C,
+1.62 V reached only 0.77 V of the 1.0 V drive level within a pulse, and a
+last driver stage of twice the width did not bring the gain back, so the
+driver is not the only limit. Every corner of the specification's sign-off
+is at 1.8 V and no sign-off row fails, but these cases are unmet and stay
+listed in ``signoff/pending``.
 
 Capacitance budget
 ------------------
@@ -660,11 +663,12 @@ time on a loaded machine, 19 min 20 s of processor time in all, about
 
 The mismatch testbench on the netlist of the same sweep, with both parts
 extracted (40 samples at tt, ``signoff sim`` with its own configuration on
-the mismatch bench, run extracted_mm, 14 min 57 s with two runs at a time),
-gives a gain of 1.36 mV/mV with a spread of 7.6% of the mean against the
-10% row, a zero-stress spread of 94.5 mV σ, or 69 mV of threshold shift at
-that gain, and an OUT_R change of at most 1.26 mV between the 0 and 50 mV
-steps of a sample against the 2 mV of the ``same_devices`` row. With
-hci_front alone extracted that change reached 2.1 mV (After extraction of
-hci_front), on attempt 5 with its larger Cl; which change brought it down
-was not run apart.
+the mismatch bench, run xnet8, 17 min 34 s with two runs at a time on a
+loaded machine), gives a gain of 1.40 mV/mV with a spread of 6.6% of the
+mean against the 10% row, a zero-stress spread of 74.1 mV σ, or 53 mV of
+threshold shift at that gain, and an OUT_R change of at most 1.35 mV
+between the 0 and 50 mV steps of a sample against the 2 mV of the
+``same_devices`` row. On attempt 7 the same run gave 7.6%, 94.5 mV σ and
+1.26 mV. With hci_front alone extracted, on attempt 5 with its larger Cl,
+that change reached 2.1 mV (After extraction of hci_front); which change
+brought it down was not run apart.
