@@ -97,11 +97,9 @@ proc pw::mim_array {params} {
     variable mim_trunk_inner
     variable mim_ring_inner
     variable mim_ring_width
-    if {![catch {dict size $params}] && ![dict exists $params plane]} {
-        dict set params plane full
-    }
-    if {![catch {dict size $params}] && ![dict exists $params dummies]} {
-        dict set params dummies ring
+    # plane and dummies are optional
+    if {![catch {dict merge {plane full dummies ring} $params} merged]} {
+        set params $merged
     }
     pw::require $params {cell unit pattern nets bottom shield plane dummies}
     set cell [pw::netname $params cell]
@@ -131,6 +129,7 @@ proc pw::mim_array {params} {
     if {$dummies ni {ring none}} {
         error "parameter 'dummies' must be ring or none, not '$dummies'"
     }
+    # the pattern is checked first, with the count of nets where they read as a dict
     set nets [dict get $params nets]
     if {[catch {dict size $nets} count]} {
         set count 1
