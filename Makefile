@@ -9,7 +9,7 @@ CELLS := $(patsubst schematic/%.sch,%,$(wildcard schematic/pw_*.sch))
 BLOCKS := hci_sensor
 HCI_PARTS := hci_front hci_integrator hci_drivers hci_bias
 # parts that have a layout generator in blocks/
-DRAWN := hci_front hci_integrator
+DRAWN := hci_front hci_integrator hci_drivers
 GDS := $(CELLS:%=build/gds/%.gds) $(DRAWN:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 BENCHES := $(patsubst bench/%.sch,build/bench/%.spice,$(wildcard bench/tb_*.sch))
@@ -59,6 +59,14 @@ PART_MATCH_hci_front := -pair inv inv_s inv_r -pair sout sout_s sout_r -pair n1 
 	-switch vdds -switch G_S/G_R -switch IN_SP/IN_RP -switch PU_B
 PART_MATCH_hci_integrator := -pair g2 g2_s g2_r -pair n1 n1_s n1_r -pair d2 d2_s d2_r -pair OUT OUT_S OUT_R \
 	-switch vdds -switch gr -switch clamp -switch PRE_B -switch n1_s/n1_r -switch OUT_S/OUT_R
+PART_MATCH_hci_drivers := -pair DRV DRV_S DRV_R -pair xa xa_s xa_r -pair pg pg_s pg_r \
+	-switch IN_SN/IN_RN -switch SENSE_B -switch en -switch vdds -switch vtl
+
+# matched pairs that the capacitance budget has no row for, each held to
+# net_match's own 0.1 fF: the stress driver's inner nets, which hold still
+# while the pulses run
+PART_LIMIT_hci_drivers := -pair ps ps_s ps_r -pair ns ns_s ns_r -pair sa sa_s sa_r -pair sb sb_s sb_r \
+	-limit 0.1 -switch IN_SN/IN_RN -switch SENSE_B -switch en -switch vdds -switch vtl
 
 # cells whose transistors must each sit inside a closed guard ring of their tap type
 RINGED := $(filter $(CELLS),pw_guard_ring pw_inverter_pair pw_current_mirror) $(DRAWN)
@@ -85,6 +93,8 @@ check: all
 	signoff extract signoff/hci_sensor.toml $(DRAWN) || status=1; \
 	$(foreach cell,$(DRAWN),echo "net match $(cell)"; $(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice \
 		-budget checks/capacitance_budget.txt $(PART_MATCH_$(cell)) || status=1;) \
+	$(foreach cell,$(DRAWN),$(if $(PART_LIMIT_$(cell)),echo "net match $(cell), pairs outside the budget"; \
+		$(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice $(PART_LIMIT_$(cell)) || status=1;)) \
 	echo "parts hci_sensor"; \
 	$(TCLSH) checks/parts.tcl build/spice/hci_sensor.spice $(HCI_PARTS:%=build/spice/%.spice) || status=1; \
 	$(MAKE) -s check-rings || status=1; \

@@ -13,6 +13,7 @@ source [file join $root schematic hci_sensor.tcl]
 set generators {
     hci_front {hci_front.tcl front::build}
     hci_integrator {hci_integrator.tcl integrator::build}
+    hci_drivers {hci_drivers.tcl drivers::build}
 }
 set part [lindex $argv end]
 if {![dict exists $generators $part]} {

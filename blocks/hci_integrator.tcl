@@ -20,25 +20,10 @@ proc integrator::device {table name} {
     return [dict create kind $kind nets $nets sizes $sizes]
 }
 
-# Branch r is drawn as the mirror image of branch s, so each device of s
-# needs a twin in r of the same kind and size
+# Branch r is drawn as the mirror image of branch s
 proc integrator::twins {table} {
     variable part
-    foreach name [lsort [dict keys $table]] {
-        if {![string match *_s $name]} {
-            continue
-        }
-        set twin [string range $name 0 end-2]_r
-        if {![dict exists $table $twin]} {
-            error "$part: the device table has no $twin"
-        }
-        lassign [dict get $table $name] kind - sizes
-        lassign [dict get $table $twin] twin_kind - twin_sizes
-        if {$kind ne $twin_kind || $sizes ne $twin_sizes} {
-            error "$part: $name and $twin differ in kind or size ($kind $sizes, $twin_kind $twin_sizes);\
-                the part is drawn mirror-symmetric"
-        }
-    }
+    parts::twins $part $table
 }
 
 # finger width, length and slots of a FET of two fingers a slot

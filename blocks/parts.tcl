@@ -20,3 +20,23 @@ proc parts::pin {cells name net origin} {
     lassign $origin ox oy
     return [list [expr {$ox + ($x1 + $x2) / 2.0}] [expr {$oy + ($y1 + $y2) / 2.0}]]
 }
+
+# Branch r of a part is drawn as the mirror image of branch s, so each
+# device of s needs a twin in r of the same kind and size
+proc parts::twins {part table} {
+    foreach name [lsort [dict keys $table]] {
+        if {![string match *_s $name]} {
+            continue
+        }
+        set twin [string range $name 0 end-2]_r
+        if {![dict exists $table $twin]} {
+            error "$part: the device table has no $twin"
+        }
+        lassign [dict get $table $name] kind - sizes
+        lassign [dict get $table $twin] twin_kind - twin_sizes
+        if {$kind ne $twin_kind || $sizes ne $twin_sizes} {
+            error "$part: $name and $twin differ in kind or size ($kind $sizes, $twin_kind $twin_sizes);\
+                the part is drawn mirror-symmetric"
+        }
+    }
+}

@@ -14,8 +14,94 @@ Cl in two units a branch. Attempt 7 makes Cl smaller, because the sweep with
 both drawn parts taken from their extraction fell below 0.6 mV/mV at
 ff_hot on attempt 6. Attempt 8 redraws Cc with a small sheet and gives Cl
 back part of its size, because the crossings of attempt 7 missed the range
-row on the schematic and the gain row after extraction. The design itself is described in
+row on the schematic and the gain row after extraction. Attempt 9 draws
+hci_drivers, ties the well of the last driver stage's PMOS to V_TL, and
+widens the first stage and the transfer gate and lengthens the drive level
+divider, because the drivers' extracted wiring collapsed the gain at
+sf_cold and raised the current during the pulses above the 100 µA row. The design itself is described in
 ``doc/hci_sensor.rst``. Each section gives the figures of its own attempt.
+
+Attempt 9: the drivers drawn
+----------------------------
+
+hci_drivers places every device of the drivers in current-mirror rows, one
+ring a row, so each device needs an even finger count of one finger width
+per row (block document, Layout of hci_drivers). The first table of this
+attempt gave every driver device two fingers: the 0.42 µm devices became
+0.84 µm, Mma_n, Mmo_n and Mso_n 0.84 µm, and the 1 µm devices two fingers
+of 0.5 µm. On the schematic that moved the gain by less than 1.5% at tt,
+sf_cold and ff_hot and the current during the pulses from 79.4 to 79.8 µA
+at tt (``signoff sim signoff/hci_sensor.toml sweep --schematic``, run
+sch_a9).
+
+The sweep with hci_front, hci_integrator and the first layout of
+hci_drivers taken from their extraction (``tclsh
+bench/study/extracted_part.tcl hci_front,hci_integrator,hci_drivers``)
+then gave 0.053 mV/mV at sf_cold, with 13 mV of discharge, and 110.6 µA
+at tt during the pulses against the 100 µA row. That first layout carried
+12.4 fF on DRV, 27.7 fF on xa and 21.9 fF on pg, with xa's and pg's columns
+on both sides of the rows, 10.3 fF between xa and IN_SN and 2.3 fF between
+DRV and pg. The second layout gave Mmo_n and Mso_n a row of their own and
+DRV trunk neighbours that hold still during the pulses (DRV 8.3 fF), and
+the third chose each row's device order so that every net that switches
+during the pulses has its columns on one side (xa 19.4 fF, pg 11.9 fF).
+Three changes of the table followed,
+each judged with ``tclsh bench/study/gate_edge.tcl``, which runs the 12th
+pulse of the sweep's sequence on any of these netlists and prints the rise
+of G_R, the fall of inv_r and the mean VDD current over the first 12
+pulses. Its figures were checked against other runs at one point each: on
+the attempt 9 schematic at sf_cold the model study's deck (``signoff sim
+model/equation.toml steps --schematic --corner sf_cold``, run steps_a9),
+whose stimulus it copies with the ageing source at 50 mV, gives the same
+gate rise and fall ramp, 588.9 and 1033.6 ps against 589 and 1034 ps, and
+its current over 12 pulses agrees with the supply bench's over 24 within
+0.1 µA at tt, on the schematic (76.5 against 76.4 µA) and with the three
+parts extracted (97.2 against the sweep's 97.1 µA).
+
+**The well of Mmo_p.** Mmo_p's source is on V_TL, about 1.15 V at sf_cold,
+and its well was on VDD, so it ran with 0.65 V of reverse body bias. With
+the extracted gate load its gate edge took 9.0 ns at sf_cold (run
+gate_edge_hci_front_hci_integrator_hci_drivers on the second and the third
+layout alike), and G_R reached only 0.96 V of 1.15 V in the pulse; with
+hci_front and hci_integrator alone extracted it took 3.7 ns. With the well on V_TL the
+schematic's edge at sf_cold fell from 1242 to 584 ps (run
+gate_edge_schematic). In sleep V_TL is tied to VDD, so the well and the
+sleep current are as before, and in stress the stress study still finds
+no measurement-driver PMOS below 0 V.
+
+**The current during the pulses.** With the well tied, the extracted sweep
+on the third layout met the gain at every corner (least 0.886 mV/mV at
+ff_hot, 0.902 at sf_cold) but drew 106.6 µA at tt. The trials below ran the gate-edge deck at
+tt on copies of that run's netlist, each changed by hand as named; they are
+not scripted. Taking every capacitor of the drivers' extraction out of the
+netlist gave 92.1 µA, and the capacitors of xa alone 96.8, of pg alone 101.7
+and of DRV alone 104.2 µA. Integrated over one period, the falling edge of
+the test signal draws 1444 fC from VDD with the drivers' wiring and 1260 fC
+without it, against 325 and 305 fC on the rising edge. Both inverters under
+test charge inv on the falling edge, about 1080 fC, so the rest is the
+drivers' own charge and the time for which Mn0 stays on after Mp0 has
+turned on: the fall of G waits for xa to rise through the first stage.
+
+============================================  ==========  ============================================
+change, each on top of the one above          IDD tt µA   decided by
+============================================  ==========  ============================================
+third layout, first table                     106.7       the run above, on the 12 pulses of the deck
+Mma_p 2 µm, Mmt_n 1.68 µm                     102.4       xa rises and pg follows it sooner
+Mma_p 4 µm (four fingers of 1 µm)             100.2       taken
+Rd1 to Rd3 200 µm, not 100 µm                 97.2        the divider draws 2.7 µA, not 5.4
+============================================  ==========  ============================================
+
+Not taken: Mmo_n at twice its width (−0.4 µA on the second step), a trunk
+pitch of 1.6 µm in place of 0.8 µm (xa 20.4 fF against 19.7 fF, so the
+load is not coupling between trunks), and divider strips of 300 µm
+(96.2 µA). The final layout is the third with the first two rows
+swapped, so that xa's trunk no longer passes the stress driver's PMOS row.
+The divider only sets V_TL, whose ratio is unchanged; its longer strips
+match better and add area to hci_bias, which is not drawn yet. Mma_p runs on
+VDDS, which is clamped to VSS outside measurement, so its width adds no
+sleep current, but the charge it draws from VDDS on each falling edge
+deepens the VDDS droop from 7.8 to 22.0 mV at tt; that droop comes on the
+edge that makes no dip.
 
 Attempt 8: a small Cc sheet and Cl between
 ------------------------------------------
@@ -1009,6 +1095,24 @@ Mmo_p_s  −0.084         0.55                    0
 Mp2_r    −0.023         12.3                    0
 others   −0.007 or up   up to 10.2              0
 =======  =============  ======================  =========================
+
+On the attempt 9 schematic, with the well of Mmo_p on V_TL, the same run
+gives:
+
+=======  =============  ======================  =========================
+device   worst Vgs V    below 0 V, ns a period  below −0.1 V, ns a period
+=======  =============  ======================  =========================
+Mp2_s    −0.281         6.05                    0.44
+Mmo_p_s  −0.129         6.39                    0.03
+Mp2_r    −0.020         12.45                   0
+Mma_p_r  −0.023         10.31                   0
+others   −0.006 or up   up to 12.6              0
+=======  =============  ======================  =========================
+
+The operating points still put every judged PMOS at 0 V in stress and
+sleep. In the transient Mmo_p_s reaches −0.129 V for 0.03 ns a period, and
+Mmo_p_r stays within 1.1 mV of 0 V but below it for 6.5 ns a period; why
+the time below 0 V grew with the well on V_TL was not traced.
 
 On each rising clock edge inv_s falls, and the gate capacitance of Mp1_s
 pulls n1_s down to −0.32 V while VDDS is clamped. Cc carries the dip onto

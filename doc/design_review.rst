@@ -27,12 +27,12 @@ covers it. A row stays open until that test or run exists and passes.
      - The schematic corner study (dip at Mp2's gate, rest current and VDDS
        droop at ss_cold and sf_cold), and ``signoff run
        signoff/hci_sensor.toml`` row gain at ss_cold and sf_cold.
-     - open: on the attempt 8 schematic, with the finger counts of the
-       hci_front and hci_integrator layouts, the gain is 1.941 mV/mV at
-       ss_cold and 1.397 mV/mV at sf_cold (``signoff run
-       signoff/hci_sensor.toml``). With both parts extracted it is 1.842
-       and 0.741 mV/mV (``tclsh bench/study/extracted_part.tcl
-       hci_front,hci_integrator``). hci_drivers, hci_bias and the whole
+     - open: on the attempt 9 schematic, with the finger counts of the
+       hci_front, hci_integrator and hci_drivers layouts, the gain is
+       1.984 mV/mV at ss_cold and 1.630 mV/mV at sf_cold (``signoff run
+       signoff/hci_sensor.toml``). With the three parts extracted it is
+       1.968 and 0.901 mV/mV (``tclsh bench/study/extracted_part.tcl
+       hci_front,hci_integrator,hci_drivers``). hci_bias and the whole
        extracted run are not built yet
    * - R2
      - With Mp2 as a switch under a fixed bias, the charge follows the width
@@ -43,12 +43,12 @@ covers it. A row stays open until that test or run exists and passes.
        follows the dip height.
      - A tcltest of step 4 of ``model/slew.tcl`` at a switching level of 0.4
        of the dip height, and the gain row at ff_hot and fs_hot.
-     - open: on the attempt 8 schematic the reading rises with the shift
-       at every corner, with 1.271 mV/mV at ff_hot and 1.395 mV/mV at
+     - open: on the attempt 9 schematic the reading rises with the shift
+       at every corner, with 1.274 mV/mV at ff_hot and 1.398 mV/mV at
        fs_hot (``signoff run signoff/hci_sensor.toml``), and with
-       hci_front and hci_integrator extracted with 0.839 and 1.058 mV/mV
-       (``tclsh bench/study/extracted_part.tcl
-       hci_front,hci_integrator``). The tcltest slew-4.2
+       hci_front, hci_integrator and hci_drivers extracted with 0.888 and
+       1.079 mV/mV (``tclsh bench/study/extracted_part.tcl
+       hci_front,hci_integrator,hci_drivers``). The tcltest slew-4.2
        passes, and in the equation study, with the block's own fall times
        at each corner, a width-following charge rises by 1.3 to 2.3% for
        the 50 mV edge while the square-law charge falls by 12.5 to 22.4%
@@ -294,11 +294,16 @@ below.
        V_TL, so G is in phase with IN_SP.
      - The gain row at every corner, and the current of each mode in the
        supply bench.
-     - open: the schematic has the two-stage driver, and the gain is met on
-       the attempt 5 schematic at every corner, 1.215 to 1.742 mV/mV. The
-       supply bench gives 79.2 µA at tt during the pulses, 21.8 to 26.6 µA
-       in stress at 50 MHz and at most 86.8 nA in park and read (``signoff run
-       signoff/hci_sensor.toml``). The layout is not drawn yet
+     - open: the two-stage driver is drawn in hci_drivers, DRC and LVS
+       clean. The gain is met on the attempt 9 schematic at every corner,
+       1.274 to 1.984 mV/mV, and with hci_front, hci_integrator and
+       hci_drivers extracted, 0.888 to 1.968 mV/mV (``tclsh
+       bench/study/extracted_part.tcl
+       hci_front,hci_integrator,hci_drivers``). The supply bench gives
+       76.4 µA at tt during the pulses, 21.8 to 26.6 µA in stress at 50 MHz
+       and at most 87.1 nA in park and read (``signoff run
+       signoff/hci_sensor.toml``), and the extracted sweep 97.1 µA at tt.
+       The top cell is not drawn yet
    * - D2
      - With the stress clock passed through the measurement driver, the
        PMOS that pulls G_S up sits at −1.8 V for half the stress life, and
@@ -313,7 +318,8 @@ below.
        0 V, and a selectivity case with a shift on a driver PMOS.
      - closed on the schematic: Mma_p, Mmt_p and Mmo_p are at 0 V in stress
        and sleep at the five corners, once Mmt_p was lengthened to 1/0.5 µm
-       (``tclsh bench/study/stress.tcl run``). The hold PMOS Mmh_p is on in
+       (``tclsh bench/study/stress.tcl run``, run again on attempt 9 with
+       Mmo_p's well on V_TL). The hold PMOS Mmh_p is on in
        stress and sleep by design and off in measurement. A 50 mV shift on
        Mmo_p_s moves the reading by 2.98 mV, 6% of the gain
        (``tclsh bench/study/selectivity.tcl``)
@@ -457,8 +463,11 @@ its check passes.
        and the other branch's n1 and OUT) g2's pair and all its couplings
        differ by less than 0.0001 fF against its 0.0022 fF, n1 by less
        than 0.0001 fF against 0.0080 fF, d2 by 0.0004 fF and OUT by
-       0.0105 fF against 0.1 fF. hci_drivers, hci_bias and the top cell
-       are not drawn yet
+       0.0105 fF against 0.1 fF. On the extracted hci_drivers (DRV, xa and
+       pg against their budget limits, ps, ns, sa and sb against 0.1 fF,
+       each against IN_SN and IN_RN, SENSE_B, en, vdds and vtl) every pair
+       and every coupling differs by less than 0.0001 fF. hci_bias and the
+       top cell are not drawn yet
    * - L4
      - Two twin nets that both cross the axis cannot be mirror images. In an
        ABBA row of Cl units the outer A units need a met4 bridge of about
@@ -488,7 +497,9 @@ its check passes.
        B's below it and trunks of the same length, and OUT_S and OUT_R
        differ by 0.0105 fF
        of 40.69 fF against 0.1 fF, with 0.48 fF between them (``make
-       check``). hci_drivers, hci_bias and the top cell are not drawn
+       check``). hci_drivers has no group across the axis: each branch has
+       its own rows, drawn as mirror images, and DRV, xa, pg, ps, ns, sa and
+       sb match within 0.0001 fF. hci_bias and the top cell are not drawn
        yet
    * - L5
      - With a 50 ns precharge the residual of a full-swing start is about

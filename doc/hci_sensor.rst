@@ -165,14 +165,16 @@ semi-inverter load, Cc           Csemi 3.01 × 3.01 µm, Cc 5 × 5 µm          
 Mp2 and its bias feed            Mp2 4/0.25 (2), Rb 180 µm in six 30 µm strips       current mirror, resistor array
 integrator                       Mn2 2/1 (2), Mn3 4/1 (4), Mcl 0.84/0.15 (2)         current mirror
 precharge and Cl                 Mpcharg 6/0.5 (2), Cl two 13.05 µm units, 0.70 pF   current mirror, MiM array
-measurement driver, first stage  Mma_p 1/0.15 on VDDS, Mma_n 0.5/0.15                inverter pair
-transfer gate and holds          Mmt_p 1/0.5, Mmt_n 0.5/0.15, Mmh 0.42/0.15          current mirror (switch rows)
-measurement driver, last stage   Mmo_p 1/0.15 (2) on V_TL, Mmo_n 1/0.15              inverter pair
-stress driver                    NAND and NOR of 0.42/0.15, Mso_p 1/0.5, Mso_n 0.5   current mirror, inverter pair
+measurement driver, first stage  Mma_p 4/0.15 (4) on VDDS, Mma_n 0.84/0.15 (2)       current mirror (switch rows)
+transfer gate and holds          Mmt_p 1/0.5 (2), Mmt_n 1.68/0.15 (4), Mmh 0.84 (2)  current mirror (switch rows)
+measurement driver, last stage   Mmo_p 1/0.15 (2), source and well on V_TL; Mmo_n    current mirror (switch rows)
+                                 0.84/0.15 (2)
+stress driver                    NAND and NOR of 0.84/0.15 (2), Mso_p 1/0.5 (2),     current mirror (switch rows)
+                                 Mso_n 0.84/0.15 (2)
 header and VDDS clamp            Mhdr 400/0.5 (80), Mvcl 0.5/0.15                    current mirror (switch rows)
 bias                             Rbias 180 µm, Mb0 2/2, Mbr 0.5/2, Mbt 4/2           resistor array, current mirror
 replica                          Mrep 400/0.25 (100), Mgcl 0.5/0.15                  current mirror
-drive level                      Rd1 to Rd3 100 µm, Mdsw 1/0.15, OTA of 4/1 devices  resistor array, current mirror
+drive level                      Rd1 to Rd3 200 µm, Mdsw 1/0.15, OTA of 4/1 devices  resistor array, current mirror
 V_TL tie and decoupling          Mtie 2/0.15, Cd1 and Cd2 1 pF each                  current mirror, MiM array
 control                          Men 1/0.5 and 0.5/0.15, mirror clamp NAND           inverter pair, current mirror
 ===============================  ==================================================  ============================
@@ -186,13 +188,26 @@ well under a femtofarad to inv. The devices of hci_integrator were given
 even counts in the same way: Mp2 and Mn2 two fingers, Mn3 four, so that the
 mirror row keeps Mn2's 1 µm finger, and Mcl two of the minimum 0.42 µm, which
 takes it from 0.5 to 0.84 µm. Mcl only holds d2 at VSS outside the pulses.
+The drivers' devices were given even counts for hci_drivers (attempt 9):
+every device of the minimum 0.42 µm has two fingers of it, Mma_n, Mmo_n and
+Mso_n two of 0.42 µm, and the 1 µm devices two of 0.5 µm. Mma_p has four
+fingers of 1 µm and Mmt_n four of 0.42 µm, wider than the table had them,
+because the extracted wiring of xa and pg delayed the fall of G behind the
+fall of IN_P and raised the current during the pulses (corner study,
+attempt 9).
 
 Mmo_p is drawn at the minimum length because the gain at sf_cold falls
-steeply with a weaker last stage (corner study, attempt 3). At that length it
+steeply with a weaker last stage (corner study, attempt 3). Its n-well is
+on V_TL with its source. With the well on VDD, 0.65 V of reverse body bias
+at a V_TL of 1.15 V raised its threshold, and at sf_cold its gate edge took
+1242 ps on the schematic and about 9 ns with the three parts extracted
+(corner study, attempt 9). At that length it
 leaks in sleep, with its source on V_TL at VDD and its drain at VSS, and the
-two Mmo_p carry 83.8 of the 86.9 nA that the block draws in sleep at ff_hot
-(``signoff sim bench/study/leakage.toml leakage --schematic --corner
-ff_hot``).
+two Mmo_p carry the 83.9 nA that Mtie feeds into V_TL, of the 86.6 nA that
+the block draws in sleep at ff_hot (``signoff sim bench/study/leakage.toml
+leakage --schematic --corner ff_hot`` on the attempt 9 schematic). A wider
+Mmo_p would speed the gate edge, but it would take the sleep current past
+the 100 nA of the idd_sleep row.
 Mmt_p has the full supply across it outside measurement too, but it only
 passes the edge that turns the last stage off, so it is drawn long. Mn2 and
 Mn3 are drawn at L = 1 µm because their mismatch scales the whole discharge
@@ -201,56 +216,55 @@ of a branch (corner study, Mismatch).
 Results at schematic stage
 --------------------------
 
-The figures below come from ``signoff run signoff/hci_sensor.toml``, which
-``make check`` runs, on the schematic netlist with the finger counts of the
-hci_front and hci_integrator layouts and Cl of two 13.05 µm units a branch
-(attempt 8 of the corner study). The zero-stress column spans the four start
-states of the zero step.
+The figures below come from ``signoff run signoff/hci_sensor.toml --only
+spec`` (the spec part of the run that ``make check`` makes) on the schematic
+netlist with the finger counts of the hci_front, hci_integrator and
+hci_drivers layouts, Cl of two 13.05 µm units a branch, the well of Mmo_p on
+V_TL and divider strips of 200 µm (attempt 9 of the corner study). The
+zero-stress column spans the four start states of the zero step.
 
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 corner   gain mV/mV  nonlinearity %  range mV  zero stress mV  V_TL V  discharge V  VDDS droop mV  IDD µA
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
-tt       1.636       1.98            100       0.00            1.187   0.605        5.2            79.4
-ss_cold  1.941       2.45            100       0.00            1.185   0.560        5.1            90.1
-ff_hot   1.271       1.58            100       0.00            1.187   0.805        5.6            72.6
-sf_cold  1.397       4.32            100       0.00            1.163   0.662        5.4            90.3
-fs_hot   1.395       0.58            100       0.00            1.188   0.555        4.6            71.1
+tt       1.649       1.95            100       0.00            1.187   0.609        8.6            76.4
+ss_cold  1.984       2.48            100       0.00            1.184   0.575        8.4            86.5
+ff_hot   1.274       1.51            100       0.00            1.186   0.806        9.6            71.0
+sf_cold  1.630       3.36            100       0.00            1.163   0.721        8.1            86.7
+fs_hot   1.398       0.58            100       0.00            1.187   0.557        9.3            69.1
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 
 V_TL is read at 960 ns, during the pulses. The discharge is VDD − OUT_R at the
 first reading of the zero step. The VDDS droop is the deepest point during
 the pulses, and IDD is the mean VDD current over the pulses from the supply
-testbench (``signoff sim signoff/hci_sensor.toml supply --schematic``, run
-supply8, because in the ``make check`` run of this table the supply bench
-stopped at sf_cold before its print step was halved; corner study, Attempt
-8). The range column is the end of the sweep, so it means at least 100 mV.
+testbench. The range column is the end of the sweep, so it means at least
+100 mV. The gain at sf_cold rose from 1.397 to 1.630 mV/mV on this attempt,
+with the well of Mmo_p moved from VDD to V_TL (corner study, Attempt 9).
 
 Over 40 mismatch samples at tt (``bench/tb_mismatch.sch``) the gain is
-1.627 mV/mV with a spread of 4.7% of its mean, V_TL spreads by 4.05 mV σ and
-the zero-stress reading by 79.3 mV σ, which is 49 mV of threshold shift at
+1.637 mV/mV with a spread of 4.6% of its mean, V_TL spreads by 3.88 mV σ and
+the zero-stress reading by 79.5 mV σ, which is 49 mV of threshold shift at
 that gain. The last figure misses the stretch row of 10 mV σ. Most of it
 comes from Mp2, the integrator mirror and R1, which scale the discharge of
 one branch against the other, and Mn0's own mismatch gave only 6.9 mV for
 one σ before Cl was made smaller (corner study, Mismatch of attempt 3). A sensor must therefore
 be read once before stress, and each later reading taken against that first
-one. The gain spread then sets how well a shift is known, to about 4.7% σ.
+one. The gain spread then sets how well a shift is known, to about 4.6% σ.
 
 =========  ==========  ========  ===========================================
 mode       tt          largest   window (``bench/tb_supply.sch``)
 =========  ==========  ========  ===========================================
 stress     24.0 µA     26.6 µA   stress clock at 50 MHz, last 5 periods
-sleep      0.25 nA     86.3 nA   operating point, largest at ff_hot
-park       0.25 nA     86.3 nA   last 100 ns
-wake       32.9 µA     38.7 µA   SENSE_B low to the first edge
-measure    79.4 µA     90.3 µA   the 24 pulses, largest at sf_cold
-read       0.72 nA     86.8 nA   second half of the hold time
+sleep      0.26 nA     86.6 nA   operating point, largest at ff_hot
+park       0.26 nA     86.6 nA   last 100 ns
+wake       30.0 µA     35.1 µA   SENSE_B low to the first edge
+measure    76.4 µA     86.7 µA   the 24 pulses, largest at sf_cold
+read       0.71 nA     87.1 nA   second half of the hold time
 =========  ==========  ========  ===========================================
 
 The stress current scales with the stress clock, and it is largest at
 ss_cold. In sleep, park and read the
 two last-stage driver PMOS Mmo_p carry almost all of the current at the hot
-corners (83.8 nA at ff_hot in the leakage study of the corner study's
-section "Supply current").
+corners (83.9 of the 86.6 nA at ff_hot, from the leakage study above).
 
 Besides the rows of the specification, ``signoff/hci_sensor.toml`` holds
 rows of the project's own. The change of the zero-stress reading between the
@@ -259,7 +273,7 @@ two output orders (``order_change``), between the sleep and measure starts
 ``mismatch_droop`` in every mismatch sample) must each stay within 0.2 mV,
 and they are 0.00, 0.00 and at most 0.01 mV. OUT_R must not move between the
 two steps of a mismatch sample by more than 2 mV (``same_devices``), and it
-moves by at most 0.83 mV. Park and read must each draw at most 1 µA
+moves by at most 1.12 mV. Park and read must each draw at most 1 µA
 (``idd_park``, ``idd_read``), so that a bias, the level generator or a
 driver left on outside measurement fails. The stretch row ``vtl_sigma`` holds
 the spread of V_TL to 5 mV σ.
@@ -672,3 +686,159 @@ between the 0 and 50 mV steps of a sample against the 2 mV of the
 1.26 mV. With hci_front alone extracted, on attempt 5 with its larger Cl,
 that change reached 2.1 mV (After extraction of hci_front); which change
 brought it down was not run apart.
+
+Layout of hci_drivers
+---------------------
+
+hci_drivers holds, for both branches, the measurement driver (the first
+stage on VDDS, the transfer gate and its holds, the last stage on V_TL) and
+the stress driver (its NAND and NOR gates and its output stage). Its cell
+is drawn by ``blocks/hci_drivers.tcl`` through ``blocks/build.tcl
+hci_drivers`` from current-mirror rows only, each in its own guard ring,
+with every size and net taken from the device table. Branch r is the mirror
+image of branch s about x = 0, so DRV, xa, pg and the stress driver's inner
+nets of the two branches are twins with the same lengths and neighbours, and
+the generator stops on a table whose branches differ, on a device that sits
+in no row or in two, and on a row whose devices differ in type, length,
+finger width or body. The sign-off judges the part alone against its part
+schematic, DRC on both decks and LVS with pins and sizes.
+
+.. image:: hci_drivers.png
+   :width: 50%
+
+The picture is rendered from the built GDS by ``make pictures``, with the
+same generator as the other parts'.
+
+=============  ==============================================  =======================  ===========
+row, from top  devices of each branch                          finger W/L µm            ring on
+=============  ==============================================  =======================  ===========
+1              Msb_p1, Mmh_p, Msa_p1, Msb_p2, Msa_p2           0.42/0.15, two a device  VDD
+2              Mma_p, first stage                              1.0/0.15, four           vdds
+3              Mso_p, Mmt_p                                    0.5/0.5, two each        VDD
+4              Mmo_p, last stage                               0.5/0.15, two            vtl
+5              Mso_n, Mmo_n                                    0.42/0.15, two each      VSS
+6              Mmh_n, Mma_n, Mmt_n                             0.42/0.15, two, two,     VSS
+                                                               four
+7              Msa_n1, Msa_n2, Msb_n1, Msb_n2                  0.42/0.15, two each      VSS
+=============  ==============================================  =======================  ===========
+
+**Wiring.** Each row brings its nets out to met1 columns on its two sides,
+alternately, drains first, in the order of its devices. A net that has pins
+in more than one row, or is a port, gets a vertical met3 trunk beside the
+stack on each side where it has a column, and each column's lowest track
+runs on met2 straight out to it. The rows' device orders are chosen so that
+each net that switches during the pulses has its columns on one side only:
+DRV and xa on the outer side, pg and IN_N on the inner side. Those four
+trunks lie nearest the rows, each with an empty track on either side, and
+the static nets (ps, ns, SENSE_B, en, vtl, vdds and the supplies) lie
+further out. A net with trunks on both sides, and every net the two
+branches share, is joined by a met2 bridge above the stack, the shared ones
+across the axis. Each ring is reached by a met2 rail along its top side.
+sa and sb stay inside their rows.
+
+**Area.** The part is 64.40 × 59.92 µm, 3859 µm² (printed by the build).
+The seven rows of a branch take about 13 × 56 µm; the rest is the trunks
+and bridges, about nine tracks on each side of each branch.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+``make check`` extracts the part and runs ``checks/net_match.tcl`` twice on
+it: on DRV, xa and pg against their limits and budgets from the capacitance
+budget, and on the stress driver's inner nets ps, ns, sa and sb, which the
+budget study did not take (they hold still while the pulses run), against
+the check's own 0.1 fF. Both runs compare the coupling of each net to
+IN_SN and IN_RN (straight and crossed), SENSE_B, en, vdds and vtl pair by
+pair. The table gives branch s; every pair and every coupling differs by
+less than 0.0001 fF. The two branches couple only through ns_s and ns_r,
+by 0.013 fF, and IN_SN and IN_RN, by 0.010 fF.
+
+=====  ============  =========  ==========  ===========  ===============  ====================
+net    extracted fF  budget fF  pair diff   matching fF  worst coupling   largest coupling to
+                                fF          limit        diff fF          a switching net, fF
+=====  ============  =========  ==========  ===========  ===============  ====================
+DRV    7.31          0.455      0.0000      0.0207       0.0000           1.31 (vtl)
+xa     19.71         40         0.0000      0.1          0.0000           2.21 (en)
+pg     12.64         40         0.0000      0.1          0.0000           1.38 (IN_SN)
+ps     17.43         none       0.0000      0.1          0.0000           0.77 (SENSE_B)
+ns     27.38         none       0.0000      0.1          0.0000           8.88 (SENSE_B)
+sa     6.24          none       0.0000      0.1          0.0000           1.03 (en)
+sb     6.54          none       0.0000      0.1          0.0000           1.09 (SENSE_B)
+=====  ============  =========  ==========  ===========  ===============  ====================
+
+DRV is over its budget and xa and pg are within theirs. DRV couples to
+IN_SN, en and vdds by less than 0.001 fF and to SENSE_B by 0.0014 fF; its
+1.31 fF to vtl is the ring of Mmo_p's well beside its drain tracks. The
+shared nets carry vtl 35.7 fF (budget 500 fF) and vdds 35.5 fF (budget
+300 fF), summed from the capacitor cards of the same netlist. Most of the
+load on xa is the rows' own wiring: each row cell of ``build/mag``
+extracted alone in Magic gives xa 6.92 fF in the row of Mmh_n, Mma_n and
+Mmt_n, where it has a drain track and a source track, 3.38 fF in the row of
+Mso_p and Mmt_p, and 1.74 and 1.77 fF in the rows of Mma_p and of Mmo_n,
+13.8 of its 19.7 fF; pg has 8.0 fF and DRV 4.5 fF inside the rows.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+``tclsh bench/study/extracted_part.tcl hci_front,hci_integrator,hci_drivers``
+runs the sweep testbench with the devices of all three drawn parts replaced
+by their extracted netlists. Every row of the sweep is met at the five
+corners on the attempt 9 table, and the least gain is 0.888 mV/mV at
+ff_hot. IDD is the mean VDD current over the pulses in the same bench, and
+the 100 µA row, which holds at tt only, is met with 2.9 µA to spare. The
+two-parts column is the run of the same command on attempt 8 (After
+extraction of hci_integrator).
+
+=======  ==========  ==========  ==========  ==============  ==============  ===========  =========  ======
+corner   gain mV/mV  schematic   two parts,  nonlinearity %  zero stress mV  discharge V  VDDS       IDD µA
+                                 attempt 8                                                droop mV
+=======  ==========  ==========  ==========  ==============  ==============  ===========  =========  ======
+tt       1.451       1.649       1.397       1.57            −0.01 to 0      0.489        22.0       97.1
+ss_cold  1.968       1.984       1.842       2.16            0 to 0.01       0.450        19.3       107.1
+ff_hot   0.888       1.274       0.839       2.08            0 to 0.01       0.656        22.1       91.7
+sf_cold  0.901       1.630       0.741       6.21            0.00            0.541        19.2       107.2
+fs_hot   1.079       1.398       1.058       0.44            0 to 0.01       0.378        21.7       89.8
+=======  ==========  ==========  ==========  ==============  ==============  ===========  =========  ======
+
+The drivers' wiring costs gain at every corner, most at sf_cold (0.55 of the
+schematic's gain), where it slows the gate edge, but the well of Mmo_p on
+V_TL more than pays for it against attempt 8. The VDDS droop is 19 to 22 mV
+against 8 to 10 mV on the schematic: the first stage draws its charge for
+xa from VDDS on the falling edge of the test signal, the edge that makes no
+dip. The run took 12 min 25 s with four corners at a time on a machine that
+ran other simulations beside it.
+
+The mismatch testbench on the netlist of the same sweep (40 samples at tt,
+``signoff sim`` with its own configuration on the mismatch bench, run
+xnet9m, 16 min with three runs at a time) gives a gain of 1.456 mV/mV with
+a spread of 7.1% of the mean against the 10% row, V_TL 4.13 mV σ, a
+zero-stress spread of 66.8 mV σ, and an OUT_R change of at most 1.55 mV
+between the 0 and 50 mV steps of a sample against the 2 mV of the
+``same_devices`` row (1.35 mV with two parts extracted).
+
+**Gate edge.** ``tclsh bench/study/gate_edge.tcl run
+hci_front,hci_integrator,hci_drivers`` and ``tclsh
+bench/study/gate_edge.tcl run schematic`` run the 12th pulse of the sweep's
+sequence and print the rise of G_R from 10 to 90% of V_TL against the fall
+of inv_r from 90 to 10% of VDD (runs gate_edge_hci_front_hci_integrator_hci_drivers
+and gate_edge_schematic). With the parts extracted, G_R carries DRV's
+7.31 fF of wiring and G_R's 7.82 fF in hci_front beyond what the schematic
+holds.
+
+=======  ============  ============  ============  ============  ==================
+corner   schematic     schematic     extracted     extracted     longer, extracted
+         rise ps       fall ps       rise ps       fall ps
+=======  ============  ============  ============  ============  ==================
+tt       208           749           744           1009          fall
+ff_hot   132           588           444           768           fall
+sf_cold  589           827           3681          1586          gate edge
+=======  ============  ============  ============  ============  ==================
+
+At sf_cold, with the three parts extracted, the gate edge is the longer:
+G_R takes 3.7 ns to rise against 1.6 ns for inv_r to fall, so Mn0 sees a ramp
+and the inverter under test is not drive-limited there. Why the edge grows
+six times with 15.1 fF more on G_R was not traced; the charge through Mn0's
+gate-drain capacitance while inv falls is a likely part of it, and it was
+not run apart. The sweep still meets the gain row there with 0.901 mV/mV. A wider Mmo_p would shorten the edge but raise the
+sleep current past its row, as above; the top-level route from DRV to G
+will lengthen it further.

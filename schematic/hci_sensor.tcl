@@ -38,9 +38,9 @@ namespace eval hci {
             Mgcl nfet {gr SENSE_B VSS VSS} {0.5 0.15 1}
         }
         hci_bias "drive level divider (resistor array)" {
-            Rd1 res {VDD vref} {100}
-            Rd2 res {vref vd1} {100}
-            Rd3 res {vd1 vdb} {100}
+            Rd1 res {VDD vref} {200}
+            Rd2 res {vref vd1} {200}
+            Rd3 res {vd1 vdb} {200}
             Mdsw nfet {vdb en VSS VSS} {1 0.15 1}
         }
         hci_bias "drive level buffer and tie (current mirror)" {
@@ -59,33 +59,33 @@ namespace eval hci {
     # One branch; @ is replaced by the branch letter, and IN_N, IN_P, DRV,
     # G and OUT by the branch's ports.
     variable branch {
-        hci_drivers "measurement driver, first stage on VDDS (inverter pair)" {
-            Mma_p_@ pfet {xa_@ IN_N vdds vdds} {1 0.15 1}
-            Mma_n_@ nfet {xa_@ IN_N VSS VSS} {0.5 0.15 1}
+        hci_drivers "measurement driver, first stage on VDDS (current mirror, switch rows)" {
+            Mma_p_@ pfet {xa_@ IN_N vdds vdds} {4 0.15 4}
+            Mma_n_@ nfet {xa_@ IN_N VSS VSS} {0.84 0.15 2}
         }
         hci_drivers "measurement driver, gate transfer and holds (current mirror, switch rows)" {
-            Mmt_p_@ pfet {pg_@ SENSE_B xa_@ VDD} {1 0.5 1}
-            Mmt_n_@ nfet {pg_@ en xa_@ VSS} {0.5 0.15 1}
-            Mmh_p_@ pfet {pg_@ en VDD VDD} {0.42 0.15 1}
-            Mmh_n_@ nfet {xa_@ SENSE_B VSS VSS} {0.42 0.15 1}
+            Mmt_p_@ pfet {pg_@ SENSE_B xa_@ VDD} {1 0.5 2}
+            Mmt_n_@ nfet {pg_@ en xa_@ VSS} {1.68 0.15 4}
+            Mmh_p_@ pfet {pg_@ en VDD VDD} {0.84 0.15 2}
+            Mmh_n_@ nfet {xa_@ SENSE_B VSS VSS} {0.84 0.15 2}
         }
-        hci_drivers "measurement driver, last stage on the drive level (inverter pair)" {
-            Mmo_p_@ pfet {DRV pg_@ vtl VDD} {1 0.15 2}
-            Mmo_n_@ nfet {DRV xa_@ VSS VSS} {1 0.15 1}
+        hci_drivers "measurement driver, last stage on the drive level (current mirror, switch rows)" {
+            Mmo_p_@ pfet {DRV pg_@ vtl vtl} {1 0.15 2}
+            Mmo_n_@ nfet {DRV xa_@ VSS VSS} {0.84 0.15 2}
         }
         hci_drivers "stress driver gates (current mirror, switch rows)" {
-            Msa_p1_@ pfet {ps_@ IN_N VDD VDD} {0.42 0.15 1}
-            Msa_p2_@ pfet {ps_@ SENSE_B VDD VDD} {0.42 0.15 1}
-            Msa_n1_@ nfet {ps_@ IN_N sa_@ VSS} {0.42 0.15 1}
-            Msa_n2_@ nfet {sa_@ SENSE_B VSS VSS} {0.42 0.15 1}
-            Msb_p1_@ pfet {sb_@ en VDD VDD} {0.42 0.15 1}
-            Msb_p2_@ pfet {ns_@ IN_N sb_@ VDD} {0.42 0.15 1}
-            Msb_n1_@ nfet {ns_@ IN_N VSS VSS} {0.42 0.15 1}
-            Msb_n2_@ nfet {ns_@ en VSS VSS} {0.42 0.15 1}
+            Msa_p1_@ pfet {ps_@ IN_N VDD VDD} {0.84 0.15 2}
+            Msa_p2_@ pfet {ps_@ SENSE_B VDD VDD} {0.84 0.15 2}
+            Msa_n1_@ nfet {ps_@ IN_N sa_@ VSS} {0.84 0.15 2}
+            Msa_n2_@ nfet {sa_@ SENSE_B VSS VSS} {0.84 0.15 2}
+            Msb_p1_@ pfet {sb_@ en VDD VDD} {0.84 0.15 2}
+            Msb_p2_@ pfet {ns_@ IN_N sb_@ VDD} {0.84 0.15 2}
+            Msb_n1_@ nfet {ns_@ IN_N VSS VSS} {0.84 0.15 2}
+            Msb_n2_@ nfet {ns_@ en VSS VSS} {0.84 0.15 2}
         }
-        hci_drivers "stress driver output (inverter pair)" {
-            Mso_p_@ pfet {DRV ps_@ VDD VDD} {1 0.5 1}
-            Mso_n_@ nfet {DRV ns_@ VSS VSS} {0.5 0.15 1}
+        hci_drivers "stress driver output (current mirror, switch rows)" {
+            Mso_p_@ pfet {DRV ps_@ VDD VDD} {1 0.5 2}
+            Mso_n_@ nfet {DRV ns_@ VSS VSS} {0.84 0.15 2}
         }
         hci_front "inverter under test, stress pull-up and load (inverter pair, MiM array)" {
             Mn0_@ nfet {inv_@ G VSS VSS} {4 0.15 4}
