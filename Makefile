@@ -93,7 +93,7 @@ check: all
 	signoff extract signoff/hci_sensor.toml $(DRAWN) || status=1; \
 	$(foreach cell,$(DRAWN),echo "net match $(cell)"; $(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice \
 		-budget checks/capacitance_budget.txt $(PART_MATCH_$(cell)) || status=1;) \
-	$(foreach cell,$(DRAWN),$(if $(PART_LIMIT_$(cell)),echo "net match $(cell), pairs outside the budget"; \
+	$(foreach cell,$(DRAWN),$(if $(PART_LIMIT_$(cell)),echo "net match $(cell): pairs outside the budget"; \
 		$(TCLSH) checks/net_match.tcl build/extracted/$(cell).spice $(PART_LIMIT_$(cell)) || status=1;)) \
 	echo "parts hci_sensor"; \
 	$(TCLSH) checks/parts.tcl build/spice/hci_sensor.spice $(HCI_PARTS:%=build/spice/%.spice) || status=1; \
