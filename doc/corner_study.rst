@@ -103,6 +103,73 @@ sleep current, but the charge it draws from VDDS on each falling edge
 deepens the VDDS droop from 7.8 to 22.0 mV at tt; that droop comes on the
 edge that makes no dip.
 
+Results at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic figures come from ``signoff run signoff/hci_sensor.toml
+--only spec`` on the attempt 9 table, the extracted ones from ``tclsh
+bench/study/extracted_part.tcl hci_front,hci_integrator,hci_drivers``
+(run extracted_hci_front_hci_integrator_hci_drivers, 12 min 25 s with four
+corners at a time on a loaded machine).
+
+=======  ==========  ==========  ==========  ==========  ==============  ======  =========
+corner   schematic   schematic   extracted,  extracted,  nonlinearity %  IDD µA  IDD µA
+         attempt 8   attempt 9   two parts   three       three parts     sch.    three
+                                 attempt 8   parts                               parts
+=======  ==========  ==========  ==========  ==========  ==============  ======  =========
+tt       1.636       1.649       1.397       1.451       1.57            76.4    97.1
+ss_cold  1.941       1.984       1.842       1.968       2.16            86.5    107.1
+ff_hot   1.271       1.274       0.839       0.888       2.08            71.0    91.7
+sf_cold  1.397       1.630       0.741       0.901       6.21            86.7    107.2
+fs_hot   1.395       1.398       1.058       1.079       0.44            69.1    89.8
+=======  ==========  ==========  ==========  ==========  ==============  ======  =========
+
+Every row of the sweep is met at the five corners with the three parts
+extracted. The least gain is 0.888 mV/mV at ff_hot, above the 0.6 mV/mV at
+which the table is re-sized before the next part, and the current during
+the pulses is 97.1 µA at tt against the 100 µA row, with 2.9 µA left for
+hci_bias and the top cell's wiring. Over 40 mismatch samples at tt with the
+three parts extracted (run xnet9m) the gain spreads by 7.1% of its mean and
+OUT_R moves by at most 1.55 mV between the two steps of a sample (block
+document, After extraction of hci_drivers).
+
+Crossings of attempt 9
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh bench/study/crossing.tcl run 5 '*' build/study/xnet9/hci_sensor.spice``
+on a copy of the netlist of the extracted sweep above (run crossing_xnet9,
+3796 s with five simulations at a time, on a machine that ran the sign-off
+and the mismatch bench beside it). The crossings were not run on the
+attempt 9 schematic. Every case at 1.8 V meets every row but one, with the
+range at 100 mV, the end of the sweep, and the zero-stress reading, order
+change, start change and read droop within 0.014 mV. The cases below are
+the least and the unmet ones, beside the same cases with two parts
+extracted on attempt 8.
+
+==============  =======  ==========  ==============  ===========  ==============================================
+case            VDD V    gain a8     gain a9         discharge V  rows missed (a9, three parts)
+                         two parts   three parts     a9
+==============  =======  ==========  ==============  ===========  ==============================================
+ss_125_low      1.8      0.523       0.520           0.169        none
+sf_125_low      1.8      0.484       0.491           0.309        gain_mv_per_mv 0.491
+tt_125_low      1.8      0.644       0.653           0.296        none
+ff_125_low_lv   1.62     0.516       0.514           0.183        none
+ss_m40_low_lv   1.62     0.010       0.615           0.031        nonlinearity_pct 11.3
+ss_m40_high_lv  1.62     0.393       1.873           0.097        nonlinearity_pct 13.0
+sf_m40_low_lv   1.62     0           0               −0.007       gain 0, nonlinearity 100, range 0
+sf_m40_high_lv  1.62     0           0               −0.007       gain 0, nonlinearity 100, range 0
+==============  =======  ==========  ==============  ===========  ==============================================
+
+The well of Mmo_p on V_TL brings ss at −40 °C and 1.62 V from no gain to
+0.615 and 1.873 mV/mV, but with 31 and 97 mV of discharge the reading bends
+by 11 and 13% against the 10% row. sf at −40 °C and 1.62 V still stops,
+with no discharge, although the last stage now drives much harder, so the
+gate drive alone does not stop it; which stage does was not traced. sf at
+125 °C with the passives low stays 1.8% below the gain row and moved by
++1.5% with the drivers drawn; at ff_hot the gate edge is shorter than the
+fall (block document, After extraction of hci_drivers), and the edge at sf,
+125 °C was not run. These cases stay in ``signoff/pending``.
+
 Attempt 8: a small Cc sheet and Cl between
 ------------------------------------------
 

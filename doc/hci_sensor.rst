@@ -285,21 +285,19 @@ Beyond the five sign-off corners, the sweep testbench was run at every
 process corner at −40, 27 and 125 °C with the resistors and capacitors both
 low and both high, with 40 ps input edges at the sign-off corners, and at
 1.62 V for ff at 125 °C and for ss and sf at −40 °C (``tclsh
-bench/study/crossing.tcl run``, corner study, Crossings of attempt 8), both
-on the schematic and on the netlist with hci_front and hci_integrator taken
-from their extraction. On the attempt 8 schematic every row is met at
-every crossing at 1.8 V, and the least gain is 0.693 mV/mV at ss, 125 °C
-with the passives low; at ff, −40 °C with the passives high the outputs
-fall by 1.489 V at the zero step, 11 mV short of the clip level. With both
-parts extracted, sf at 125 °C with the passives low misses the gain row
-(0.484 mV/mV), and ss there gives 0.523 mV/mV. At 1.62 V the schematic
-stops working at sf, −40 °C, and the extracted netlist at ss and sf,
-−40 °C (at most 0.393 mV/mV). On attempt 4 the gate of Mn0 at sf, −40 °C,
-1.62 V reached only 0.77 V of the 1.0 V drive level within a pulse, and a
-last driver stage of twice the width did not bring the gain back, so the
-driver is not the only limit. Every corner of the specification's sign-off
-is at 1.8 V and no sign-off row fails, but these cases are unmet and stay
-listed in ``signoff/pending``.
+bench/study/crossing.tcl run``, corner study, Crossings of attempts 8 and
+9). On the attempt 8 schematic every row is met at every crossing at 1.8 V,
+and the least gain is 0.693 mV/mV at ss, 125 °C with the passives low; at
+ff, −40 °C with the passives high the outputs fall by 1.489 V at the zero
+step, 11 mV short of the clip level. With hci_front, hci_integrator and
+hci_drivers extracted on attempt 9 (run crossing_xnet9), every case at 1.8 V
+meets every row but sf at 125 °C with the passives low, which gives
+0.491 mV/mV against the 0.5 mV/mV of the gain row; ss there gives
+0.520 mV/mV. At 1.62 V and −40 °C the extracted block works at ss, with
+0.615 and 1.873 mV/mV, but its small discharge bends the reading by 11 and
+13% against the 10% row, and it stops at sf. Every corner of the
+specification's sign-off is at 1.8 V and no sign-off row fails, but these
+cases are unmet and stay listed in ``signoff/pending``.
 
 Capacitance budget
 ------------------
