@@ -341,7 +341,7 @@ proc drivers::assemble {cells} {
         pw::pin $net m2 -0.5 [expr {$y - 0.16}] 0.5 [expr {$y + 0.16}]
     }
 
-    # ports of each branch on the top of a trunk
+    # ports of each branch at the foot of a trunk
     set ports [dict keys [hci::part_ports $part]]
     dict for {net where} $trunks {
         if {[twin $net] eq $net || $net ni $ports} continue

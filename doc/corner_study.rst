@@ -133,6 +133,11 @@ three parts extracted (run xnet9m) the gain spreads by 7.1% of its mean and
 OUT_R moves by at most 1.55 mV between the two steps of a sample (block
 document, After extraction of hci_drivers).
 
+``bash .ci/run`` on a clean clone of the attempt 9 commit took 14 min 55 s
+on this 8-core machine with 59 min 49 s of processor time in all (217 s for
+the HCI sensor's benches and 599 s for its six faults, as the sign-off
+reports them), so it needs about 30 minutes on two cores.
+
 Crossings of attempt 9
 ~~~~~~~~~~~~~~~~~~~~~~
 

@@ -362,8 +362,14 @@ below.
        17 min 10 s on an 8-core machine that ran other simulations as
        well, with 56 min of processor time, of which the HCI sensor's
        sign-off took 377 s for the benches and 577 s for its five faults,
-       so it needs about 28 minutes on two cores. The whole extracted
-       block is not timed yet
+       so it needs about 28 minutes on two cores. On attempt 9, with
+       hci_drivers drawn, ``bash .ci/run`` on a clean clone took 14 min
+       55 s on the same machine with 59 min 49 s of processor time, of
+       which the HCI sensor's sign-off took 217 s for the benches and
+       599 s for its six faults, about 30 minutes on two cores. The sweep
+       with the three parts extracted took 12 min 25 s with four corners
+       at a time on a loaded machine. The whole extracted block is not
+       timed yet
    * - D5
      - One sentence of the plan put the ageing source at IN_SN, where 50 mV
        only shifts the switching time of a logic driver (−0.02 mV/mV at tt).
