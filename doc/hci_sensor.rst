@@ -735,7 +735,7 @@ across the axis. Each ring is reached by a met2 rail along its top side.
 sa and sb stay inside their rows.
 
 **Area.** The part is 64.40 × 59.92 µm, 3859 µm² (printed by the build).
-The seven rows of a branch take about 13 × 56 µm; the rest is the trunks
+The seven rows of a branch take about 13 × 54 µm; the rest is the trunks
 and bridges, about nine tracks on each side of each branch.
 
 Extracted capacitance

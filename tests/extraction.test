@@ -25,7 +25,7 @@ proc wiring_ff {cell {config primitives}} {
 # The sum of every capacitor card that net_match reads must equal the
 # wiring capacitance that the sign-off reports for the same cell, which
 # catches a unit or suffix slip in our reader.
-foreach {cell config} {pw_inverter_pair primitives pw_resistor_array primitives hci_front hci_sensor} {
+foreach {cell config} {pw_inverter_pair primitives pw_resistor_array primitives hci_front hci_sensor hci_drivers hci_sensor} {
     test extraction-$cell "capacitance read from $cell agrees with the sign-off's wiring figure" -body {
         set caps [net_match::read_netlist [file join $root build extracted $cell.spice]]
         set total 0.0
