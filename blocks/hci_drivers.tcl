@@ -363,8 +363,6 @@ proc drivers::assemble {cells} {
 proc drivers::build {} {
     variable part
     set result [assemble [cells]]
-    lassign [dict get $result bbox] x1 y1 x2 y2
-    puts [format "%s: bbox %s, %.2f x %.2f um, area %.0f um2" $part \
-        [dict get $result bbox] [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    parts::report $part $result
     return $result
 }

@@ -296,9 +296,7 @@ proc front::assemble {cells} {
 proc front::build {} {
     variable part
     set result [assemble [cells]]
-    lassign [dict get $result bbox] x1 y1 x2 y2
-    puts [format "hci_front: bbox %s, %.2f x %.2f um, area %.0f um2" \
-        [dict get $result bbox] [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    parts::report $part $result
 
     # the n-well of Mp1 of branch s, its twin being the mirror image
     magic::load ${part}_mp1_s -silent

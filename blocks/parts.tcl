@@ -40,3 +40,10 @@ proc parts::twins {part table} {
         }
     }
 }
+
+# the area line of a built part, which the build log and its tests read
+proc parts::report {part result} {
+    lassign [dict get $result bbox] x1 y1 x2 y2
+    puts [format "%s: bbox %s, %.2f x %.2f um, area %.0f um2" $part \
+        [dict get $result bbox] [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+}

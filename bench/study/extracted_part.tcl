@@ -364,17 +364,10 @@ proc extracted::rank {first second} {
     expr {[lsearch -exact $::hci::parts $first] - [lsearch -exact $::hci::parts $second]}
 }
 
-proc extracted::run {parts corner} {
+# The block's schematic netlist with each part's devices replaced by its
+# extracted netlist from build/extracted, and the list of where each came from
+proc extracted::compose {parts} {
     variable root
-    variable corners
-    variable jobs
-    if {$corner ne "" && $corner ni $corners} {
-        bad "unknown corner '$corner'; the corners are $corners"
-    }
-    set places [expr {$corner eq "" ? $corners : [list $corner]}]
-
-    # one folder for a set of parts, so they go in the device table's order
-    set parts [lsort -command extracted::rank $parts]
     set arguments {}
     set sources {}
     foreach part $parts {
@@ -387,6 +380,21 @@ proc extracted::run {parts corner} {
         lappend sources "$part from build/extracted/$part.spice"
     }
     set text [netlist [variant::read_text [file join $root build spice hci_sensor.spice]] {*}$arguments]
+    return [list $text $sources]
+}
+
+proc extracted::run {parts corner} {
+    variable root
+    variable corners
+    variable jobs
+    if {$corner ne "" && $corner ni $corners} {
+        bad "unknown corner '$corner'; the corners are $corners"
+    }
+    set places [expr {$corner eq "" ? $corners : [list $corner]}]
+
+    # one folder for a set of parts, so they go in the device table's order
+    set parts [lsort -command extracted::rank $parts]
+    lassign [compose $parts] text sources
 
     set name extracted_[join $parts _]
     set relative build/study/$name

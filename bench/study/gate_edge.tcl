@@ -70,25 +70,13 @@ proc edge::run {list places} {
     variable root
     variable deck
     variable jobs
-    set schematic [variant::read_text [file join $root build spice hci_sensor.spice]]
     if {$list eq "schematic"} {
-        set text $schematic
+        set text [variant::read_text [file join $root build spice hci_sensor.spice]]
         set name schematic
         set sources "the schematic"
     } else {
         set parts [lsort -command extracted::rank [extracted::parts $list]]
-        set arguments {}
-        set sources {}
-        foreach part $parts {
-            lassign [extracted::table $part] devices ports
-            set path [file join $root build extracted $part.spice]
-            if {![file isfile $path]} {
-                bad "no build/extracted/$part.spice; run signoff extract signoff/hci_sensor.toml $part first"
-            }
-            lappend arguments [variant::read_text $path] $part $devices $ports
-            lappend sources "$part from build/extracted/$part.spice"
-        }
-        set text [extracted::netlist $schematic {*}$arguments]
+        lassign [extracted::compose $parts] text sources
         set name [join $parts _]
         set sources [join $sources {, }]
     }
