@@ -770,7 +770,8 @@ IN_SN, en and vdds by less than 0.001 fF and to SENSE_B by 0.0014 fF; its
 shared nets carry vtl 35.7 fF (budget 500 fF) and vdds 35.5 fF (budget
 300 fF), summed from the capacitor cards of the same netlist. Most of the
 load on xa is the rows' own wiring: each row cell of ``build/mag``
-extracted alone in Magic gives xa 6.92 fF in the row of Mmh_n, Mma_n and
+extracted alone in Magic (``extract all`` and ``ext2spice``, run by hand
+and not scripted) gives xa 6.92 fF in the row of Mmh_n, Mma_n and
 Mmt_n, where it has a drain track and a source track, 3.38 fF in the row of
 Mso_p and Mmt_p, and 1.74 and 1.77 fF in the rows of Mma_p and of Mmo_n,
 13.8 of its 19.7 fF; pg has 8.0 fF and DRV 4.5 fF inside the rows.
