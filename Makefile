@@ -9,7 +9,7 @@ CELLS := $(patsubst schematic/%.sch,%,$(wildcard schematic/pw_*.sch))
 BLOCKS := hci_sensor
 HCI_PARTS := hci_front hci_integrator hci_drivers hci_bias
 # parts that have a layout generator in blocks/
-DRAWN := hci_front hci_integrator hci_drivers
+DRAWN := hci_front hci_integrator hci_drivers hci_bias
 GDS := $(CELLS:%=build/gds/%.gds) $(DRAWN:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 BENCHES := $(patsubst bench/%.sch,build/bench/%.spice,$(wildcard bench/tb_*.sch))
@@ -61,6 +61,8 @@ PART_MATCH_hci_integrator := -pair g2 g2_s g2_r -pair n1 n1_s n1_r -pair d2 d2_s
 	-switch vdds -switch gr -switch clamp -switch PRE_B -switch n1_s/n1_r -switch OUT_S/OUT_R
 PART_MATCH_hci_drivers := -pair DRV DRV_S DRV_R -pair xa xa_s xa_r -pair pg pg_s pg_r \
 	-switch IN_SN/IN_RN -switch SENSE_B -switch en -switch vdds -switch vtl
+# hci_bias has no twin nets; its shared nets are printed against their budget rows
+PART_MATCH_hci_bias := -net vdds -net gr -net vtl -net vref
 
 # matched pairs that the capacitance budget has no row for, each held to
 # net_match's own 0.1 fF: the stress driver's inner nets, which hold still

@@ -14,6 +14,7 @@ set generators {
     hci_front {hci_front.tcl front::build}
     hci_integrator {hci_integrator.tcl integrator::build}
     hci_drivers {hci_drivers.tcl drivers::build}
+    hci_bias {hci_bias.tcl bias::build}
 }
 set part [lindex $argv end]
 if {![dict exists $generators $part]} {

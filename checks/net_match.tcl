@@ -437,16 +437,19 @@ proc net_match::parse_args {arguments} {
         "usage: tclsh net_match.tcl NETLIST NET1 NET2 ?NET3 NET4 ...? ?-limit FF? ?-switch NET|NET_A/NET_B ...?"
         "       tclsh net_match.tcl NETLIST -pair KEY NET_A NET_B ?-pair ...?"
         "           ?-budget FILE | -limit FF? ?-switch NET|NET_A/NET_B ...?"
+        "       tclsh net_match.tcl NETLIST -budget FILE -net NET ?-net ...? ?-pair ...?"
         "Each pair, and the coupling of its two nets to each switching net, must"
         "match within the pair's limit: -limit (0.1 fF if not given), or with"
         "-budget the smaller of 0.1 fF and match_ff of KEY. With -budget each net"
         "of a pair is also printed against budget_ff of KEY, as within or over."
         "That line is a figure only and does not change the exit status, because"
         "the budget is judged by simulation of the extracted netlist."
+        "Each -net is printed against budget_ff of its own row, a figure as well."
     } \n]
     set limit ""
     set budget ""
     set pairs {}
+    set singles {}
     set switches {}
     set switch_nets {}
     set words {}
@@ -485,6 +488,17 @@ proc net_match::parse_args {arguments} {
                 }
                 lappend pairs [dict create a $a b $b key $key]
                 incr i 3
+            }
+            -net {
+                incr i
+                set net [lindex $arguments $i]
+                if {$i >= [llength $arguments] || $net eq "" || [string match -* $net]} {
+                    bad "-net needs a net\n$usage"
+                }
+                if {$net in $singles} {
+                    bad "-net $net given twice"
+                }
+                lappend singles $net
             }
             -switch {
                 incr i
@@ -527,6 +541,10 @@ proc net_match::parse_args {arguments} {
             bad "nets given both with -pair and after the netlist\
                  ([join $nets]); use one form\n$usage"
         }
+    } elseif {[llength $singles] && ![llength $nets]} {
+        if {$budget eq ""} {
+            bad "-net needs -budget, whose row of the net's name gives its budget\n$usage"
+        }
     } else {
         if {$budget ne ""} {
             bad "-budget needs -pair, whose KEY names the budget row\n$usage"
@@ -557,8 +575,30 @@ proc net_match::parse_args {arguments} {
         dict set pair limit $limit
         dict set pair labelled $labelled
     }]
+    if {[llength $singles] && $budget eq ""} {
+        bad "-net needs -budget, whose row of the net's name gives its budget\n$usage"
+    }
     return [dict create netlist $netlist pairs $pairs budget $budget \
-        switches $switches]
+        switches $switches singles $singles]
+}
+
+# Lines of single nets against budget_ff of their own rows, figures only
+proc net_match::single_lines {caps nets rows path} {
+    set lines {}
+    foreach net $nets {
+        if {![dict exists $rows $net]} {
+            bad "no row '$net' in budget '$path' (-net $net)"
+        }
+        set total [net_total $caps $net]
+        set budget [dict get $rows $net budget_ff]
+        if {$budget eq ""} {
+            lappend lines [format "%s %.4f fF  budget none" $net $total]
+        } else {
+            lappend lines [format "%s %.4f fF  budget %.4f fF  %s" $net $total $budget \
+                [expr {$total > $budget + 1e-9 ? "over" : "within"}]]
+        }
+    }
+    return $lines
 }
 
 # Run the check; prints the report and returns the exit status.
@@ -567,11 +607,20 @@ proc net_match::main {arguments} {
         set request [parse_args $arguments]
         set pairs [dict get $request pairs]
         set budget [dict get $request budget]
+        set rows {}
         if {$budget ne ""} {
-            set pairs [apply_budget $pairs [read_budget $budget] $budget]
+            set rows [read_budget $budget]
+            set pairs [apply_budget $pairs $rows $budget]
         }
         set caps [read_netlist [dict get $request netlist]]
-        set result [compare $caps $pairs [dict get $request switches]]
+        set singles [single_lines $caps [dict get $request singles] $rows $budget]
+        if {[llength $pairs]} {
+            set result [compare $caps $pairs [dict get $request switches]]
+            dict set result lines [concat $singles [dict get $result lines]]
+        } else {
+            set result [dict create pass 1 lines [concat $singles \
+                [list "nets printed against the budget, figures only"]]]
+        }
     } trap {NET_MATCH BAD_INPUT} {message} {
         puts stderr "net_match: error: $message"
         return 2

@@ -417,11 +417,12 @@ its check passes.
        hci_integrator draws each Cc as its own floating-bottom array over
        Rb, one live unit beside one dummy, and passes LVS with pins and
        sizes in ``signoff run signoff/hci_sensor.toml``. Its extracted g2
-       is 8.96 fF a branch against the 0.292 fF budget, 2.85 fF of it to
-       n1 and 3.73 fF to VSS (``checks/net_match.tcl`` in ``make
-       check``), so the budget is not met: with both drawn parts extracted
-       the gain at ff_hot is 0.839 mV/mV against 1.271 on the schematic
-       (block document, After extraction). The first Cc, a 3 × 3 array,
+       is 8.96 fF a branch against the 0.277 fF budget (capacitance study
+       of attempt 10), 2.85 fF of it to n1 and 3.73 fF to VSS
+       (``checks/net_match.tcl`` in ``make check``), so the budget is not
+       met: with both drawn parts extracted the gain at ff_hot is
+       0.839 mV/mV against 1.271 on the schematic (block document, After
+       extraction). The first Cc, a 3 × 3 array,
        gave g2 12.55 fF and n1 19.06 fF. The row stays open until the
        whole block meets it after extraction
    * - L2
@@ -456,19 +457,21 @@ its check passes.
      - open: the budget study (``tclsh bench/study/capacitance.tcl
        run``) gives every inner net its capacitance budget and every
        matched pair its own limit, in ``checks/capacitance_budget.txt`` and
-       the block document. g2 moves the zero-stress reading by up to
-       61.4 mV per fF on one branch (ff_hot) and gets 0.0021 fF, sout
-       0.0028 fF and n1 0.0073 fF. The hand estimate for g2 at tt is
-       +35.4 mV/fF against +40.8 simulated. ``checks/net_match.tcl`` now
-       takes each pair's limit from the budget and compares the coupling of
-       each matched net to each switching net pair by pair. On the extracted
-       hci_front in ``make check`` (inv, sout, n1 and G against vdds, G,
-       IN_P and PU_B) the largest difference is 0.0008 fF, on the coupling
-       of G to the PMOS gates, against G's 0.0207 fF. On the extracted
+       the block document. In the capacitance study of attempt 10, g2
+       moves the zero-stress reading by up to 62.2 mV per fF on one branch
+       (ff_hot) and gets 0.0025 fF, sout 0.0031 fF and n1 0.0089 fF. The
+       hand estimate for g2 at tt is +35.4 mV/fF against +42.6 simulated.
+       ``checks/net_match.tcl`` now takes each pair's limit from the budget
+       and compares the coupling of each matched net to each switching net
+       pair by pair. Its commands in ``make check`` were run again with
+       these limits on the same extractions. On the extracted hci_front
+       (inv, sout, n1 and G against vdds, G, IN_P and PU_B) the largest
+       difference is 0.0008 fF, on the coupling
+       of G to the PMOS gates, against G's 0.1 fF. On the extracted
        hci_integrator (g2, n1, d2 and OUT against vdds, gr, clamp, PRE_B
        and the other branch's n1 and OUT) g2's pair and all its couplings
-       differ by less than 0.0001 fF against its 0.0022 fF, n1 by less
-       than 0.0001 fF against 0.0080 fF, d2 by 0.0004 fF and OUT by
+       differ by less than 0.0001 fF against its 0.0025 fF, n1 by less
+       than 0.0001 fF against 0.0089 fF, d2 by 0.0004 fF and OUT by
        0.0105 fF against 0.1 fF. On the extracted hci_drivers (DRV, xa and
        pg against their budget limits, ps, ns, sa and sb against 0.1 fF,
        each against IN_SN and IN_RN, SENSE_B, en, vdds and vtl) every pair

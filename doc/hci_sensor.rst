@@ -171,12 +171,15 @@ measurement driver, last stage   Mmo_p 1/0.15 (2), source and well on V_TL; Mmo_
                                  0.84/0.15 (2)
 stress driver                    NAND and NOR of 0.84/0.15 (2), Mso_p 1/0.5 (2),     current mirror (switch rows)
                                  Mso_n 0.84/0.15 (2)
-header and VDDS clamp            Mhdr 400/0.5 (80), Mvcl 0.5/0.15                    current mirror (switch rows)
-bias                             Rbias 180 µm, Mb0 2/2, Mbr 0.5/2, Mbt 4/2           resistor array, current mirror
-replica                          Mrep 400/0.25 (100), Mgcl 0.5/0.15                  current mirror
-drive level                      Rd1 to Rd3 200 µm, Mdsw 1/0.15, OTA of 4/1 devices  resistor array, current mirror
-V_TL tie and decoupling          Mtie 2/0.15, Cd1 and Cd2 1 pF each                  current mirror, MiM array
-control                          Men 1/0.5 and 0.5/0.15, mirror clamp NAND           inverter pair, current mirror
+header and VDDS clamp            Mhdr 400/0.5 (80), Mvcl 0.84/0.15 (2)               current mirror (switch rows)
+bias                             Rbias 180 µm, Mb0 4/2 (8), Mbr 1/2 (2), Mbt 8/2     resistor array, current mirror
+                                 (16)
+replica                          Mrep 400/0.25 (100), Mgcl 0.84/0.15 (2)             current mirror
+drive level                      Rd1 to Rd3 200 µm, Mdsw 0.84/0.15 (2), OTA of 4/1   resistor array, current mirror
+                                 devices (4)
+V_TL tie and decoupling          Mtie 1.68/0.15 (4), Cd1 and Cd2 1 pF each           current mirror, MiM array
+control                          Men 1/0.5 (2) and 0.84/0.15 (2), mirror clamp NAND  current mirror (switch rows)
+                                 of 0.84/0.15 (2)
 ===============================  ==================================================  ============================
 
 Every slot of a primitive row holds an even number of fingers with a source
@@ -195,6 +198,14 @@ fingers of 1 µm and Mmt_n four of 0.42 µm, wider than the table had them,
 because the extracted wiring of xa and pg delayed the fall of G behind the
 fall of IN_P and raised the current during the pulses (corner study,
 attempt 9).
+The devices of hci_bias were given even counts for its layout (attempt 10).
+The switches of the minimum width became two fingers of 0.42 µm, Mtie four,
+Men_p two of 0.5 µm, and the OTA's devices four fingers of 1 µm, so that
+each input and load pair is a common-centroid A B B A row. The bias mirror
+keeps its 1 : 4 : 8 ratio in slots of two 0.5 µm fingers, which makes Mbr
+1 µm, Mb0 4 µm and Mbt 8 µm at L = 2 µm, twice the widths of before. Mbr
+cannot have fewer than two fingers of the minimum width, so the whole
+mirror grew with it.
 
 Mmo_p is drawn at the minimum length because the gain at sf_cold falls
 steeply with a weaker last stage (corner study, attempt 3). Its n-well is
@@ -311,25 +322,28 @@ carry (the pairs together take at most 1 mV of the 2 mV zero-stress row,
 and no pair more than 0.1 fF). The sensitivities behind it, their linearity
 and a hand estimate for g2 are in the capacitance budget study, and the
 same figures are in ``checks/capacitance_budget.txt``, which the layout
-checks read. Both were made by ``tclsh bench/study/capacitance.tcl run`` on
-the attempt 5 schematic, with the finger counts of the hci_front layout.
+checks read. Both were made by the capacitance study of attempt 10
+(``tclsh bench/study/capacitance.tcl run`` on the attempt 10 schematic),
+with a least sign-off gain of 1.2817 mV/mV at ff_hot shared among 14 nets.
 
 =======  ===========================  ============================  ==========  ===========
 net      gain change, worst corner    zero-stress reading, worst    budget fF   matching fF
          (10⁻³ mV/mV per fF)          corner (mV per fF)
 =======  ===========================  ============================  ==========  ===========
-inv      −1.69 (tt)                   +1.91 (ff_hot)                17.7        0.067
-sout     rises at every corner        −44.9 (ff_hot)                2           0.0028
-n1       −52.8 (ff_hot)               +16.1 (ff_hot)                0.564       0.0080
-g2       −102 (tt)                    +57.2 (ff_hot)                0.292       0.0022
-d2       rises at every corner        +0.65 (tt)                    20          0.1
-OUT      −1.68 (tt)                   +0.87 (ff_hot)                17.7        0.1
-DRV      −65.5 (sf_cold)              +6.18 (sf_cold)               0.455       0.021
-G        −65.5 (sf_cold)              +6.18 (sf_cold)               0.455       0.021
-xa       −0.11 (ff_hot)               −0.27 (tt)                    40          0.1
-pg       −0.23 (ff_hot)               −0.54 (tt)                    40          0.1
-vtl      −0.014 (tt)                  shared                        500
+inv      −1.03 (tt)                   +2.02 (ff_hot)                27.2        0.076
+sout     rises at every corner        −49.4 (ff_hot)                2           0.0031
+n1       −55.4 (ff_hot)               +17.3 (ff_hot)                0.504       0.0089
+g2       −101 (tt)                    +62.2 (ff_hot)                0.277       0.0025
+d2       rises at every corner        +0.33 (tt)                    20          0.1
+OUT      −1.92 (tt)                   +1.10 (ff_hot)                14.5        0.1
+DRV      −3.3 (sf_cold)               −0.96 (sf_cold)               2           0.1
+G        −3.3 (sf_cold)               −0.96 (sf_cold)               2           0.1
+xa       −0.09 (ff_hot)               −0.20 (tt)                    40          0.1
+pg       −0.14 (ff_hot)               −0.30 (tt)                    40          0.1
+vtl      −0.014 (sf_cold)             shared                        500
 vdds     falls at no corner           shared                        300
+gr       falls at no corner           shared                        200
+vref     falls at no corner           shared                        200
 =======  ===========================  ============================  ==========  ===========
 
 A net whose gain rises with its load, or falls only slowly, has the largest
@@ -337,11 +351,20 @@ capacitance simulated on it as its budget, since the figures are not
 extrapolated. The matching limits of g2, sout and n1 are a few aF, so these
 nets can only be routed as exact mirror images. DRV and G are one node in
 every testbench (the ageing source joins them) and two routes in the layout,
-so the node takes the sum of both budgets. The bottom plate of Cc is about
-3.9 fF on n1 for a 5 × 5 µm unit, far above n1's budget. hci_front alone
-already puts far more than the budget on inv, sout, n1 and G (section Layout
-of hci_front), so the budget is a measure of cost rather than a limit the
-parts can meet, and the gain is judged on the extracted netlist.
+so the node takes the sum of both budgets. On attempt 10 the node costs
+0.0033 mV/mV per fF at sf_cold, against 0.0655 on attempt 5, so each net's
+budget is the 2 fF simulated on it and its matching limit the 0.1 fF
+ceiling (0.455 and 0.021 fF on attempt 5). We take the change to come from
+the shorter gate edge at sf_cold since the well of Mmo_p went to V_TL in
+attempt 9, which was not run separately. gr and vref were added for
+hci_bias and loaded with 100 and 200 fF, several times the few tens of fF
+of wiring we expect on them, and 200 fF raised the gain by at most
+0.008 mV/mV on gr and 0.0014 mV/mV on vref, so each takes 200 fF as its
+budget. The bottom plate of Cc is about 3.9 fF on n1 for a 5 × 5 µm unit,
+far above n1's budget. hci_front alone already puts far more than the
+budget on inv, sout, n1 and G (section Layout of hci_front), so the budget
+is a measure of cost rather than a limit the parts can meet, and the gain
+is judged on the extracted netlist.
 
 Resistor body capacitance
 -------------------------
@@ -452,16 +475,18 @@ coupling of each to vdds, G, IN_P and PU_B pair by pair, the twin switching
 nets both straight and crossed. Every pair and every coupling is within its
 limit, and every net is far over its budget. The budget is printed and not
 judged by the check, and the table gives one branch, the other being equal
-within the difference shown.
+within the difference shown. The budgets and limits are those of the
+capacitance study of attempt 10, with which the check was run again on the
+same extraction, and the other columns did not change.
 
 =====  ============  =========  ==========  ===========  ===============  ============
 net    extracted fF  budget fF  pair diff   matching fF  worst coupling   twins
                                 fF          limit        diff fF          coupled fF
 =====  ============  =========  ==========  ===========  ===============  ============
-inv    44.48         17.7       0.0005      0.0669       0.0000           0.80
-sout   12.21         2          0.0000      0.0029       0.0000           0.0000
-n1     11.42         0.564      0.0000      0.0080       0.0000           0.019
-G      7.82          0.455      0.0001      0.0207       0.0008           0.28
+inv    44.48         27.2       0.0005      0.0762       0.0000           0.80
+sout   12.21         2          0.0000      0.0031       0.0000           0.0000
+n1     11.42         0.504      0.0000      0.0089       0.0000           0.019
+G      7.82          2          0.0001      0.1          0.0008           0.28
 =====  ============  =========  ==========  ===========  ===============  ============
 
 vdds, the one shared net of the part with a budget, carries 2.6 fF against
@@ -613,10 +638,10 @@ its limit.
 net    extracted fF     budget fF  pair diff   matching fF  worst coupling   twins
                                    fF          limit        diff fF          coupled fF
 =====  ===============  =========  ==========  ===========  ===============  ============
-g2     8.96             0.292      0.0000      0.0022       0.0000           0.0000
-n1     8.35             0.564      0.0000      0.0080       0.0000           0.0000
+g2     8.96             0.277      0.0000      0.0025       0.0000           0.0000
+n1     8.35             0.504      0.0000      0.0089       0.0000           0.0000
 d2     12.49            20         0.0004      0.1          0.0000           0.0000
-OUT    40.69 and 40.70  17.7       0.0105      0.1          0.0000           0.48
+OUT    40.69 and 40.70  14.5       0.0105      0.1          0.0000           0.48
 =====  ===============  =========  ==========  ===========  ===============  ============
 
 g2, n1 and OUT are far over their budgets, and d2 is within its. Of g2's
@@ -629,10 +654,11 @@ g2, and it adds to the 11.42 fF of n1 in hci_front. With the first Cc, a
 3 × 3 array, g2 carried 12.55 fF and n1 19.06 fF (12.81 fF to VSS). The
 largest couplings to a switching net are OUT to PRE_B, 0.22 fF each, and
 d2 to vdds, 1.94 fF each. The shared nets carry vdds 26.1 fF (budget
-300 fF), gr 5.9 fF, clamp 10.3 fF, PRE_B 14.7 fF and VDD 31.5 fF, summed
-from the capacitor cards of the same extracted netlist. The budget and the
-matching limits are those of the attempt 5 schematic, and the budget study
-was not run again for attempts 6 to 8.
+300 fF), gr 5.9 fF (budget 200 fF), clamp 10.3 fF, PRE_B 14.7 fF and VDD
+31.5 fF, summed from the capacitor cards of the same extracted netlist. The
+budgets and matching limits are those of the capacitance study of attempt
+10, with which the check was run again on the same extraction, and the
+other columns did not change.
 
 After extraction
 ~~~~~~~~~~~~~~~~
@@ -659,9 +685,10 @@ fs_hot   1.058       1.395       0.929       0.68            −0.01 to 0      0
 
 With both parts extracted the gain falls to 0.66 of the schematic's at
 ff_hot, 0.53 at sf_cold and 0.95 at ss_cold. The loads on n1 and g2 blunt
-the dip that reaches Mp2's gate (capacitance budget, −52.8 and −100.8 ×
-10⁻³ mV/mV per fF at ff_hot), and at sf_cold the load on G slows the
-measurement driver's edge as well (After extraction of hci_front). On
+the dip that reaches Mp2's gate (capacitance budget of attempt 5, −52.8
+and −100.8 × 10⁻³ mV/mV per fF at ff_hot), and at sf_cold the load on G
+slows the measurement driver's edge as well (After extraction of
+hci_front). On
 attempt 6, with Cl of 0.74 pF a branch and the first Cc, ff_hot gave
 0.590 mV/mV, below the 0.6 mV/mV at which the device table is re-sized
 before the next part; attempt 7 made Cl smaller and attempt 8 redrew Cc
@@ -749,13 +776,15 @@ the check's own 0.1 fF. Both runs compare the coupling of each net to
 IN_SN and IN_RN (straight and crossed), SENSE_B, en, vdds and vtl pair by
 pair. The table gives branch s; every pair and every coupling differs by
 less than 0.0001 fF. The two branches couple only through ns_s and ns_r,
-by 0.013 fF, and IN_SN and IN_RN, by 0.010 fF.
+by 0.013 fF, and IN_SN and IN_RN, by 0.010 fF. DRV's budget and limit are
+those of the capacitance study of attempt 10, with which the check was run
+again on the same extraction.
 
 =====  ============  =========  ==========  ===========  ===============  ====================
 net    extracted fF  budget fF  pair diff   matching fF  worst coupling   largest coupling to
                                 fF          limit        diff fF          a switching net, fF
 =====  ============  =========  ==========  ===========  ===============  ====================
-DRV    7.31          0.455      0.0000      0.0207       0.0000           1.31 (vtl)
+DRV    7.31          2          0.0000      0.1          0.0000           1.31 (vtl)
 xa     19.71         40         0.0000      0.1          0.0000           2.21 (en)
 pg     12.64         40         0.0000      0.1          0.0000           1.38 (IN_SN)
 ps     17.43         none       0.0000      0.1          0.0000           0.77 (SENSE_B)
@@ -841,3 +870,142 @@ gate-drain capacitance while inv falls is a likely part of it, and it was
 not run apart. The sweep still meets the gain row there with 0.901 mV/mV. A wider Mmo_p would shorten the edge but raise the
 sleep current past its row, as above; the top-level route from DRV to G
 will lengthen it further.
+
+Layout of hci_bias
+------------------
+
+hci_bias holds the devices that both branches share: the control inverter,
+the mirror clamp gate, the header Mhdr with the VDDS clamp, the bias
+reference with its mirror, the replica Mrep with its clamp, the drive-level
+divider with its switch, the OTA that buffers it, the tie of V_TL and the
+decoupling Cd1 and Cd2. Its cell is drawn by ``blocks/hci_bias.tcl``
+through ``blocks/build.tcl hci_bias`` from current-mirror rows, resistor
+arrays and one MiM array, each transistor row and resistor array in its own
+guard ring, with every size and net taken from the device table. The
+generator stops on a device that sits in no cell or in two, on a row whose
+devices differ in type, length, finger width or body, on a finger count
+that is no whole number of slots, and on resistors of one array that differ
+in length. The sign-off judges the part alone against its part schematic,
+DRC on both decks and LVS with pins and sizes.
+
+.. image:: hci_bias.png
+   :width: 50%
+
+The picture is rendered from the built GDS by ``make pictures``.
+
+==================  =====================================================  ===================  =======
+band, from top      cells, left to right                                   finger W/L µm,       ring on
+                                                                           fingers a slot
+==================  =====================================================  ===================  =======
+1                   Mhdr, 20 slots                                         5.0/0.5, four        VDD
+2                   Mrep, 25 slots                                         4.0/0.25, four       vdds
+3                   Mb0, Mbr and Mbt in one row (4 : 1 : 8 slots)          0.5/2, two           VSS
+4                   OTA pair Mo1 Mo2, OTA load Mo3 Mo4, and Mmc_p1,        1.0/1, 1.0/1 and     VSS, VDD,
+                    Mmc_p2 with Mtie                                       0.42/0.15, two       VDD
+5                   Men_n, Mmc_n1, Mmc_n2, Mvcl, Mgcl and Mdsw; Men_p;     0.42/0.15 and        VSS, VDD,
+                    Rbias (eight 22.5 µm strips)                           0.5/0.5, two         VSS
+6                   Rd1 with Rd3 interleaved, and Rd2 (eight 25 µm         strips               VSS
+                    strips each)
+7                   Cd1 and Cd2, two 22.21 µm units under a row of two     MiM                  none
+                    dummies
+==================  =====================================================  ===================  =======
+
+The OTA's input pair and its load are each an A B B A row of two slots a
+device, so each pair shares one centroid. The bias mirror is one row of
+slots in the centroid order of the current-mirror primitive, with Mbr in
+the middle. The resistor arrays are turned by 90 degrees, so that the ends
+of every resistor leave on one side, and each array has an even strip
+count for that. The divider interleaves Rd1 with Rd3 (the primitive takes
+two resistors without a common net), and Rd2 has an array of its own.
+
+**Wiring.** Each cell brings its nets out on its two sides, to met1
+columns for a row and met2 pads for a resistor array. Every pin runs on
+met2 at its own height out to a vertical met3 trunk of its net, on the side
+that it faces: beside the band's outer cells, or in the room between two
+cells of a band. A trunk of the net that already lies within reach is
+shared, and every other trunk sits a pitch away from all the rest. A net
+with two or more trunks, and every port, is joined by a met2 bridge above
+the header, and the ports are labelled on the bridges at the axis, as in
+hci_drivers. nb and vref, which the testbenches probe, are labelled on
+their bridges as well, without being ports. The MiM is the last band,
+because no met3 trunk may cross its plates, and the generator stops on a
+trunk that would. Its top plates come out on met4 at its left edge and go
+down through met3 to a met2 stub.
+
+**VDDS.** The header's drain track is joined every 2 µm, wherever no trunk
+crosses the row, by a via2 and via3 pair to a 2 µm met4 bus over the row.
+VDDS leaves the part on two 2 µm met4 exits at x = −20 and +20 µm, mirror
+images about the axis, each 13.43 µm from the bus to the part's top edge,
+so the routes towards the two branches have the same length. The bus and
+the exits are labelled vdds at the top edge.
+
+**No MiM over devices.** The kit's rule capm.10 says that a MiM must not
+straddle nwell, diff, tap, poly, li1 or met1, and the kit's own KLayout
+deck, which has the rule in its FEOL group, flags any edge of those layers
+under a MiM. The sign-off runs that deck with its FEOL group off, and
+Magic's rules lack the rule, so ``checks/capm_straddle.py`` stands in
+(``signoff/pending``, row ``*:drc:capm.10``). Every row and array here
+needs met1 and via1 up to its routing, so Cd1 and Cd2 sit over no device,
+and only met2 would be allowed under them. hci_integrator breaks the rule,
+since each Cc sits over the strips and the ring of its Rb
+(``tests/known_misses.txt``).
+
+**Area.** The part is 83.50 × 132.98 µm, 11103 µm² (printed by the build).
+The cells take 56% of it and the trunks, bridges and gaps the rest.
+
+============================  ===========  ========
+cell                          µm²          share
+============================  ===========  ========
+Cd1 and Cd2 with their dummy  3027         27.3%
+row, ring and frame
+header Mhdr                   676          6.1%
+replica Mrep                  517          4.7%
+bias mirror                   427          3.8%
+resistor arrays               1155         10.4%
+the other rows                460          4.1%
+============================  ===========  ========
+
+The decoupling is the largest item, and half of its area is the row of
+dummies that the MiM primitive needs above a row of capacitors with
+``dummies none``, for the wire of the top plates. With the four parts as
+drawn (hci_front 6290, hci_integrator 9643, hci_drivers 3859 and hci_bias
+11103 µm²) the block would take about 30900 µm² before its top-level
+routing, 7.7 times the 4000 µm² of the stretch row. The figures that
+would reduce it are these. A second MiM on met4 and met5 (cap_mim_m3_2)
+stacked over each MiM would halve the area of Cl, Cinv, Csemi and Cd,
+which with their dummy units are most of the block. Dummy rings kept only
+where matching needs them would take the dummy units of hci_front, about
+half of its area, and a MiM row that takes its wire inside the shield
+ring would take the dummy row of Cd, 1380 µm². The trunks and bridges of
+hci_bias, 44% of it, would shrink with rows whose pins face one side. Even
+with all of these the block stays well above the stretch row, because
+its capacitors alone (about 1.4 pF of Cl, 2 pF of Cd and the two Cinv)
+take more than 2000 µm² of MiM on one layer.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+``make check`` extracts the part and prints the shared nets against their
+budget rows with ``checks/net_match.tcl -net``. Every one is within its
+budget. Most of the coupling between vdds and gr is inside the replica's
+row, where Mrep's gate and drain tracks run beside its source rail and
+ring, so gr follows VDDS as the replica needs. vref couples to en by
+3.18 fF, and en moves only when SENSE_B does, outside the pulses.
+
+=====  ============  =========  ========================================
+net    extracted fF  budget fF  largest coupling to a switching net, fF
+=====  ============  =========  ========================================
+vdds   258.4         300        85.1 (gr)
+gr     136.7         200        85.1 (vdds)
+vtl    86.7          500        3.63 (vdds)
+vref   48.7          200        5.09 (vtl)
+=====  ============  =========  ========================================
+
+The buffer's nets are compared as a pair by ``tests/hci_bias.test``, and
+they cannot match. Mo2 is diode-connected, so vtl has Mo2's gate track as
+well as its drain track, and vtl runs on to the tie, the decoupling and
+both drivers, while oa stays in the OTA. Extracted, oa carries 34.5 fF
+against vtl's 86.7 fF, and vref 48.7 fF. The miss is listed in
+``tests/known_misses.txt``. Inside the pair row the two drains have tracks
+of the same length between the same shields, as the primitive's test cell
+shows.

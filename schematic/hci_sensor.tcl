@@ -13,42 +13,42 @@ namespace eval hci {
     # Devices of one group are placed by one primitive generator, in the
     # layout of the part that the group names.
     variable shared {
-        hci_bias "control inverter (inverter pair)" {
-            Men_p pfet {en SENSE_B VDD VDD} {1 0.5 1}
-            Men_n nfet {en SENSE_B VSS VSS} {0.5 0.15 1}
+        hci_bias "control inverter (current mirror, switch rows)" {
+            Men_p pfet {en SENSE_B VDD VDD} {1 0.5 2}
+            Men_n nfet {en SENSE_B VSS VSS} {0.84 0.15 2}
         }
         hci_bias "mirror clamp gate, high outside measurement and in precharge (current mirror, switch rows)" {
-            Mmc_p1 pfet {clamp en VDD VDD} {0.42 0.15 1}
-            Mmc_p2 pfet {clamp PRE_B VDD VDD} {0.42 0.15 1}
-            Mmc_n1 nfet {clamp en mc VSS} {0.42 0.15 1}
-            Mmc_n2 nfet {mc PRE_B VSS VSS} {0.42 0.15 1}
+            Mmc_p1 pfet {clamp en VDD VDD} {0.84 0.15 2}
+            Mmc_p2 pfet {clamp PRE_B VDD VDD} {0.84 0.15 2}
+            Mmc_n1 nfet {clamp en mc VSS} {0.84 0.15 2}
+            Mmc_n2 nfet {mc PRE_B VSS VSS} {0.84 0.15 2}
         }
         hci_bias "header and VDDS clamp (current mirror, switch rows)" {
             Mhdr pfet {vdds SENSE_B VDD VDD} {400 0.5 80}
-            Mvcl nfet {vdds SENSE_B VSS VSS} {0.5 0.15 1}
+            Mvcl nfet {vdds SENSE_B VSS VSS} {0.84 0.15 2}
         }
         hci_bias "bias reference and mirror (resistor array, current mirror)" {
             Rbias res {vdds nb} {180}
-            Mb0 nfet {nb nb VSS VSS} {2 2 1}
-            Mbr nfet {gr nb VSS VSS} {0.5 2 1}
-            Mbt nfet {tail nb VSS VSS} {4 2 1}
+            Mb0 nfet {nb nb VSS VSS} {4 2 8}
+            Mbr nfet {gr nb VSS VSS} {1 2 2}
+            Mbt nfet {tail nb VSS VSS} {8 2 16}
         }
         hci_bias "replica of Mp2 and its clamp (current mirror)" {
             Mrep pfet {gr gr vdds vdds} {400 0.25 100}
-            Mgcl nfet {gr SENSE_B VSS VSS} {0.5 0.15 1}
+            Mgcl nfet {gr SENSE_B VSS VSS} {0.84 0.15 2}
         }
         hci_bias "drive level divider (resistor array)" {
             Rd1 res {VDD vref} {200}
             Rd2 res {vref vd1} {200}
             Rd3 res {vd1 vdb} {200}
-            Mdsw nfet {vdb en VSS VSS} {1 0.15 1}
+            Mdsw nfet {vdb en VSS VSS} {0.84 0.15 2}
         }
         hci_bias "drive level buffer and tie (current mirror)" {
-            Mo1 nfet {oa vref tail VSS} {4 1 1}
-            Mo2 nfet {vtl vtl tail VSS} {4 1 1}
-            Mo3 pfet {oa oa VDD VDD} {4 1 1}
-            Mo4 pfet {vtl oa VDD VDD} {4 1 1}
-            Mtie pfet {vtl en VDD VDD} {2 0.15 1}
+            Mo1 nfet {oa vref tail VSS} {4 1 4}
+            Mo2 nfet {vtl vtl tail VSS} {4 1 4}
+            Mo3 pfet {oa oa VDD VDD} {4 1 4}
+            Mo4 pfet {vtl oa VDD VDD} {4 1 4}
+            Mtie pfet {vtl en VDD VDD} {1.68 0.15 4}
         }
         hci_bias "drive level decoupling (MiM array)" {
             Cd1 mim {vtl VSS} {22.21 22.21}

@@ -353,8 +353,9 @@ test twins {flat names of both branches} -body {
 test cases-count {a baseline, four runs a pair, two a shared net and the floor runs} -body {
     set cases [capacitance::cases]
     list [llength $cases] [lindex $cases 0] \
-        [lsearch -inline -index 0 $cases stressed_g2_0.1] [lindex $cases end]
-} -result {49 {base none - 0 {}} {stressed_g2_0.1 stressed g2 0.1 g2_s} {floor_xa_0.001 floor xa 0.001 xa_s}}
+        [lsearch -inline -index 0 $cases stressed_g2_0.1] \
+        [lsearch -inline -index 0 $cases both_vref_200] [lindex $cases end]
+} -result {53 {base none - 0 {}} {stressed_g2_0.1 stressed g2 0.1 g2_s} {both_vref_200 both vref 200 vref} {floor_xa_0.001 floor xa 0.001 xa_s}}
 
 test figures-nominal {a run whose deck keeps mismatch on fails} -setup {
     set saved $capacitance::folder

@@ -591,4 +591,35 @@ test net_match-9.16 {an absent switching net is bad input even when a pair fails
         -switch CLK -switch CLOCK] 0
 } -result 2
 
+# --- single nets against their own budget rows ------------------------------
+
+test net_match-9.1 {a net just over its budget_ff is printed over, and the run passes} -body {
+    lassign [run [case shared_nets] -budget [budget budget] -net vtl] status output
+    list $status [lines $output]
+} -result {0 {{vtl 500.0100 fF  budget 500.0000 fF  over} {nets printed against the budget, figures only}}}
+
+test net_match-9.2 {nets keep their order, within, over and none, either way round} -body {
+    lassign [run [case shared_nets] -budget [budget budget] -net g2 -net loose -net vtl] status first
+    lassign [run [case shared_nets] -budget [budget budget] -net vtl -net loose -net g2] status second
+    list [lrange [lines $first] 0 2] [lrange [lines $second] 0 2]
+} -result {{{g2 0.2500 fF  budget 0.2560 fF  within} {loose 0.5400 fF  budget none} {vtl 500.0100 fF  budget 500.0000 fF  over}} {{vtl 500.0100 fF  budget 500.0000 fF  over} {loose 0.5400 fF  budget none} {g2 0.2500 fF  budget 0.2560 fF  within}}}
+
+test net_match-9.3 {a net with no row in the budget is bad input} -body {
+    lassign [run [case shared_nets] -budget [budget budget] -net VDD] status output
+    list $status [lindex [lines $output] 0]
+} -match glob -result {2 {net_match: error: no row 'VDD' in budget '*budget.txt' (-net VDD)}}
+
+test net_match-9.4 {a net that the netlist lacks is bad input} -body {
+    lassign [run [case shared_nets] -budget [budget budget] -net wide] status output
+    list $status [lindex [lines $output] 0]
+} -result {2 {net_match: error: net 'wide' has no capacitor in the netlist (absent or misspelled?)}}
+
+test net_match-9.5 {-net without -budget is bad input} -body {
+    lindex [run [case shared_nets] -net vtl] 0
+} -result 2
+
+test net_match-9.6 {a garbled netlist stops the nets as well} -body {
+    lindex [run [case garbled_value] -budget [budget budget] -net vtl] 0
+} -result 2
+
 cleanupTests

@@ -39,9 +39,13 @@ namespace eval capacitance {
         xa   {both {20 40}    stressed {1 2}}
         pg   {both {20 40}    stressed {0.5 1}}
     }
+    # gr and vref should carry a few tens of fF of wiring, and 200 fF is
+    # several times that
     variable shared_nets {
         vtl  {both {250 500}}
         vdds {both {150 300}}
+        gr   {both {100 200}}
+        vref {both {100 200}}
     }
 
     # 1 aF on one of these stressed nets moves the reading by 2 uV at most,

@@ -1,6 +1,6 @@
 # ponder-wear
 
-ponder-wear is a library of Magic layout primitives for the SKY130 process, written in Tcl, and a set of on-chip wear-out monitors built only from those primitives. The first monitor is a hot-carrier (HCI) sensor that follows the transition-time scheme of "New HCI and TDDB sensors based on transition time monitoring" (Scientia Iranica D, 2015). Its schematic and its sweep, mismatch and supply testbenches exist and are held to the specification at schematic stage. Three of its four layout parts, `hci_front`, `hci_integrator` and `hci_drivers`, are drawn and signed off for DRC and LVS, and `hci_bias` and the top cell are not drawn yet.
+ponder-wear is a library of Magic layout primitives for the SKY130 process, written in Tcl, and a set of on-chip wear-out monitors built only from those primitives. The first monitor is a hot-carrier (HCI) sensor that follows the transition-time scheme of "New HCI and TDDB sensors based on transition time monitoring" (Scientia Iranica D, 2015). Its schematic and its sweep, mismatch and supply testbenches exist and are held to the specification at schematic stage. Its four layout parts, `hci_front`, `hci_integrator`, `hci_drivers` and `hci_bias`, are drawn and signed off for DRC and LVS, and the top cell is not drawn yet.
 
 Each primitive is one generator in `prim/`, a Tcl proc that takes a parameter dict, checks it, draws a new cell in Magic and returns the cell's bounding box and the location and layer of each pin. Every primitive has a test cell `pw_<primitive>` with an xschem schematic in `schematic/`.
 
@@ -52,7 +52,7 @@ Because the second resistor mirrors the first, its `end2` is the twin of the fir
 
 ## The MiM array
 
-The MiM array holds one or two cap_mim_m3_1 capacitors in a grid drawn from a pattern of letters, with D for a dummy unit and a ring of dummies around the array. The bottom plates sit on one met3 sheet on the `bottom` net, and a met2 ground plane and a met3 and met4 shield ring on the `shield` net surround it. Each row of units gets a met4 wire of the first net above it and one of the second net below it. The first net leaves through an opening at the left of the ring and the second at the right, so both nets have the same wiring and never cross. The dummies' top plates are tied to the bottom net. When `bottom` differs from `shield`, the sheet is drawn clear of the ring and leaves through an opening in its lower side, which gives the floating capacitor that the HCI sensor needs for Cc. With `plane frame` the met2 plane is kept under the shield ring only, so a floating sheet sees open field below it, and the array can sit over resistor strips or devices. With `dummies none` the outer units need not be dummies, and a row of capacitors needs only the gap where its wire runs (above it for the first net, below it for the second), so a small capacitor can be one unit beside one dummy with a small sheet: Cc of the HCI sensor is drawn so, because the ring of eight dummies put 12.8 fF of its sheet on n1.
+The MiM array holds one or two cap_mim_m3_1 capacitors in a grid drawn from a pattern of letters, with D for a dummy unit and a ring of dummies around the array. The bottom plates sit on one met3 sheet on the `bottom` net, and a met2 ground plane and a met3 and met4 shield ring on the `shield` net surround it. Each row of units gets a met4 wire of the first net above it and one of the second net below it. The first net leaves through an opening at the left of the ring and the second at the right, so both nets have the same wiring and never cross. The dummies' top plates are tied to the bottom net. When `bottom` differs from `shield`, the sheet is drawn clear of the ring and leaves through an opening in its lower side, which gives the floating capacitor that the HCI sensor needs for Cc. With `plane frame` the met2 plane is kept under the shield ring only, so a floating sheet sees open field below it, and the array can sit over resistor strips or devices as long as every nwell, diff, tap, poly, li1 or met1 shape under a unit lies wholly inside it (rule capm.10, checked by `checks/capm_straddle.py`). With `dummies none` the outer units need not be dummies, and a row of capacitors needs only the gap where its wire runs (above it for the first net, below it for the second), so a small capacitor can be one unit beside one dummy with a small sheet: Cc of the HCI sensor is drawn so, because the ring of eight dummies put 12.8 fF of its sheet on n1.
 
 | parameter | meaning |
 |---|---|
@@ -95,9 +95,9 @@ The schematic `schematic/hci_sensor.sch` and its symbol are written by `schemati
 | `hci_front` | Mn0, Mp0, Mpu, Cinv, Mn1, Mp1, R1, Csemi | VDD VSS IN_SP IN_RP PU_B G_S G_R vdds n1_s n1_r | `blocks/hci_front.tcl`, DRC and LVS clean |
 | `hci_integrator` | Cc, Rb, Mp2, Mn2, Mn3, Mcl, Mpcharg, Cl | VDD VSS PRE_B OUT_S OUT_R clamp vdds gr n1_s n1_r | `blocks/hci_integrator.tcl`, DRC and LVS clean |
 | `hci_drivers` | measurement drivers (first stage, gate transfer and holds, last stage) and stress drivers | VDD VSS IN_SN IN_RN SENSE_B DRV_S DRV_R en vdds vtl | `blocks/hci_drivers.tcl`, DRC and LVS clean |
-| `hci_bias` | control inverter, mirror clamp gate, header and VDDS clamp, bias reference and mirror, replica and its clamp, drive level divider, buffer and tie, decoupling | VDD VSS SENSE_B PRE_B en clamp vdds gr vtl | not drawn |
+| `hci_bias` | control inverter, mirror clamp gate, header and VDDS clamp, bias reference and mirror, replica and its clamp, drive level divider, buffer and tie, decoupling | VDD VSS SENSE_B PRE_B en clamp vdds gr vtl | `blocks/hci_bias.tcl`, DRC and LVS clean |
 
-A drawn part is built by `make` through `blocks/build.tcl PART`, which sources the primitives and the device table and writes `build/gds/PART.gds`. The generator of `hci_front` places the Mn0/Mp0 quad with a single-row cell of Mpu on each side, the semi-inverters (Mn1 over Mp1, each Mp1 in its own n-well on n1) on either side of the R1 array, and the Cinv and Csemi arrays above and below, mirror-symmetric about the axis. The generator of `hci_integrator` places each Cc as its own floating MiM array, one unit beside one dummy, over its Rb strips, Mp2, the Mn2/Mn3 mirror, Mcl and Mpcharg of each branch in single-row cells on the outer side, and Cl_s and Cl_r in one A B B A array below, and it refuses a device table whose two branches differ, because branch r is drawn as the mirror image of branch s. The generator of `hci_drivers` stacks seven current-mirror rows a branch, each in its own ring, and joins their columns on met3 trunks beside the stack, with the rows' device orders chosen so that each net that switches during the pulses (DRV, xa, pg, IN_N) leaves on one side only; it also refuses a device in no row or in two. The HCI sensor document describes their floorplans and crossing schemes in its sections "Layout of hci_front", "Layout of hci_integrator" and "Layout of hci_drivers", with pictures that `make pictures` renders from the GDS with KLayout (`doc/render_layout.py`).
+A drawn part is built by `make` through `blocks/build.tcl PART`, which sources the primitives and the device table and writes `build/gds/PART.gds`. The generator of `hci_front` places the Mn0/Mp0 quad with a single-row cell of Mpu on each side, the semi-inverters (Mn1 over Mp1, each Mp1 in its own n-well on n1) on either side of the R1 array, and the Cinv and Csemi arrays above and below, mirror-symmetric about the axis. The generator of `hci_integrator` places each Cc as its own floating MiM array, one unit beside one dummy, over its Rb strips, Mp2, the Mn2/Mn3 mirror, Mcl and Mpcharg of each branch in single-row cells on the outer side, and Cl_s and Cl_r in one A B B A array below, and it refuses a device table whose two branches differ, because branch r is drawn as the mirror image of branch s. The generator of `hci_drivers` stacks seven current-mirror rows a branch, each in its own ring, and joins their columns on met3 trunks beside the stack, with the rows' device orders chosen so that each net that switches during the pulses (DRV, xa, pg, IN_N) leaves on one side only; it also refuses a device in no row or in two. The generator of `hci_bias` stacks its rows, its three resistor arrays (turned, so that every resistor leaves on one side) and the MiM of Cd1 and Cd2 in bands, with met3 trunks beside each band's cells and met2 bridges above the header, and brings VDDS out on a met4 bus over the header to two exits mirrored about the axis. The HCI sensor document describes their floorplans and crossing schemes in its sections "Layout of hci_front", "Layout of hci_integrator", "Layout of hci_drivers" and "Layout of hci_bias", with pictures that `make pictures` renders from the GDS with KLayout (`doc/render_layout.py`).
 
 The ports are derived from the table. A part gets VDD, VSS and the block ports that its devices use, in the block's order, and then every net that it shares with another part, in the order in which the table first uses it (shared groups, then branch S, then branch R). A block port keeps the block's direction. A shared net is an input of a part that reaches only FET gates on it, an output of a part that drives it while every other part reaches only gates, and bidirectional otherwise. So `en` and `clamp` are outputs of `hci_bias` and inputs of the parts they gate, and `vdds` is bidirectional everywhere.
 
@@ -142,7 +142,7 @@ On a fresh machine, with `PDK_ROOT` set:
 | 1 | some pair or coupling over its limit |
 | 2 | bad input: an unreadable or garbled netlist or budget, a net or switching net with no capacitor, a budget row that is missing, or a line that is not understood |
 
-`make check` runs it on every matched test cell, on the extracted `hci_front` for inv, sout, n1 and G against the switching nets vdds, G, IN_P and PU_B, on the extracted `hci_integrator` for g2, n1, d2 and OUT against vdds, gr, clamp, PRE_B, n1 and OUT, and on the extracted `hci_drivers` for DRV, xa and pg against their budgets and for the stress driver's inner nets ps, ns, sa and sb against 0.1 fF, each against IN_SN and IN_RN, SENSE_B, en, vdds and vtl.
+`make check` runs it on every matched test cell, on the extracted `hci_front` for inv, sout, n1 and G against the switching nets vdds, G, IN_P and PU_B, on the extracted `hci_integrator` for g2, n1, d2 and OUT against vdds, gr, clamp, PRE_B, n1 and OUT, on the extracted `hci_drivers` for DRV, xa and pg against their budgets and for the stress driver's inner nets ps, ns, sa and sb against 0.1 fF, each against IN_SN and IN_RN, SENSE_B, en, vdds and vtl, and on the extracted `hci_bias` with `-net` for vdds, gr, vtl and vref. Each `-net NET` prints the net's total against the capacitance budget of its own row, a figure only, and a net with no row or no capacitor is bad input.
 
 `checks/parts.tcl` confirms that the part netlists make up the flat block netlist, and `make check` runs it on `build/spice/hci_sensor.spice` and the four parts (`tclsh checks/parts.tcl BLOCK.spice PART.spice ...`). The parts are joined by connecting each part's ports to the nets of the same name, and every other net stays inside its part. Each device of the block must be in exactly one part, with the same model and sizes (W, L and nf of a FET, L of a resistor, W and L of a MiM, and m). The nets must map one to one onto the block's nets, each port onto the block net of its own name, so a terminal on the wrong net or an inner net that two parts use without a port fails. The last line names the first difference.
 
@@ -154,9 +154,11 @@ On a fresh machine, with `PDK_ROOT` set:
 
 `checks/capacitance_budget.txt` is written by `tclsh bench/study/capacitance.tcl run` and holds, for each inner net of the HCI sensor, the gain change and the zero-stress reading per fF of added capacitance at tt, sf_cold and ff_hot, the capacitance that the net may take and the matching limit of its pair (`doc/capacitance_budget.rst`). Lines starting with `#` are comments, and every other line is one net in whitespace columns.
 
+`checks/capm_straddle.py` is KLayout Python (`$PYTHON_EXE checks/capm_straddle.py GDS`) and checks the kit's rule capm.10, which the sign-off's DRC does not run: no nwell, diff, tap, poly, li1 or met1 shape may straddle the edge of a MiM. It exits 0 when none does, 1 with the straddling shapes listed by layer, and 2 on bad input. `tests/capm_straddle.test` runs it on small cases that it writes at test time, on the MiM test cells and on every drawn part; `hci_integrator` fails it, because each Cc sits over the strips and the ring of its Rb, and is listed in `tests/known_misses.txt`.
+
 `checks/ring_enclosure.tcl` reads a test cell's GDS in Magic, flattens it and confirms that every transistor sits inside a closed ring of tap diffusion of its own type (p-tap for an nfet, n-tap for a pfet). It is run by `make check-rings` on the test cells with transistors and on every drawn part, and exits 0 when every transistor is enclosed, 1 when one is not, and 2 on bad input.
 
-The primitives' sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists six more. Four are patches to the device table in `schematic/hci_sensor.tcl`, so each reaches every view written from the table. Their build step `make netlists` rewrites the schematics from the patched table, and `make netlists layouts` also redraws the parts. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, with the `hci_front` layout redrawn, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` draws Mpcharg 1/2 in place of 6/0.5 in both branches, about 18 times its on-resistance, with the `hci_integrator` layout redrawn, and both must fail the zero-stress row. The table holds one Mn3 for both branches, so `mn3_wide.patch` adds a line where the branches are expanded, and the junction areas of Mn3_s follow its new width. That fault reaches the netlists only, because the `hci_integrator` generator refuses twins of unequal size. `tests/faults/divider_on.patch` ties the gate of the divider switch Mdsw to VDD and must fail the park current row. Two faults patch a layout generator: `tests/faults/r1_short.patch` lays a met2 wire over R1 of branch s in `blocks/hci_front.tcl`, and the LVS of `hci_front` must catch the short, and `tests/faults/drv_open.patch` leaves out the met2 stub that joins the drain of Mmo_p_s to the DRV_S trunk in `blocks/hci_drivers.tcl`, and the LVS of `hci_drivers` must catch the open.
+The primitives' sign-off configuration lists two planted faults, each a patch that says in its first lines that it is a deliberate test bug. `tests/faults/ring_dropped.patch` drops the p-tap ring of the inverter pair's NMOS rows, which the ring enclosure check must catch, and `tests/faults/mim_spacing.patch` cuts the gap between MiM units inside the shield, which the kit's DRC must catch. The HCI sensor's configuration lists seven more. Four are patches to the device table in `schematic/hci_sensor.tcl`, so each reaches every view written from the table. Their build step `make netlists` rewrites the schematics from the patched table, and `make netlists layouts` also redraws the parts. `tests/faults/r1_quarter.patch` cuts R1 to a quarter in both branches and must fail the gain row, with the `hci_front` layout redrawn, `tests/faults/mn3_wide.patch` widens Mn3 fourfold in the stressed branch and `tests/faults/weak_precharge.patch` draws Mpcharg 1/2 in place of 6/0.5 in both branches, about 18 times its on-resistance, with the `hci_integrator` layout redrawn, and both must fail the zero-stress row. The table holds one Mn3 for both branches, so `mn3_wide.patch` adds a line where the branches are expanded, and the junction areas of Mn3_s follow its new width. That fault reaches the netlists only, because the `hci_integrator` generator refuses twins of unequal size. `tests/faults/divider_on.patch` ties the gate of the divider switch Mdsw to VDD and must fail the park current row. Three faults patch a layout generator: `tests/faults/r1_short.patch` lays a met2 wire over R1 of branch s in `blocks/hci_front.tcl`, and the LVS of `hci_front` must catch the short, `tests/faults/drv_open.patch` leaves out the met2 stub that joins the drain of Mmo_p_s to the DRV_S trunk in `blocks/hci_drivers.tcl`, and `tests/faults/vtl_open.patch` leaves out the via2 that joins the top plates of Cd1 and Cd2 to their stub in `blocks/hci_bias.tcl`, and the LVS of each part must catch the open.
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed`. A test that is known to fail is listed with its reason in `tests/known_misses.txt`. It is still run and printed, and does not fail the suite. Any other failure, a file that crashes or a file with no tests fails it.
 
