@@ -42,6 +42,7 @@ namespace eval bias {
     # VDDS bus on met4 over the header's drain track, and its two exits
     variable bus_width 2.0
     variable exit_x 20.0
+    variable strap_width 1.2
 
     # inner nets that the testbenches probe
     variable probes {nb vref}
@@ -178,8 +179,9 @@ proc bias::cells {} {
         set row [row $table $names $fingers]
         set result [pw::current_mirror [dict merge $row \
             [dict create cell ${part}_$name dummies 1 ring $ring]]]
+        set bulk [dict get $row bulk]
         dict set cells $name [dict create bbox [dict get $result bbox] \
-            pins [row_pins $result [dict get $row bulk]] angle 0]
+            pins [row_pins $result $bulk] angle 0 ring [dict get $result pins $bulk box]]
     }
 
     foreach {name spec} $arrays {
@@ -317,8 +319,9 @@ proc bias::edges {cells place} {
 # Trunks on met3, as {net x}, and the trunk of every pin. A pin reaches a
 # trunk of its net on its facing side of its cell, in the room up to the next
 # cell of its band, or anywhere beyond the band's outer cell; every trunk is
-# a pitch away from every other, since most of them run up to the bridges.
-proc bias::trunks {cells place pins} {
+# a pitch away from every other, since most of them run up to the bridges,
+# and from each x in blocked.
+proc bias::trunks {cells place pins {blocked {}}} {
     variable bands
     variable margin
     variable trunk_pitch
@@ -356,8 +359,8 @@ proc bias::trunks {cells place pins} {
             if {$found eq ""} {
                 for {set xt $near} {$xt >= $low - 1e-6 && $xt <= $high + 1e-6} {set xt [expr {$xt + $step}]} {
                     set free 1
-                    foreach trunk $trunks {
-                        if {abs([lindex $trunk 1] - $xt) < $trunk_pitch - 1e-6} {
+                    foreach other [concat [lmap trunk $trunks {lindex $trunk 1}] $blocked] {
+                        if {abs($other - $xt) < $trunk_pitch - 1e-6} {
                             set free 0
                             break
                         }
@@ -378,6 +381,23 @@ proc bias::trunks {cells place pins} {
     return [list $trunks $reach]
 }
 
+# Parts of a ring side from y1 to y2 that keep 0.5 um from every height in busy
+proc bias::free_spans {y1 y2 busy} {
+    set spans {}
+    set start $y1
+    foreach y [lsort -real $busy] {
+        if {$y < $y1 - 0.5 || $y > $y2 + 0.5} continue
+        if {$y - 0.5 - $start >= 1.0} {
+            lappend spans [list $start [expr {$y - 0.5}]]
+        }
+        set start [expr {max($start, $y + 0.5)}]
+    }
+    if {$y2 - $start >= 1.0} {
+        lappend spans [list $start $y2]
+    }
+    return $spans
+}
+
 # met2 stubs of one net must keep clear of every other net's stubs
 proc bias::clear {stubs} {
     variable part
@@ -396,6 +416,7 @@ proc bias::clear {stubs} {
 proc bias::assemble {cells} {
     variable part
     variable probes
+    variable strap_width
     variable margin
     variable bridge_pitch
     variable trunk_pitch
@@ -403,7 +424,10 @@ proc bias::assemble {cells} {
     variable exit_x
 
     lassign [place $cells] place pins
-    lassign [trunks $cells $place $pins] trunks reach
+    lassign [dict get $place hdr] ox
+    lassign [dict get $cells hdr ring] rx1 - rx2
+    set side [expr {abs($ox + ($rx1 + $rx2) / 2.0)}]
+    lassign [trunks $cells $place $pins [list [expr {-$side}] $side]] trunks reach
     set edges [edges $cells $place]
     set ports [dict keys [hci::part_ports $part]]
 
@@ -545,6 +569,36 @@ proc bias::assemble {cells} {
     }
     puts [format "%s: vdds exits at x = %.3f and %.3f um on met4, %.1f um wide, %.3f um long" \
         $part [expr {-$exit_x}] $exit_x $bus_width [expr {$roof - $hdr_y}]]
+
+    # VDD: the header's source current comes in at the row ends, so the two
+    # sides of its ring are strapped up to met4 and taken to the top edge
+    lassign [dict get $place hdr] ox oy
+    lassign [dict get $cells hdr ring] rx1 ry1 rx2 ry2
+    set side [expr {$ox + ($rx1 + $rx2) / 2.0}]
+    set busy {}
+    foreach pin [dict get $cells hdr pins] {
+        lassign $pin net kind x y
+        lappend busy [expr {$oy + $y}]
+    }
+    foreach sign {-1 1} {
+        set x [expr {$sign * abs($side)}]
+        foreach span [free_spans [expr {$oy + $ry1}] [expr {$oy + $ry2}] $busy] {
+            lassign $span y1 y2
+            pw::vwire m2 $x $y1 $y2 0.32
+            pw::vwire m3 $x $y1 $y2 0.4
+            for {set y [expr {$y1 + 0.16}]} {$y + 0.16 <= $y2 + 1e-6} {set y [expr {$y + 0.7}]} {
+                pw::via1 $x $y
+                pw::via3 $x $y
+                if {$y + 0.35 + 0.185 <= $y2 + 1e-6} {
+                    pw::via2 $x [expr {$y + 0.35}]
+                }
+            }
+        }
+        pw::vwire m4 $x [expr {$oy + $ry1}] $roof $strap_width
+        pw::pin VDD m4 [expr {$x - $strap_width / 2.0}] [expr {$roof - 1.0}] [expr {$x + $strap_width / 2.0}] $roof
+    }
+    puts [format "%s: VDD straps at x = %.3f and %.3f um on met4, %.1f um wide" \
+        $part [expr {-abs($side)}] [expr {abs($side)}] $strap_width]
 
     magic::select top cell
     magic::save $part

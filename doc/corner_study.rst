@@ -1,7 +1,7 @@
 Schematic corner study of the HCI sensor
 ========================================
 
-The gain row has been attempted eight times. Attempts 1 and 2 used a study
+The gain row has been attempted ten times. Attempts 1 and 2 used a study
 deck of the sensing chain alone, with an ideal 1.2 V drive on the NMOS gates
 and, in attempt 1, an ideal bias. Attempt 3 is the block schematic
 ``schematic/hci_sensor.sch`` with its own gate drivers, drive level, header
@@ -18,8 +18,67 @@ row on the schematic and the gain row after extraction. Attempt 9 draws
 hci_drivers, ties the well of the last driver stage's PMOS to V_TL, and
 widens the first stage and the transfer gate and lengthens the drive level
 divider, because the drivers' extracted wiring collapsed the gain at
-sf_cold and raised the current during the pulses above the 100 µA row. The design itself is described in
+sf_cold and raised the current during the pulses above the 100 µA row.
+Attempt 10 draws hci_bias, with even finger counts for its devices, and
+runs the sweep with all four parts taken from their extraction. The design itself is described in
 ``doc/hci_sensor.rst``. Each section gives the figures of its own attempt.
+
+Attempt 10: hci_bias drawn
+--------------------------
+
+hci_bias places its transistors in current-mirror rows, so, as for the
+other parts, each device needs an even finger count of one finger width a
+row (block document, Layout of hci_bias). The switches of the minimum width
+(Men_n, Mmc_p1, Mmc_p2, Mmc_n1, Mmc_n2, Mvcl, Mgcl, Mdsw) became two fingers
+of 0.42 µm, 0.84 µm in place of 0.42 or 0.5 µm, Mtie four fingers of
+0.42 µm (1.68 µm in place of 2 µm) so that it shares their row, and Men_p
+two fingers of 0.5 µm. The OTA's four devices keep 4/1 µm in four fingers,
+two slots each, so that each of its pairs is an A B B A row. The bias
+mirror keeps its 1 : 4 : 8 ratio in slots of two 0.5 µm fingers, and since
+Mbr needs one whole slot, every device of it doubled: Mbr 1/2 µm, Mb0 4/2 µm
+and Mbt 8/2 µm. Mhdr and Mrep keep their sizes, in slots of four fingers.
+
+Results at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic figures come from ``signoff sim signoff/hci_sensor.toml
+sweep supply --schematic`` on the attempt 10 table (run sch_a10, 4 min 5 s
+with three runs at a time), the extracted ones from ``tclsh
+bench/study/extracted_part.tcl hci_front,hci_integrator,hci_drivers,hci_bias``
+(run extracted_hci_front_hci_integrator_hci_drivers_hci_bias, 24 min 58 s
+with four corners at a time on a machine that ran other studies beside it).
+
+=======  ==========  ==========  ==========  ==========  ==============  ======  ======  =======
+corner   schematic   schematic   extracted,  extracted,  nonlinearity %  IDD µA  IDD µA  V_TL V
+         attempt 9   attempt 10  three       four        four parts      sch.    four    four
+                                 parts a9    parts                       a10     parts   parts
+=======  ==========  ==========  ==========  ==========  ==============  ======  ======  =======
+tt       1.649       1.676       1.451       1.487       1.66            76.5    96.4    1.169
+ss_cold  1.984       2.021       1.968       2.061       2.40            85.8    105.4   1.173
+ff_hot   1.274       1.282       0.888       0.887       1.98            71.6    91.8    1.164
+sf_cold  1.630       1.517       0.901       0.930       5.61            86.4    106.4   1.164
+fs_hot   1.398       1.443       1.079       1.115       0.55            69.6    89.4    1.163
+=======  ==========  ==========  ==========  ==========  ==============  ======  ======  =======
+
+Every row of the sweep is met at the five corners with all four parts
+extracted. The least gain is 0.887 mV/mV at ff_hot, above the 0.6 mV/mV at
+which the table is re-sized, and the current during the pulses is
+96.4 µA at tt against the 100 µA row. The range is 100 mV at every corner,
+and the zero-stress reading, the order and start changes and the read
+droop are within 0.01 mV. The VDDS droop is 18.2 to 20.9 mV, against 19.2
+to 22.1 mV with three parts extracted, so the header's wiring and its met4
+bus add nothing visible to it. On the schematic the new table moved the
+gain by +0.6 to +3.2% at four corners and by −6.9% at sf_cold. That change
+and the one from extracting hci_bias were not run apart, and why sf_cold
+lost on the schematic was not traced. In sleep the schematic draws at most
+86.5 nA (ff_hot), as on attempt 9. The sleep current was not run on an
+extracted netlist, since the supply bench was left out of these runs.
+
+``bash .ci/run`` on a clean clone of the first attempt 10 commit took
+15 min 50 s on this 8-core machine while the crossing study ran beside it,
+with 51 min of processor time in all (317 s for the HCI sensor's benches
+and 545 s for its seven faults, as the sign-off reports them), so it needs
+about 26 minutes on two cores.
 
 Attempt 9: the drivers drawn
 ----------------------------

@@ -27,13 +27,13 @@ covers it. A row stays open until that test or run exists and passes.
      - The schematic corner study (dip at Mp2's gate, rest current and VDDS
        droop at ss_cold and sf_cold), and ``signoff run
        signoff/hci_sensor.toml`` row gain at ss_cold and sf_cold.
-     - open: on the attempt 9 schematic, with the finger counts of the
-       hci_front, hci_integrator and hci_drivers layouts, the gain is
-       1.984 mV/mV at ss_cold and 1.630 mV/mV at sf_cold (``signoff run
-       signoff/hci_sensor.toml``). With the three parts extracted it is
-       1.968 and 0.901 mV/mV (``tclsh bench/study/extracted_part.tcl
-       hci_front,hci_integrator,hci_drivers``). hci_bias and the whole
-       extracted run are not built yet
+     - open: on the attempt 10 schematic, with the finger counts of the
+       four part layouts, the gain is 2.021 mV/mV at ss_cold and
+       1.517 mV/mV at sf_cold (``signoff sim signoff/hci_sensor.toml sweep
+       --schematic``, run sch_a10). With the four parts extracted it is
+       2.061 and 0.930 mV/mV (``tclsh bench/study/extracted_part.tcl
+       hci_front,hci_integrator,hci_drivers,hci_bias``). The top cell is
+       not drawn yet
    * - R2
      - With Mp2 as a switch under a fixed bias, the charge follows the width
        of the dip, which grows with τ. At ff_hot the reading reverses, with a
@@ -43,12 +43,11 @@ covers it. A row stays open until that test or run exists and passes.
        follows the dip height.
      - A tcltest of step 4 of ``model/slew.tcl`` at a switching level of 0.4
        of the dip height, and the gain row at ff_hot and fs_hot.
-     - open: on the attempt 9 schematic the reading rises with the shift
-       at every corner, with 1.274 mV/mV at ff_hot and 1.398 mV/mV at
-       fs_hot (``signoff run signoff/hci_sensor.toml``), and with
-       hci_front, hci_integrator and hci_drivers extracted with 0.888 and
-       1.079 mV/mV (``tclsh bench/study/extracted_part.tcl
-       hci_front,hci_integrator,hci_drivers``). The tcltest slew-4.2
+     - open: on the attempt 10 schematic the reading rises with the shift
+       at every corner, with 1.282 mV/mV at ff_hot and 1.443 mV/mV at
+       fs_hot (run sch_a10), and with the four parts extracted with 0.887
+       and 1.115 mV/mV (``tclsh bench/study/extracted_part.tcl
+       hci_front,hci_integrator,hci_drivers,hci_bias``). The tcltest slew-4.2
        passes, and in the equation study, with the block's own fall times
        at each corner, a width-following charge rises by 1.3 to 2.3% for
        the 50 mV edge while the square-law charge falls by 12.5 to 22.4%
@@ -67,8 +66,9 @@ covers it. A row stays open until that test or run exists and passes.
        ``signoff run signoff/hci_sensor.toml``, r1_quarter with a gain of
        at most 0.148 mV/mV and mn3_wide with a zero-stress reading of
        −1127 to −1232 mV. Both patches change the device table, so they
-       reach the layout of hci_front, now drawn, and of hci_integrator,
-       which is not drawn yet
+       reach every part drawn from it. r1_quarter redraws hci_front, and
+       mn3_wide reaches the netlists only, because the hci_integrator
+       generator refuses twins of unequal size
    * - R4
      - In one ABBA row the B drains share a strip while the A drains sit at
        the row ends. That puts 0.3 to 1 fF more on one 60 fF load, or 3 to
@@ -155,7 +155,9 @@ covers it. A row stays open until that test or run exists and passes.
      - open: the goal is the project's rows read_droop and mismatch_droop
        of ``signoff/hci_sensor.toml``. On the schematic the two readings
        agree within 0.01 mV at every corner and in each of the 40 mismatch
-       samples. The layout is not drawn yet
+       samples, and within 0.01 mV at every corner with the four parts
+       extracted (run extracted_hci_front_hci_integrator_hci_drivers_hci_bias).
+       The top cell is not drawn yet
    * - R10
      - A header of about 10 µm at L = 0.15 µm leaks at least 120 nA at
        ff 125 °C, above the 100 nA sleep row.
@@ -163,10 +165,12 @@ covers it. A row stays open until that test or run exists and passes.
      - The header is drawn at L of at least 0.5 µm, and the sleep budget names
        each leaking device.
      - idd_sleep_na at ff_hot in the supply bench.
-     - open: the header is drawn at 400/0.5 µm in the schematic and leaks
-       below 0.01 nA. The sleep current is 86.9 nA at ff_hot and 82.6 nA at
-       fs_hot, of which the two last-stage driver PMOS Mmo_p take 83.8 nA
-       (corner study, Supply current). The extracted run is not built yet
+     - open: the header is 400/0.5 µm, drawn in hci_bias as 20 slots of
+       four 5 µm fingers, and leaks below 0.01 nA. The sleep current is
+       86.5 nA at ff_hot and 82.5 nA at fs_hot on the attempt 10 schematic
+       (run sch_a10), of which the two last-stage driver PMOS Mmo_p take
+       83.8 nA (corner study, Supply current). The supply bench was not run
+       on the extracted parts
    * - R11
      - cap_mim_m3_1 has its bottom plate on met3 and its top plate on met4.
        OUT routed on met3 would join the bottom plates, and a closed met4
@@ -300,10 +304,10 @@ below.
        hci_drivers extracted, 0.888 to 1.968 mV/mV (``tclsh
        bench/study/extracted_part.tcl
        hci_front,hci_integrator,hci_drivers``). The supply bench gives
-       76.4 µA at tt during the pulses, 21.8 to 26.6 µA in stress at 50 MHz
-       and at most 87.1 nA in park and read (``signoff run
-       signoff/hci_sensor.toml``), and the extracted sweep 97.1 µA at tt.
-       The top cell is not drawn yet
+       76.5 µA at tt during the pulses, 21.8 to 26.6 µA in stress at 50 MHz
+       and at most 87.0 nA in park and read on the attempt 10 schematic
+       (run sch_a10), and the sweep with the four parts extracted 96.4 µA
+       at tt. The top cell is not drawn yet
    * - D2
      - With the stress clock passed through the measurement driver, the
        PMOS that pulls G_S up sits at −1.8 V for half the stress life, and
@@ -368,8 +372,14 @@ below.
        which the HCI sensor's sign-off took 217 s for the benches and
        599 s for its six faults, about 30 minutes on two cores. The sweep
        with the three parts extracted took 12 min 25 s with four corners
-       at a time on a loaded machine. The whole extracted block is not
-       timed yet
+       at a time on a loaded machine. On attempt 10, with hci_bias drawn,
+       ``bash .ci/run`` on a clean clone took 15 min 50 s on the same
+       machine while the crossing study ran beside it, with 51 min of
+       processor time, of which the HCI sensor's sign-off took 317 s for
+       the benches and 545 s for its seven faults, about 26 minutes on two
+       cores. The sweep with the four parts extracted took 24 min 58 s
+       with four corners at a time on a loaded machine. The extracted top
+       cell is not timed yet
    * - D5
      - One sentence of the plan put the ageing source at IN_SN, where 50 mV
        only shifts the switching time of a logic driver (−0.02 mV/mV at tt).
@@ -475,8 +485,10 @@ its check passes.
        0.0105 fF against 0.1 fF. On the extracted hci_drivers (DRV, xa and
        pg against their budget limits, ps, ns, sa and sb against 0.1 fF,
        each against IN_SN and IN_RN, SENSE_B, en, vdds and vtl) every pair
-       and every coupling differs by less than 0.0001 fF. hci_bias and the
-       top cell are not drawn yet
+       and every coupling differs by less than 0.0001 fF. On the extracted
+       hci_bias, which has no twin nets, vdds (258.4 fF), gr (136.7 fF),
+       vtl (86.7 fF) and vref (48.7 fF) are printed within their budgets
+       with ``-net``. The top cell is not drawn yet
    * - L4
      - Two twin nets that both cross the axis cannot be mirror images. In an
        ABBA row of Cl units the outer A units need a met4 bridge of about
@@ -508,8 +520,12 @@ its check passes.
        of 40.69 fF against 0.1 fF, with 0.48 fF between them (``make
        check``). hci_drivers has no group across the axis: each branch has
        its own rows, drawn as mirror images, and DRV, xa, pg, ps, ns, sa and
-       sb match within 0.0001 fF. hci_bias and the top cell are not drawn
-       yet
+       sb match within 0.0001 fF. hci_bias has no twin nets. Its OTA pair
+       and load are each an A B B A row, but their nets cannot match,
+       because Mo2 is diode-connected and vtl runs on to the decoupling and
+       both drivers (oa 34.5 fF against vtl 86.7 fF), which
+       ``tests/hci_bias.test`` lists as a known miss. The top cell is not
+       drawn yet
    * - L5
      - With a 50 ns precharge the residual of a full-swing start is about
        6.5 V·e^(−50 ns/τ), so the fourfold weak-precharge fault is caught

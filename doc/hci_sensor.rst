@@ -203,9 +203,8 @@ The switches of the minimum width became two fingers of 0.42 µm, Mtie four,
 Men_p two of 0.5 µm, and the OTA's devices four fingers of 1 µm, so that
 each input and load pair is a common-centroid A B B A row. The bias mirror
 keeps its 1 : 4 : 8 ratio in slots of two 0.5 µm fingers, which makes Mbr
-1 µm, Mb0 4 µm and Mbt 8 µm at L = 2 µm, twice the widths of before. Mbr
-cannot have fewer than two fingers of the minimum width, so the whole
-mirror grew with it.
+1 µm, Mb0 4 µm and Mbt 8 µm at L = 2 µm, twice the widths of before,
+because Mbr needs one whole slot.
 
 Mmo_p is drawn at the minimum length because the gain at sf_cold falls
 steeply with a weaker last stage (corner study, attempt 3). Its n-well is
@@ -227,55 +226,57 @@ of a branch (corner study, Mismatch).
 Results at schematic stage
 --------------------------
 
-The figures below come from ``signoff run signoff/hci_sensor.toml --only
-spec`` (the spec part of the run that ``make check`` makes) on the schematic
-netlist with the finger counts of the hci_front, hci_integrator and
-hci_drivers layouts, Cl of two 13.05 µm units a branch, the well of Mmo_p on
-V_TL and divider strips of 200 µm (attempt 9 of the corner study). The
-zero-stress column spans the four start states of the zero step.
+The figures below come from ``signoff run signoff/hci_sensor.toml`` (the
+run that ``make check`` makes, here on the clean clone of the attempt 10
+commit) on the schematic netlist with the finger counts of the four part
+layouts, Cl of two 13.05 µm units a branch, the well of Mmo_p on V_TL and
+divider strips of 200 µm (attempt 10 of the corner study). The zero-stress
+column spans the four start states of the zero step.
 
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 corner   gain mV/mV  nonlinearity %  range mV  zero stress mV  V_TL V  discharge V  VDDS droop mV  IDD µA
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
-tt       1.649       1.95            100       0.00            1.187   0.609        8.6            76.4
-ss_cold  1.984       2.48            100       0.00            1.184   0.575        8.4            86.5
-ff_hot   1.274       1.51            100       0.00            1.186   0.806        9.6            71.0
-sf_cold  1.630       3.36            100       0.00            1.163   0.721        8.1            86.7
-fs_hot   1.398       0.58            100       0.00            1.187   0.557        9.3            69.1
+tt       1.676       1.95            100       −0.01 to 0      1.187   0.638        8.6            76.5
+ss_cold  2.021       2.63            100       0.00            1.187   0.628        8.4            85.8
+ff_hot   1.282       1.51            100       0.00            1.186   0.824        9.6            71.6
+sf_cold  1.517       3.29            100       0.00            1.182   0.768        8.1            86.4
+fs_hot   1.443       0.70            100       0.00            1.187   0.598        9.3            69.6
 =======  ==========  ==============  ========  ==============  ======  ===========  =============  ======
 
 V_TL is read at 960 ns, during the pulses. The discharge is VDD − OUT_R at the
 first reading of the zero step. The VDDS droop is the deepest point during
 the pulses, and IDD is the mean VDD current over the pulses from the supply
 testbench. The range column is the end of the sweep, so it means at least
-100 mV. The gain at sf_cold rose from 1.397 to 1.630 mV/mV on this attempt,
-with the well of Mmo_p moved from VDD to V_TL (corner study, Attempt 9).
+100 mV. Against attempt 9 the gain at sf_cold fell from 1.630 to
+1.517 mV/mV and rose by 0.6 to 3.2% elsewhere, with the even finger counts
+of hci_bias (corner study, Attempt 10).
 
 Over 40 mismatch samples at tt (``bench/tb_mismatch.sch``) the gain is
-1.637 mV/mV with a spread of 4.6% of its mean, V_TL spreads by 3.88 mV σ and
-the zero-stress reading by 79.5 mV σ, which is 49 mV of threshold shift at
+1.667 mV/mV with a spread of 4.5% of its mean, V_TL spreads by 4.04 mV σ and
+the zero-stress reading by 81.7 mV σ, which is 49 mV of threshold shift at
 that gain. The last figure misses the stretch row of 10 mV σ. Most of it
 comes from Mp2, the integrator mirror and R1, which scale the discharge of
 one branch against the other, and Mn0's own mismatch gave only 6.9 mV for
 one σ before Cl was made smaller (corner study, Mismatch of attempt 3). A sensor must therefore
 be read once before stress, and each later reading taken against that first
-one. The gain spread then sets how well a shift is known, to about 4.6% σ.
+one. The gain spread then sets how well a shift is known, to about 4.5% σ.
 
 =========  ==========  ========  ===========================================
 mode       tt          largest   window (``bench/tb_supply.sch``)
 =========  ==========  ========  ===========================================
 stress     24.0 µA     26.6 µA   stress clock at 50 MHz, last 5 periods
-sleep      0.26 nA     86.6 nA   operating point, largest at ff_hot
-park       0.26 nA     86.6 nA   last 100 ns
-wake       30.0 µA     35.1 µA   SENSE_B low to the first edge
-measure    76.4 µA     86.7 µA   the 24 pulses, largest at sf_cold
-read       0.71 nA     87.1 nA   second half of the hold time
+sleep      0.26 nA     86.5 nA   operating point, largest at ff_hot
+park       0.26 nA     86.5 nA   last 100 ns
+wake       29.9 µA     34.3 µA   SENSE_B low to the first edge
+measure    76.5 µA     86.4 µA   the 24 pulses, largest at sf_cold
+read       0.71 nA     87.0 nA   second half of the hold time
 =========  ==========  ========  ===========================================
 
 The stress current scales with the stress clock, and it is largest at
 ss_cold. In sleep, park and read the
 two last-stage driver PMOS Mmo_p carry almost all of the current at the hot
-corners (83.9 of the 86.6 nA at ff_hot, from the leakage study above).
+corners (83.9 of the 86.6 nA at ff_hot on the attempt 9 schematic, from the
+leakage study above).
 
 Besides the rows of the specification, ``signoff/hci_sensor.toml`` holds
 rows of the project's own. The change of the zero-stress reading between the
@@ -1009,3 +1010,35 @@ against vtl's 86.7 fF, and vref 48.7 fF. The miss is listed in
 ``tests/known_misses.txt``. Inside the pair row the two drains have tracks
 of the same length between the same shields, as the primitive's test cell
 shows.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+``tclsh bench/study/extracted_part.tcl
+hci_front,hci_integrator,hci_drivers,hci_bias`` runs the sweep testbench
+with the devices of all four parts replaced by their extracted netlists.
+Every row of the sweep is met at the five corners on the attempt 10 table,
+and the least gain is 0.887 mV/mV at ff_hot. IDD is the mean VDD current
+over the pulses, and the 100 µA row, which holds at tt only, is met with
+3.6 µA to spare. The three-parts column is the run of attempt 9 (After
+extraction of hci_drivers).
+
+=======  ==========  ==========  ==========  ==============  ===========  ===========  =========  ======
+corner   gain mV/mV  schematic   three       nonlinearity %  V_TL V       discharge V  VDDS       IDD µA
+                                 parts, a9                                             droop mV
+=======  ==========  ==========  ==========  ==============  ===========  ===========  =========  ======
+tt       1.487       1.676       1.451       1.66            1.169        0.509        20.6       96.4
+ss_cold  2.061       2.021       1.968       2.40            1.173        0.510        18.2       105.4
+ff_hot   0.887       1.282       0.888       1.98            1.164        0.651        20.9       91.8
+sf_cold  0.930       1.517       0.901       5.61            1.164        0.609        18.2       106.4
+fs_hot   1.115       1.443       1.079       0.55            1.163        0.399        20.4       89.4
+=======  ==========  ==========  ==========  ==============  ===========  ===========  =========  ======
+
+The zero-stress reading, the order and start changes and the read droop
+are within 0.01 mV at every corner, and the range is 100 mV. V_TL during
+the pulses sits 14 to 24 mV below its schematic value (1.182 to 1.187 V).
+Its cause was not traced, and the level is common to both branches, so it
+moves the gain and not the zero-stress reading. The run took 24 min
+58 s with four corners at a time on a machine that ran other studies
+beside it.
+

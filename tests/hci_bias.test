@@ -195,6 +195,27 @@ test build-exits {VDDS leaves by two exits mirrored about the axis} -body {
     list [expr {abs($left + $right) < 1e-6}] [expr {$right > 0}]
 } -result {1 1}
 
+test build-straps {VDD reaches the header's ring on two straps mirrored about the axis} -body {
+    set line [lsearch -inline -regexp [build_lines $build_log] {^hci_bias: VDD straps }]
+    if {![regexp {x = (\S+) and (\S+) um} $line -> left right]} {
+        error "no VDD strap line in build/mag/hci_bias.log"
+    }
+    list [expr {abs($left + $right) < 1e-6}] [expr {$right > 0}]
+} -result {1 1}
+
+# ring sides
+test free-spans {a side keeps half a micron from each pin height, in any order} -body {
+    list [bias::free_spans 0 5 {2}] [bias::free_spans 0 5 {4 1}] [bias::free_spans 0 5 {1 4}]
+} -result {{{0 1.5} {2.5 5}} {{1.5 3.5}} {{1.5 3.5}}}
+test free-spans-short {pieces shorter than a micron are dropped, one of exactly a micron kept} -body {
+    list [bias::free_spans 0 5 {0.9 2.2 3.5 4.6}] [bias::free_spans 0 5 {1.5}] [bias::free_spans 0 5 {1.49}]
+} -result {{} {{0 1.0} {2.0 5}} {{1.99 5}}}
+test trunks-blocked {a blocked place is skipped like another net's trunk} -body {
+    with_bands {{a}} {
+        lindex [bias::trunks $plan_cells $plan_place {{x via1 -3 0 a left}} {-4.0}] 0
+    }
+} -result {{x -4.8}}
+
 # The buffer's input pair is a common-centroid row, but its nets are no
 # twins: Mo2 is diode-connected, so vtl has a gate track as well as a drain
 # track, and vtl runs on to the tie, the decoupling and both drivers.

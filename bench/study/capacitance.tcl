@@ -39,8 +39,8 @@ namespace eval capacitance {
         xa   {both {20 40}    stressed {1 2}}
         pg   {both {20 40}    stressed {0.5 1}}
     }
-    # gr and vref should carry a few tens of fF of wiring, and 200 fF is
-    # several times that
+    # gr and vref barely move the gain, so their budget is the larger value,
+    # which lies above their extracted wiring in hci_bias (137 and 49 fF)
     variable shared_nets {
         vtl  {both {250 500}}
         vdds {both {150 300}}
