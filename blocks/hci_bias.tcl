@@ -419,15 +419,15 @@ proc bias::assemble {cells} {
     variable strap_width
     variable margin
     variable bridge_pitch
-    variable trunk_pitch
     variable bus_width
     variable exit_x
 
+    # the header's ring sides, which carry the VDD straps
     lassign [place $cells] place pins
     lassign [dict get $place hdr] ox
     lassign [dict get $cells hdr ring] rx1 - rx2
-    set side [expr {abs($ox + ($rx1 + $rx2) / 2.0)}]
-    lassign [trunks $cells $place $pins [list [expr {-$side}] $side]] trunks reach
+    set ring_x [expr {abs($ox + ($rx1 + $rx2) / 2.0)}]
+    lassign [trunks $cells $place $pins [list [expr {-$ring_x}] $ring_x]] trunks reach
     set edges [edges $cells $place]
     set ports [dict keys [hci::part_ports $part]]
 
@@ -573,15 +573,14 @@ proc bias::assemble {cells} {
     # VDD: the header's source current comes in at the row ends, so the two
     # sides of its ring are strapped up to met4 and taken to the top edge
     lassign [dict get $place hdr] ox oy
-    lassign [dict get $cells hdr ring] rx1 ry1 rx2 ry2
-    set side [expr {$ox + ($rx1 + $rx2) / 2.0}]
+    lassign [dict get $cells hdr ring] - ry1 - ry2
     set busy {}
     foreach pin [dict get $cells hdr pins] {
         lassign $pin net kind x y
         lappend busy [expr {$oy + $y}]
     }
     foreach sign {-1 1} {
-        set x [expr {$sign * abs($side)}]
+        set x [expr {$sign * $ring_x}]
         foreach span [free_spans [expr {$oy + $ry1}] [expr {$oy + $ry2}] $busy] {
             lassign $span y1 y2
             pw::vwire m2 $x $y1 $y2 0.32
@@ -598,7 +597,7 @@ proc bias::assemble {cells} {
         pw::pin VDD m4 [expr {$x - $strap_width / 2.0}] [expr {$roof - 1.0}] [expr {$x + $strap_width / 2.0}] $roof
     }
     puts [format "%s: VDD straps at x = %.3f and %.3f um on met4, %.1f um wide" \
-        $part [expr {-abs($side)}] [expr {abs($side)}] $strap_width]
+        $part [expr {-$ring_x}] $ring_x $strap_width]
 
     magic::select top cell
     magic::save $part

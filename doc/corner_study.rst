@@ -45,7 +45,7 @@ The schematic figures come from ``signoff sim signoff/hci_sensor.toml
 sweep supply --schematic`` on the attempt 10 table (run sch_a10, 4 min 5 s
 with three runs at a time), the extracted ones from ``tclsh
 bench/study/extracted_part.tcl hci_front,hci_integrator,hci_drivers,hci_bias``
-(run extracted_hci_front_hci_integrator_hci_drivers_hci_bias, 24 min 58 s
+(run extracted_hci_front_hci_integrator_hci_drivers_hci_bias, 25 min 20 s
 with four corners at a time on a machine that ran other studies beside it).
 
 =======  ==========  ==========  ==========  ==========  ==============  ======  ======  =======
@@ -53,15 +53,15 @@ corner   schematic   schematic   extracted,  extracted,  nonlinearity %  IDD µA
          attempt 9   attempt 10  three       four        four parts      sch.    four    four
                                  parts a9    parts                       a10     parts   parts
 =======  ==========  ==========  ==========  ==========  ==============  ======  ======  =======
-tt       1.649       1.676       1.451       1.487       1.66            76.5    96.4    1.169
-ss_cold  1.984       2.021       1.968       2.061       2.40            85.8    105.4   1.173
-ff_hot   1.274       1.282       0.888       0.887       1.98            71.6    91.8    1.164
-sf_cold  1.630       1.517       0.901       0.930       5.61            86.4    106.4   1.164
-fs_hot   1.398       1.443       1.079       1.115       0.55            69.6    89.4    1.163
+tt       1.649       1.676       1.451       1.487       1.69            76.5    96.4    1.169
+ss_cold  1.984       2.021       1.968       2.061       2.41            85.8    105.4   1.173
+ff_hot   1.274       1.282       0.888       0.888       2.04            71.6    91.8    1.164
+sf_cold  1.630       1.517       0.901       0.931       5.64            86.4    106.4   1.164
+fs_hot   1.398       1.443       1.079       1.114       0.53            69.6    89.4    1.163
 =======  ==========  ==========  ==========  ==========  ==============  ======  ======  =======
 
 Every row of the sweep is met at the five corners with all four parts
-extracted. The least gain is 0.887 mV/mV at ff_hot, above the 0.6 mV/mV at
+extracted. The least gain is 0.888 mV/mV at ff_hot, above the 0.6 mV/mV at
 which the table is re-sized, and the current during the pulses is
 96.4 µA at tt against the 100 µA row. The range is 100 mV at every corner,
 and the zero-stress reading, the order and start changes and the read

@@ -31,7 +31,7 @@ covers it. A row stays open until that test or run exists and passes.
        four part layouts, the gain is 2.021 mV/mV at ss_cold and
        1.517 mV/mV at sf_cold (``signoff sim signoff/hci_sensor.toml sweep
        --schematic``, run sch_a10). With the four parts extracted it is
-       2.061 and 0.930 mV/mV (``tclsh bench/study/extracted_part.tcl
+       2.061 and 0.931 mV/mV (``tclsh bench/study/extracted_part.tcl
        hci_front,hci_integrator,hci_drivers,hci_bias``). The top cell is
        not drawn yet
    * - R2
@@ -45,8 +45,8 @@ covers it. A row stays open until that test or run exists and passes.
        of the dip height, and the gain row at ff_hot and fs_hot.
      - open: on the attempt 10 schematic the reading rises with the shift
        at every corner, with 1.282 mV/mV at ff_hot and 1.443 mV/mV at
-       fs_hot (run sch_a10), and with the four parts extracted with 0.887
-       and 1.115 mV/mV (``tclsh bench/study/extracted_part.tcl
+       fs_hot (run sch_a10), and with the four parts extracted with 0.888
+       and 1.114 mV/mV (``tclsh bench/study/extracted_part.tcl
        hci_front,hci_integrator,hci_drivers,hci_bias``). The tcltest slew-4.2
        passes, and in the equation study, with the block's own fall times
        at each corner, a width-following charge rises by 1.3 to 2.3% for
@@ -377,7 +377,7 @@ below.
        machine while the crossing study ran beside it, with 51 min of
        processor time, of which the HCI sensor's sign-off took 317 s for
        the benches and 545 s for its seven faults, about 26 minutes on two
-       cores. The sweep with the four parts extracted took 24 min 58 s
+       cores. The sweep with the four parts extracted took 25 min 20 s
        with four corners at a time on a loaded machine. The extracted top
        cell is not timed yet
    * - D5
@@ -486,8 +486,8 @@ its check passes.
        pg against their budget limits, ps, ns, sa and sb against 0.1 fF,
        each against IN_SN and IN_RN, SENSE_B, en, vdds and vtl) every pair
        and every coupling differs by less than 0.0001 fF. On the extracted
-       hci_bias, which has no twin nets, vdds (258.4 fF), gr (136.7 fF),
-       vtl (86.7 fF) and vref (48.7 fF) are printed within their budgets
+       hci_bias, which has no twin nets, vdds (259.4 fF), gr (135.6 fF),
+       vtl (87.1 fF) and vref (48.1 fF) are printed within their budgets
        with ``-net``. The top cell is not drawn yet
    * - L4
      - Two twin nets that both cross the axis cannot be mirror images. In an
@@ -523,7 +523,7 @@ its check passes.
        sb match within 0.0001 fF. hci_bias has no twin nets. Its OTA pair
        and load are each an A B B A row, but their nets cannot match,
        because Mo2 is diode-connected and vtl runs on to the decoupling and
-       both drivers (oa 34.5 fF against vtl 86.7 fF), which
+       both drivers (oa 34.6 fF against vtl 87.1 fF), which
        ``tests/hci_bias.test`` lists as a known miss. The top cell is not
        drawn yet
    * - L5

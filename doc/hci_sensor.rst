@@ -940,6 +940,17 @@ images about the axis, each 13.43 µm from the bus to the part's top edge,
 so the routes towards the two branches have the same length. The bus and
 the exits are labelled vdds at the top edge.
 
+**VDD.** The header's source current enters its row at the two row ends,
+where the source rail meets the ring, so both sides of the header's ring
+are strapped on met2 and met3 with a via1, via2 and via3 every 0.7 µm, up
+to two 1.2 µm met4 straps at x = −33.49 and +33.49 µm that run to the top
+edge and are labelled VDD there. The trunk plan keeps every trunk a pitch
+away from those two sides. Without the straps the header would hang on one
+via1 at the corner of its ring and a 0.32 µm met2 bridge of about 35 µm,
+about 20 Ω by hand against the few ohms of Mhdr itself. The sign-off
+extracts capacitance only, so the resistance of this wiring was not
+simulated.
+
 **No MiM over devices.** The kit's rule capm.10 says that a MiM must not
 straddle nwell, diff, tap, poly, li1 or met1, and the kit's own KLayout
 deck, which has the rule in its FEOL group, flags any edge of those layers
@@ -951,34 +962,34 @@ and only met2 would be allowed under them. hci_integrator breaks the rule,
 since each Cc sits over the strips and the ring of its Rb
 (``tests/known_misses.txt``).
 
-**Area.** The part is 83.50 × 132.98 µm, 11103 µm² (printed by the build).
-The cells take 56% of it and the trunks, bridges and gaps the rest.
+**Area.** The part is 86.69 × 132.98 µm, 11529 µm² (printed by the build).
+The cells take 54% of it and the trunks, bridges and gaps the rest.
 
 ============================  ===========  ========
 cell                          µm²          share
 ============================  ===========  ========
-Cd1 and Cd2 with their dummy  3027         27.3%
+Cd1 and Cd2 with their dummy  3027         26.3%
 row, ring and frame
-header Mhdr                   676          6.1%
-replica Mrep                  517          4.7%
-bias mirror                   427          3.8%
-resistor arrays               1155         10.4%
-the other rows                460          4.1%
+header Mhdr                   676          5.9%
+replica Mrep                  517          4.5%
+bias mirror                   427          3.7%
+resistor arrays               1155         10.0%
+the other rows                460          4.0%
 ============================  ===========  ========
 
 The decoupling is the largest item, and half of its area is the row of
 dummies that the MiM primitive needs above a row of capacitors with
 ``dummies none``, for the wire of the top plates. With the four parts as
 drawn (hci_front 6290, hci_integrator 9643, hci_drivers 3859 and hci_bias
-11103 µm²) the block would take about 30900 µm² before its top-level
-routing, 7.7 times the 4000 µm² of the stretch row. The figures that
+11529 µm²) the block would take about 31300 µm² before its top-level
+routing, 7.8 times the 4000 µm² of the stretch row. The figures that
 would reduce it are these. A second MiM on met4 and met5 (cap_mim_m3_2)
 stacked over each MiM would halve the area of Cl, Cinv, Csemi and Cd,
 which with their dummy units are most of the block. Dummy rings kept only
 where matching needs them would take the dummy units of hci_front, about
 half of its area, and a MiM row that takes its wire inside the shield
 ring would take the dummy row of Cd, 1380 µm². The trunks and bridges of
-hci_bias, 44% of it, would shrink with rows whose pins face one side. Even
+hci_bias, 46% of it, would shrink with rows whose pins face one side. Even
 with all of these the block stays well above the stretch row, because
 its capacitors alone (about 1.4 pF of Cl, 2 pF of Cd and the two Cinv)
 take more than 2000 µm² of MiM on one layer.
@@ -990,23 +1001,23 @@ Extracted capacitance
 budget rows with ``checks/net_match.tcl -net``. Every one is within its
 budget. Most of the coupling between vdds and gr is inside the replica's
 row, where Mrep's gate and drain tracks run beside its source rail and
-ring, so gr follows VDDS as the replica needs. vref couples to en by
-3.18 fF, and en moves only when SENSE_B does, outside the pulses.
+ring, so gr follows VDDS as the replica needs. vref couples to en and to
+SENSE_B by 0.11 and 0.46 fF.
 
 =====  ============  =========  ========================================
 net    extracted fF  budget fF  largest coupling to a switching net, fF
 =====  ============  =========  ========================================
-vdds   258.4         300        85.1 (gr)
-gr     136.7         200        85.1 (vdds)
-vtl    86.7          500        3.63 (vdds)
-vref   48.7          200        5.09 (vtl)
+vdds   259.4         300        86.5 (gr)
+gr     135.6         200        86.5 (vdds)
+vtl    87.1          500        3.48 (vdds)
+vref   48.1          200        5.21 (vtl)
 =====  ============  =========  ========================================
 
 The buffer's nets are compared as a pair by ``tests/hci_bias.test``, and
 they cannot match. Mo2 is diode-connected, so vtl has Mo2's gate track as
 well as its drain track, and vtl runs on to the tie, the decoupling and
-both drivers, while oa stays in the OTA. Extracted, oa carries 34.5 fF
-against vtl's 86.7 fF, and vref 48.7 fF. The miss is listed in
+both drivers, while oa stays in the OTA. Extracted, oa carries 34.6 fF
+against vtl's 87.1 fF, and vref 48.1 fF. The miss is listed in
 ``tests/known_misses.txt``. Inside the pair row the two drains have tracks
 of the same length between the same shields, as the primitive's test cell
 shows.
@@ -1018,7 +1029,7 @@ After extraction
 hci_front,hci_integrator,hci_drivers,hci_bias`` runs the sweep testbench
 with the devices of all four parts replaced by their extracted netlists.
 Every row of the sweep is met at the five corners on the attempt 10 table,
-and the least gain is 0.887 mV/mV at ff_hot. IDD is the mean VDD current
+and the least gain is 0.888 mV/mV at ff_hot. IDD is the mean VDD current
 over the pulses, and the 100 µA row, which holds at tt only, is met with
 3.6 µA to spare. The three-parts column is the run of attempt 9 (After
 extraction of hci_drivers).
@@ -1027,18 +1038,39 @@ extraction of hci_drivers).
 corner   gain mV/mV  schematic   three       nonlinearity %  V_TL V       discharge V  VDDS       IDD µA
                                  parts, a9                                             droop mV
 =======  ==========  ==========  ==========  ==============  ===========  ===========  =========  ======
-tt       1.487       1.676       1.451       1.66            1.169        0.509        20.6       96.4
-ss_cold  2.061       2.021       1.968       2.40            1.173        0.510        18.2       105.4
-ff_hot   0.887       1.282       0.888       1.98            1.164        0.651        20.9       91.8
-sf_cold  0.930       1.517       0.901       5.61            1.164        0.609        18.2       106.4
-fs_hot   1.115       1.443       1.079       0.55            1.163        0.399        20.4       89.4
+tt       1.487       1.676       1.451       1.69            1.169        0.509        20.6       96.4
+ss_cold  2.061       2.021       1.968       2.41            1.173        0.510        18.2       105.4
+ff_hot   0.888       1.282       0.888       2.04            1.164        0.651        20.9       91.8
+sf_cold  0.931       1.517       0.901       5.64            1.164        0.609        18.2       106.4
+fs_hot   1.114       1.443       1.079       0.53            1.163        0.399        20.4       89.4
 =======  ==========  ==========  ==========  ==============  ===========  ===========  =========  ======
 
 The zero-stress reading, the order and start changes and the read droop
 are within 0.01 mV at every corner, and the range is 100 mV. V_TL during
 the pulses sits 14 to 24 mV below its schematic value (1.182 to 1.187 V).
 Its cause was not traced, and the level is common to both branches, so it
-moves the gain and not the zero-stress reading. The run took 24 min
-58 s with four corners at a time on a machine that ran other studies
+moves the gain and not the zero-stress reading. The run took 25 min
+20 s with four corners at a time on a machine that ran other studies
 beside it.
 
+
+**Gate edge.** ``tclsh bench/study/gate_edge.tcl run
+hci_front,hci_integrator,hci_drivers,hci_bias`` at tt, ff_hot and sf_cold
+(run gate_edge_hci_front_hci_integrator_hci_drivers_hci_bias) gives the rise
+of G_R against the fall of inv_r with the four parts extracted, beside the
+three-parts run of attempt 9.
+
+=======  ============  ============  ============  ============  ==================
+corner   three parts   three parts   four parts    four parts    longer, four parts
+         rise ps       fall ps       rise ps       fall ps
+=======  ============  ============  ============  ============  ==================
+tt       744           1009          745           1015          fall
+ff_hot   444           768           442           769           fall
+sf_cold  3681          1586          3132          1413          gate edge
+=======  ============  ============  ============  ============  ==================
+
+At sf_cold the gate edge is still the longer, 3.1 ns against 1.4 ns, so the
+inverter under test is not drive-limited there, as with three parts. Both
+figures fell at sf_cold against attempt 9, with the new table and the
+extracted hci_bias together; the two were not run apart. The current over
+the 12 pulses of this deck is 96.5 µA at tt, against the sweep's 96.4 µA.

@@ -40,7 +40,7 @@ namespace eval capacitance {
         pg   {both {20 40}    stressed {0.5 1}}
     }
     # gr and vref barely move the gain, so their budget is the larger value,
-    # which lies above their extracted wiring in hci_bias (137 and 49 fF)
+    # which lies above their extracted wiring in hci_bias (136 and 48 fF)
     variable shared_nets {
         vtl  {both {250 500}}
         vdds {both {150 300}}

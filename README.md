@@ -97,11 +97,11 @@ The schematic `schematic/hci_sensor.sch` and its symbol are written by `schemati
 | `hci_drivers` | measurement drivers (first stage, gate transfer and holds, last stage) and stress drivers | VDD VSS IN_SN IN_RN SENSE_B DRV_S DRV_R en vdds vtl | `blocks/hci_drivers.tcl`, DRC and LVS clean |
 | `hci_bias` | control inverter, mirror clamp gate, header and VDDS clamp, bias reference and mirror, replica and its clamp, drive level divider, buffer and tie, decoupling | VDD VSS SENSE_B PRE_B en clamp vdds gr vtl | `blocks/hci_bias.tcl`, DRC and LVS clean |
 
-A drawn part is built by `make` through `blocks/build.tcl PART`, which sources the primitives and the device table and writes `build/gds/PART.gds`. The generator of `hci_front` places the Mn0/Mp0 quad with a single-row cell of Mpu on each side, the semi-inverters (Mn1 over Mp1, each Mp1 in its own n-well on n1) on either side of the R1 array, and the Cinv and Csemi arrays above and below, mirror-symmetric about the axis. The generator of `hci_integrator` places each Cc as its own floating MiM array, one unit beside one dummy, over its Rb strips, Mp2, the Mn2/Mn3 mirror, Mcl and Mpcharg of each branch in single-row cells on the outer side, and Cl_s and Cl_r in one A B B A array below, and it refuses a device table whose two branches differ, because branch r is drawn as the mirror image of branch s. The generator of `hci_drivers` stacks seven current-mirror rows a branch, each in its own ring, and joins their columns on met3 trunks beside the stack, with the rows' device orders chosen so that each net that switches during the pulses (DRV, xa, pg, IN_N) leaves on one side only; it also refuses a device in no row or in two. The generator of `hci_bias` stacks its rows, its three resistor arrays (turned, so that every resistor leaves on one side) and the MiM of Cd1 and Cd2 in bands, with met3 trunks beside each band's cells and met2 bridges above the header, and brings VDDS out on a met4 bus over the header to two exits mirrored about the axis. The HCI sensor document describes their floorplans and crossing schemes in its sections "Layout of hci_front", "Layout of hci_integrator", "Layout of hci_drivers" and "Layout of hci_bias", with pictures that `make pictures` renders from the GDS with KLayout (`doc/render_layout.py`).
+A drawn part is built by `make` through `blocks/build.tcl PART`, which sources the primitives and the device table and writes `build/gds/PART.gds`. The generator of `hci_front` places the Mn0/Mp0 quad with a single-row cell of Mpu on each side, the semi-inverters (Mn1 over Mp1, each Mp1 in its own n-well on n1) on either side of the R1 array, and the Cinv and Csemi arrays above and below, mirror-symmetric about the axis. The generator of `hci_integrator` places each Cc as its own floating MiM array, one unit beside one dummy, over its Rb strips, Mp2, the Mn2/Mn3 mirror, Mcl and Mpcharg of each branch in single-row cells on the outer side, and Cl_s and Cl_r in one A B B A array below, and it refuses a device table whose two branches differ, because branch r is drawn as the mirror image of branch s. The generator of `hci_drivers` stacks seven current-mirror rows a branch, each in its own ring, and joins their columns on met3 trunks beside the stack, with the rows' device orders chosen so that each net that switches during the pulses (DRV, xa, pg, IN_N) leaves on one side only; it also refuses a device in no row or in two. The generator of `hci_bias` stacks its rows, its three resistor arrays (turned, so that every resistor leaves on one side) and the MiM of Cd1 and Cd2 in bands, with met3 trunks beside each band's cells and met2 bridges above the header, brings VDDS out on a met4 bus over the header to two exits mirrored about the axis, and straps both sides of the header's ring to VDD on met4. The HCI sensor document describes their floorplans and crossing schemes in its sections "Layout of hci_front", "Layout of hci_integrator", "Layout of hci_drivers" and "Layout of hci_bias", with pictures that `make pictures` renders from the GDS with KLayout (`doc/render_layout.py`).
 
 The ports are derived from the table. A part gets VDD, VSS and the block ports that its devices use, in the block's order, and then every net that it shares with another part, in the order in which the table first uses it (shared groups, then branch S, then branch R). A block port keeps the block's direction. A shared net is an input of a part that reaches only FET gates on it, an output of a part that drives it while every other part reaches only gates, and bidirectional otherwise. So `en` and `clamp` are outputs of `hci_bias` and inputs of the parts they gate, and `vdds` is bidirectional everywhere.
 
-The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. On the schematic, with the finger counts of the four drawn parts (attempt 10 of the corner study, `signoff sim signoff/hci_sensor.toml sweep supply --schematic`), the gain is 1.282 mV/mV at ff_hot and at most 2.021 mV/mV (ss_cold), the nonlinearity at most 3.29%, the range at least 100 mV, and the zero-stress reading within 0.01 mV from every start state. Over the 40 samples of `signoff run signoff/hci_sensor.toml` the gain spreads by 4.5% of its mean, and the zero-stress reading by 81.7 mV σ, so a sensor is read against its own first reading. With all four parts taken from their extraction (`tclsh bench/study/extracted_part.tcl hci_front,hci_integrator,hci_drivers,hci_bias`) every row of the sweep is met at the five corners, with the least gain 0.887 mV/mV at ff_hot and 96.4 µA during the pulses at tt against the 100 µA row. At the crossings of the specification's ranges with the three parts extracted, sf at 125 °C with the passives low misses the gain row (0.491 mV/mV); at 1.62 V and −40 °C the block misses the nonlinearity row at ss and stops at sf (`signoff/pending`). On the schematic the block draws 76.5 µA during the pulses at tt and at most 86.5 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
+The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. On the schematic, with the finger counts of the four drawn parts (attempt 10 of the corner study, `signoff sim signoff/hci_sensor.toml sweep supply --schematic`), the gain is 1.282 mV/mV at ff_hot and at most 2.021 mV/mV (ss_cold), the nonlinearity at most 3.29%, the range at least 100 mV, and the zero-stress reading within 0.01 mV from every start state. Over the 40 samples of `signoff run signoff/hci_sensor.toml` the gain spreads by 4.5% of its mean, and the zero-stress reading by 81.7 mV σ, so a sensor is read against its own first reading. With all four parts taken from their extraction (`tclsh bench/study/extracted_part.tcl hci_front,hci_integrator,hci_drivers,hci_bias`) every row of the sweep is met at the five corners, with the least gain 0.888 mV/mV at ff_hot and 96.4 µA during the pulses at tt against the 100 µA row. At the crossings of the specification's ranges with the three parts extracted, sf at 125 °C with the passives low misses the gain row (0.491 mV/mV); at 1.62 V and −40 °C the block misses the nonlinearity row at ss and stops at sf (`signoff/pending`). On the schematic the block draws 76.5 µA during the pulses at tt and at most 86.5 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
 
 | study | command |
 |---|---|
