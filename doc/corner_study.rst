@@ -74,6 +74,12 @@ lost on the schematic was not traced. In sleep the schematic draws at most
 86.5 nA (ff_hot), as on attempt 9. The sleep current was not run on an
 extracted netlist, since the supply bench was left out of these runs.
 
+Over 40 mismatch samples at tt with the four parts extracted (run
+xnet10m) the gain spreads by 7.1% of its mean, V_TL by 4.6 mV σ and the
+zero-stress reading by 71.0 mV σ, and OUT_R moves by at most 1.40 mV
+between the two steps of a sample (block document, After extraction of
+hci_bias).
+
 ``bash .ci/run`` on a clean clone of the first attempt 10 commit took
 15 min 50 s on this 8-core machine while the crossing study ran beside it,
 with 51 min of processor time in all (317 s for the HCI sensor's benches

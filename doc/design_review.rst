@@ -337,12 +337,15 @@ below.
        are off while V_TL is tied to VDD.
      - V_TL at every corner with the gain, its spread in the mismatch bench,
        and the supply bench.
-     - open: V_TL is 1.163 V (sf_cold) to 1.188 V (fs_hot) during the pulses
-       on the schematic, against 1.2 V from the divider, and spreads by
-       4.05 mV σ over 40 samples against 4.64 mV by hand. The divider, the
+     - open: V_TL is 1.182 V (sf_cold) to 1.187 V during the pulses on the
+       attempt 10 schematic, against 1.2 V from the divider, and spreads by
+       4.04 mV σ over 40 samples against 4.64 mV by hand. The divider, the
        OTA and its tail draw nothing measurable in sleep, park or read
-       (``signoff run signoff/hci_sensor.toml``). The layout is not drawn
-       yet
+       (``signoff run signoff/hci_sensor.toml``). hci_bias is drawn, with
+       the OTA's pair and load as A B B A rows, and with the four parts
+       extracted V_TL is 1.163 to 1.173 V and spreads by 4.6 mV σ (runs
+       extracted_hci_front_hci_integrator_hci_drivers_hci_bias and
+       xnet10m). The top cell is not drawn yet
    * - D4
      - The real-bias deck takes 7.2 s for 0.5 µs on one core, so the plan's
        300 transients of the full sequence take about 64 minutes on two

@@ -1054,6 +1054,18 @@ moves the gain and not the zero-stress reading. The run took 25 min
 beside it.
 
 
+The mismatch testbench on the netlist of the same sweep (40 samples at tt,
+``signoff sim`` with its own configuration on the mismatch bench, run
+xnet10m, 25 min with three runs at a time on a loaded machine) gives a gain
+of 1.500 mV/mV with a spread of 7.1% of the mean against the 10% row, V_TL
+4.6 mV σ against the 5 mV stretch row, a zero-stress spread of 71.0 mV σ,
+and an OUT_R change of at most 1.40 mV between the 0 and 50 mV steps of a
+sample against the 2 mV of the ``same_devices`` row (1.55 mV with three
+parts extracted on attempt 9). The V_TL spread is 0.5 mV larger than with
+three parts (4.13 mV) and 0.6 mV larger than on the schematic (4.04 mV);
+the OTA's pair and load are drawn at the schematic's sizes, so the cause
+lies in the extracted wiring around them and was not traced.
+
 **Gate edge.** ``tclsh bench/study/gate_edge.tcl run
 hci_front,hci_integrator,hci_drivers,hci_bias`` at tt, ff_hot and sf_cold
 (run gate_edge_hci_front_hci_integrator_hci_drivers_hci_bias) gives the rise
