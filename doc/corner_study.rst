@@ -86,6 +86,42 @@ with 51 min of processor time in all (317 s for the HCI sensor's benches
 and 545 s for its seven faults, as the sign-off reports them), so it needs
 about 26 minutes on two cores.
 
+Crossings of attempt 10
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh bench/study/crossing.tcl run 4 '*' build/study/xnet10/hci_sensor.spice``
+on a copy of the netlist of the extracted sweep above, with all four parts
+taken from their extraction (run crossing_xnet10, 160 min with four
+simulations at a time, on a machine that ran the mismatch bench and the
+sign-off beside it). Every case at 1.8 V now meets every row, with the
+range at 100 mV, the end of the sweep, and the zero-stress reading, order
+change, start change and read droop within 0.02 mV. With 40 ps input
+edges the five sign-off corners meet every row as well, with 0.888 mV/mV
+at ff_hot and 0.927 at sf_cold. The
+cases below are the least and the ones that missed on attempt 9.
+
+==============  =======  ==============  ==============  ===========  ==============================================
+case            VDD V    gain a9         gain a10        discharge V  rows missed (a10, four parts)
+                         three parts     four parts      a10
+==============  =======  ==============  ==============  ===========  ==============================================
+ss_125_low      1.8      0.520           0.575           0.202        none
+sf_125_low      1.8      0.491           0.508           0.333        none
+tt_125_low      1.8      0.653           0.678           0.316        none
+ff_125_low_lv   1.62     0.514           0.514           0.183        none
+ss_m40_low_lv   1.62     0.615           0.664           0.065        none (nonlinearity 3.40%)
+ss_m40_high_lv  1.62     1.873           1.458           0.140        none (nonlinearity 1.49%)
+sf_m40_low_lv   1.62     0               0.0002          −0.007       gain 0.0002, nonlinearity 80, range 10
+sf_m40_high_lv  1.62     0               0               −0.007       gain 0, nonlinearity 100, range 0
+==============  =======  ==============  ==============  ===========  ==============================================
+
+sf at 125 °C with the passives low now meets the gain row, 1.6% above
+it, though still inside the room that the study keeps for the layout's
+wiring (it flags the case below 0.55 mV/mV). At ss, −40 °C and 1.62 V the discharge grew from 31 to 65 mV with the
+passives low and from 97 to 140 mV with them high, and the reading bends
+by 3.4 and 1.5% against the 10% row, where attempt 9 bent by 11 and 13%.
+Which change of attempt 10 did that was not run apart. sf at −40 °C and
+1.62 V still stops with no discharge, and stays in ``signoff/pending``.
+
 Attempt 9: the drivers drawn
 ----------------------------
 

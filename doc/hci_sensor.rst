@@ -297,8 +297,8 @@ Beyond the five sign-off corners, the sweep testbench was run at every
 process corner at −40, 27 and 125 °C with the resistors and capacitors both
 low and both high, with 40 ps input edges at the sign-off corners, and at
 1.62 V for ff at 125 °C and for ss and sf at −40 °C (``tclsh
-bench/study/crossing.tcl run``, corner study, Crossings of attempts 8 and
-9). On the attempt 8 schematic every row is met at every crossing at 1.8 V,
+bench/study/crossing.tcl run``, corner study, Crossings of attempts 8, 9
+and 10). On the attempt 8 schematic every row is met at every crossing at 1.8 V,
 and the least gain is 0.693 mV/mV at ss, 125 °C with the passives low; at
 ff, −40 °C with the passives high the outputs fall by 1.489 V at the zero
 step, 11 mV short of the clip level. With hci_front, hci_integrator and
@@ -307,9 +307,13 @@ meets every row but sf at 125 °C with the passives low, which gives
 0.491 mV/mV against the 0.5 mV/mV of the gain row; ss there gives
 0.520 mV/mV. At 1.62 V and −40 °C the extracted block works at ss, with
 0.615 and 1.873 mV/mV, but its small discharge bends the reading by 11 and
-13% against the 10% row, and it stops at sf. Every corner of the
-specification's sign-off is at 1.8 V and no sign-off row fails, but these
-cases are unmet and stay listed in ``signoff/pending``.
+13% against the 10% row, and it stops at sf. With all four parts
+extracted on attempt 10 (run crossing_xnet10) every case at 1.8 V meets
+every row, the least gain being 0.508 mV/mV at sf, 125 °C with the
+passives low, and at 1.62 V and −40 °C ss meets every row (0.664 and
+1.458 mV/mV, nonlinearity 3.4 and 1.5%) while sf still stops. Every corner
+of the specification's sign-off is at 1.8 V and no sign-off row fails, but
+the sf case at 1.62 V is unmet and stays listed in ``signoff/pending``.
 
 Capacitance budget
 ------------------
