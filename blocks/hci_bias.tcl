@@ -50,12 +50,18 @@ namespace eval bias {
 
 source [file join [file dirname [file normalize [info script]]] parts.tcl]
 
-proc bias::device {table name} {
+# a device of the table as {kind nets sizes}, of one of the given kinds if any
+proc bias::device {table name {kinds {}} {what {}}} {
     variable part
     if {![dict exists $table $name]} {
         error "$part: the device table has no $name"
     }
-    return [dict get $table $name]
+    set device [dict get $table $name]
+    set kind [lindex $device 0]
+    if {[llength $kinds] && $kind ni $kinds} {
+        error "$part: $name is a $kind, not a $what"
+    }
+    return $device
 }
 
 # one transistor row: type, finger width, length, body and the devices as
@@ -65,10 +71,7 @@ proc bias::row {table names fingers} {
     set devices {}
     set shape {}
     foreach name $names {
-        lassign [device $table $name] kind nets sizes
-        if {$kind ni {nfet pfet}} {
-            error "$part: $name is a $kind, not a transistor"
-        }
+        lassign [device $table $name {nfet pfet} transistor] kind nets sizes
         lassign $nets drain gate source body
         lassign $sizes w l nf
         if {$nf % $fingers} {
@@ -189,10 +192,7 @@ proc bias::cells {} {
         set resistors {}
         set length {}
         foreach resistor $names {
-            lassign [device $table $resistor] kind nets sizes
-            if {$kind ne "res"} {
-                error "$part: $resistor is a $kind, not a resistor"
-            }
+            lassign [device $table $resistor res resistor] kind nets sizes
             if {$length ne "" && $sizes != $length} {
                 error "$part: [lindex $names 0] and $resistor differ in length, so they cannot share an array"
             }
@@ -215,10 +215,7 @@ proc bias::cells {} {
     set units {}
     set first {}
     foreach name $decoupling {
-        lassign [device $table $name] kind nets sizes
-        if {$kind ne "mim"} {
-            error "$part: $name is a $kind, not a MiM capacitor"
-        }
+        lassign [device $table $name mim "MiM capacitor"] kind nets sizes
         if {$first ne "" && [list $nets $sizes] ne $first} {
             error "$part: [lindex $decoupling 0] and $name differ in nets or size"
         }
