@@ -71,8 +71,9 @@ bus add nothing visible to it. On the schematic the new table moved the
 gain by +0.6 to +3.2% at four corners and by −6.9% at sf_cold. That change
 and the one from extracting hci_bias were not run apart, and why sf_cold
 lost on the schematic was not traced. In sleep the schematic draws at most
-86.5 nA (ff_hot), as on attempt 9. The sleep current was not run on an
-extracted netlist, since the supply bench was left out of these runs.
+86.5 nA (ff_hot), as on attempt 9. The supply bench was not run on an
+extracted netlist, but with the four parts extracted the sleep current
+misses the 100 nA stretch row at fs_hot.
 
 Over 40 mismatch samples at tt with the four parts extracted (run
 xnet10m) the gain spreads by 7.1% of its mean, V_TL by 4.6 mV σ and the

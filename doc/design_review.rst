@@ -169,8 +169,10 @@ covers it. A row stays open until that test or run exists and passes.
        four 5 µm fingers, and leaks below 0.01 nA. The sleep current is
        86.5 nA at ff_hot and 82.5 nA at fs_hot on the attempt 10 schematic
        (run sch_a10), of which the two last-stage driver PMOS Mmo_p take
-       83.8 nA (corner study, Supply current). The supply bench was not run
-       on the extracted parts
+       83.8 nA (corner study, Supply current). With the four parts
+       extracted the sleep current misses the row at fs_hot, because each
+       Mmo_p extracts as two 0.5 µm devices, which leak more than one device
+       of two fingers
    * - R11
      - cap_mim_m3_1 has its bottom plate on met3 and its top plate on met4.
        OUT routed on met3 would join the bottom plates, and a closed met4

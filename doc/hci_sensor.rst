@@ -96,16 +96,19 @@ OUT_R       output     integrator output of the reference branch, high impedance
 OUT_S and OUT_R are the top plates of the two 0.70 pF integrating capacitors. A
 load on them shares the charge and lowers the gain, and a leaky load drains
 the reading. The figures of this block hold for the load below, and every
-testbench puts exactly that load on both outputs. Larger loads need the
-matched buffers of the monitor tile.
+testbench puts exactly that load on both outputs. The two loads must be
+equal. A difference in capacitance moves the zero-stress reading by about
+1.1 mV per fF (capacitance budget, OUT), and a leak on one output only
+drains the reading. Larger loads need the matched buffers of the monitor
+tile.
 
-==============================  =======  ========================================================
-output load                     limit    testbench element
-==============================  =======  ========================================================
-capacitance on each output      100 fF   ``Cload_s``, ``Cload_r``
-leakage from each output        1 nA     ``Ileak_s``, ``Ileak_r``, to VSS
-hold time after SENSE_B rises   1 µs     second reading, 1 µs after the first
-==============================  =======  ========================================================
+==============================  ============================  ========================================================
+output load                     limit, equal on both outputs  testbench element
+==============================  ============================  ========================================================
+capacitance on each output      100 fF                        ``Cload_s``, ``Cload_r``
+leakage from each output        1 nA                          ``Ileak_s``, ``Ileak_r``, to VSS
+hold time after SENSE_B rises   1 µs                          second reading, 1 µs after the first
+==============================  ============================  ========================================================
 
 Within the hold time the reading OUT_S − OUT_R moves by at most 0.01 mV at
 every corner (``read_droop_mv`` of the sweep bench). Both outputs droop
@@ -216,8 +219,8 @@ leaks in sleep, with its source on V_TL at VDD and its drain at VSS, and the
 two Mmo_p carry the 83.9 nA that Mtie feeds into V_TL, of the 86.6 nA that
 the block draws in sleep at ff_hot (``signoff sim bench/study/leakage.toml
 leakage --schematic --corner ff_hot`` on the attempt 9 schematic). A wider
-Mmo_p would speed the gate edge, but it would take the sleep current past
-the 100 nA of the idd_sleep row.
+Mmo_p would speed the gate edge, but it would raise the sleep current
+further.
 Mmt_p has the full supply across it outside measurement too, but it only
 passes the edge that turns the last stage off, so it is drawn long. Mn2 and
 Mn3 are drawn at L = 1 µm because their mismatch scales the whole discharge
@@ -276,7 +279,10 @@ The stress current scales with the stress clock, and it is largest at
 ss_cold. In sleep, park and read the
 two last-stage driver PMOS Mmo_p carry almost all of the current at the hot
 corners (83.9 of the 86.6 nA at ff_hot on the attempt 9 schematic, from the
-leakage study above).
+leakage study above). With the four parts extracted, sleep, park and read
+miss the 100 nA stretch row at fs_hot, because each Mmo_p extracts as two
+0.5 µm devices, which the kit's models give more leakage than the
+schematic's one device of two fingers.
 
 Besides the rows of the specification, ``signoff/hci_sensor.toml`` holds
 rows of the project's own. The change of the zero-stress reading between the
@@ -873,7 +879,7 @@ and the inverter under test is not drive-limited there. Why the edge grows
 six times with 15.1 fF more on G_R was not traced; the charge through Mn0's
 gate-drain capacitance while inv falls is a likely part of it, and it was
 not run apart. The sweep still meets the gain row there with 0.901 mV/mV. A wider Mmo_p would shorten the edge but raise the
-sleep current past its row, as above; the top-level route from DRV to G
+sleep current further, as above; the top-level route from DRV to G
 will lengthen it further.
 
 Layout of hci_bias

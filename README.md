@@ -101,7 +101,7 @@ A drawn part is built by `make` through `blocks/build.tcl PART`, which sources t
 
 The ports are derived from the table. A part gets VDD, VSS and the block ports that its devices use, in the block's order, and then every net that it shares with another part, in the order in which the table first uses it (shared groups, then branch S, then branch R). A block port keeps the block's direction. A shared net is an input of a part that reaches only FET gates on it, an output of a part that drives it while every other part reaches only gates, and bidirectional otherwise. So `en` and `clamp` are outputs of `hci_bias` and inputs of the parts they gate, and `vdds` is bidirectional everywhere.
 
-The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. On the schematic, with the finger counts of the four drawn parts (attempt 10 of the corner study, `signoff sim signoff/hci_sensor.toml sweep supply --schematic`), the gain is 1.282 mV/mV at ff_hot and at most 2.021 mV/mV (ss_cold), the nonlinearity at most 3.29%, the range at least 100 mV, and the zero-stress reading within 0.01 mV from every start state. Over the 40 samples of `signoff run signoff/hci_sensor.toml` the gain spreads by 4.5% of its mean, and the zero-stress reading by 81.7 mV σ, so a sensor is read against its own first reading. With all four parts taken from their extraction (`tclsh bench/study/extracted_part.tcl hci_front,hci_integrator,hci_drivers,hci_bias`) every row of the sweep is met at the five corners, with the least gain 0.888 mV/mV at ff_hot and 96.4 µA during the pulses at tt against the 100 µA row. At the crossings of the specification's ranges with the four parts extracted, every case at 1.8 V meets every row (least gain 0.508 mV/mV, sf at 125 °C with the passives low), and at 1.62 V and −40 °C the block meets every row at ss and stops at sf (`signoff/pending`). On the schematic the block draws 76.5 µA during the pulses at tt and at most 86.5 nA in sleep (ff_hot). The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
+The testbench `bench/tb_sweep.sch` steps the threshold shift of the stressed NMOS from 0 to 100 mV, with the zero step also run from three more start states. `bench/tb_mismatch.sch` runs the 0 and 50 mV steps on each of 40 mismatch samples, and `bench/tb_supply.sch` prints the VDD current of every mode. On the schematic, with the finger counts of the four drawn parts (attempt 10 of the corner study, `signoff sim signoff/hci_sensor.toml sweep supply --schematic`), the gain is 1.282 mV/mV at ff_hot and at most 2.021 mV/mV (ss_cold), the nonlinearity at most 3.29%, the range at least 100 mV, and the zero-stress reading within 0.01 mV from every start state. Over the 40 samples of `signoff run signoff/hci_sensor.toml` the gain spreads by 4.5% of its mean, and the zero-stress reading by 81.7 mV σ, so a sensor is read against its own first reading. With all four parts taken from their extraction (`tclsh bench/study/extracted_part.tcl hci_front,hci_integrator,hci_drivers,hci_bias`) every row of the sweep is met at the five corners, with the least gain 0.888 mV/mV at ff_hot and 96.4 µA during the pulses at tt against the 100 µA row. At the crossings of the specification's ranges with the four parts extracted, every case at 1.8 V meets every row (least gain 0.508 mV/mV, sf at 125 °C with the passives low), and at 1.62 V and −40 °C the block meets every row at ss and stops at sf (`signoff/pending`). On the schematic the block draws 76.5 µA during the pulses at tt and at most 86.5 nA in sleep (ff_hot), and with the four parts extracted the sleep current misses the 100 nA stretch row at fs_hot. The fall-slew equations of the readout chain are coded in `model/slew.tcl`, one proc a step, and `doc/equation_study.rst` compares each step with the block's simulation at the five corners. `doc/corner_study.rst` has the figures of each corner and the studies that run outside CI:
 
 | study | command |
 |---|---|
